@@ -1,0 +1,52 @@
+"""Draw every cell of the catalogue into build/gds and its subcircuit into build/spice."""
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+import klayout.db as db
+
+from jonlay import tech
+from jonlay.cells import catalogue
+
+
+def write(name, builder, folder):
+    layout = tech.new_layout()
+    result = builder(layout)
+    cell = layout.cell(name)
+    if cell is None or result.cell.name != name:
+        raise RuntimeError(f"builder for {name} drew {result.cell.name}")
+    # keep the named cell and what it calls, as plain cells
+    for other in list(layout.top_cells()):
+        if other.cell_index() != cell.cell_index():
+            layout.delete_cell_rec(other.cell_index())
+    layout.convert_cell_to_static(cell.cell_index())
+    options = db.SaveLayoutOptions()
+    options.write_context_info = False
+    options.format = "GDS2"
+    (folder / "gds").mkdir(parents=True, exist_ok=True)
+    (folder / "spice").mkdir(parents=True, exist_ok=True)
+    layout.write(str(folder / "gds" / f"{name}.gds"), options)
+    (folder / "spice" / f"{name}.spice").write_text(result.spice)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build", type=Path)
+    parser.add_argument("cells", nargs="*", help="cells to draw; all when none is named")
+    args = parser.parse_args(argv)
+    builders = catalogue()
+    names = args.cells or list(builders)
+    unknown = [name for name in names if name not in builders]
+    if unknown:
+        parser.error(f"unknown cell {', '.join(unknown)}")
+    for name in names:
+        start = time.monotonic()
+        write(name, builders[name], args.out)
+        print(f"{name}: {time.monotonic() - start:.1f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

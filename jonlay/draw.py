@@ -1,0 +1,55 @@
+"""Boxes, labels and vias on the kit's layers, in um on the manufacturing grid."""
+
+import klayout.db as db
+
+from jonlay import tech
+
+
+def layer_index(layout, name, purpose="drawing"):
+    number, datatype = tech.layer(name, purpose)
+    return layout.layer(number, datatype)
+
+
+def box(cell, name, x1, y1, x2, y2, purpose="drawing"):
+    """Draw a box; its corners must lie on the grid."""
+    corners = [tech.to_dbu(value) for value in (x1, y1, x2, y2)]
+    step = tech.to_dbu(tech.grid_um())
+    for value, dbu in zip((x1, y1, x2, y2), corners):
+        if abs(value * tech.DBU_PER_UM - dbu) > 1e-6 or dbu % step:
+            raise ValueError(f"{name} box corner {value:g} um is off the grid")
+    left, bottom, right, top = corners
+    if right <= left or top <= bottom:
+        raise ValueError(f"{name} box ({x1:g}, {y1:g}; {x2:g}, {y2:g}) is empty")
+    shape = db.Box(left, bottom, right, top)
+    cell.shapes(layer_index(cell.layout(), name, purpose)).insert(shape)
+    return shape
+
+
+def pin(cell, metal, text, x1, y1, x2, y2, label=True):
+    """A port: the metal, its pin shape and the label, all on one box. A subcell drawn for a
+    larger cell leaves its labels out, so that the top cell alone names the nets."""
+    box(cell, metal, x1, y1, x2, y2)
+    if not label:
+        return
+    box(cell, metal, x1, y1, x2, y2, purpose="pin")
+    centre = db.Trans(tech.to_dbu((x1 + x2) / 2), tech.to_dbu((y1 + y2) / 2))
+    cell.shapes(layer_index(cell.layout(), metal, "pin")).insert(db.Text(text, centre))
+
+
+def via1(cell, x, y):
+    """One Via1 cut centred at (x, y) with its Metal1 and Metal2 pads."""
+    size = tech.rule("V1_a")
+    pad = size / 2 + tech.rule("V1_c1")
+    half = size / 2
+    box(cell, "Via1", x - half, y - half, x + half, y + half)
+    box(cell, "Metal1", x - pad, y - pad, x + pad, y + pad)
+    box(cell, "Metal2", x - pad, y - pad, x + pad, y + pad)
+
+
+def merged_region(cell, name, purpose="drawing"):
+    index = layer_index(cell.layout(), name, purpose)
+    return db.Region(cell.begin_shapes_rec(index)).merged()
+
+
+def um(value_dbu):
+    return value_dbu / tech.DBU_PER_UM

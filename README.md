@@ -1,0 +1,53 @@
+# jonlay
+
+jonlay is a Python library of analog layout primitives for IHP SG13G2, drawn on klayout.db with the kit's own SG13_dev PCells for the devices. Its first block is the gate-bias generator of a 0.5 V push-pull PA in a 2.4 GHz body-area-network transmitter. A 4-bit rppd ladder DAC feeds a sub-threshold buffer op-amp that drives the 2 pF PA gate, and a resistor-based reference with an enable-programmable mirror biases the buffer. Everything runs on sg13_lv devices at 1.2 V.
+
+So far the library draws the rppd resistor array, the substrate guard ring and the 16-unit `ladder` cell built from both. The buffer, the switch tree and the whole `gatebias` block are not drawn yet, and signoff/pending lists every open item.
+
+## Set-up and use
+
+On a fresh machine of this project's kind, these two commands do all the set-up (a virtual environment in .venv with the packages of pyproject.toml) and then run:
+
+```
+make signoff    # build every GDS and netlist into build/, then sign them off
+make test       # the unit tests
+```
+
+`make` alone builds build/gds/CELL.gds and build/spice/CELL.spice for every cell. On the 8-core development machine the whole build of seven cells took 3 s of wall time, of which the ladder took 0.8 s (run of 2026-12-20, `make all` after `make clean` in a fresh clone, pip set-up excluded). The Makefile exports `PDK=ihp-sg13g2`, because the machine's default kit is sky130A and ngspice would otherwise load the wrong models, and `KLAYOUT_PATH` at the kit's klayout folder.
+
+The generators run in the pip klayout module (0.30.12), with the kit's klayout python folder on sys.path. KLayout's own `klayout -zz -r` runs the system Python 3.13, which lacks jinja2, so the build does not use it.
+
+The project imports klayout, jinja2 and psutil (the last one because the kit's PCell library imports it), with pytest for the tests. numpy and scipy are not in pyproject.toml yet, because nothing here imports them until the sizing code does.
+
+## Sign-off
+
+The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
+
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, which are the ladder, four resistor-array variants and two guard-ring test cells.
+
+## The ladder
+
+The ladder has 16 rppd units in series from vss to vref, with t1 to t15 as taps, a dummy strip at each end tied to vss, and a substrate guard ring tied to vss around it.
+
+| Port | Metal | Description |
+|---|---|---|
+| vss | Metal1 | ground, ladder bottom, dummies and guard ring |
+| vref | Metal2 | ladder top, 0.5 V from the PA supply |
+| t1 to t15 | Metal2 | taps, tap k at k x vref/16 |
+
+Each unit is one straight rppd strip, 0.5 um wide and 122.8 um long. The width is the kit's minimum, which keeps the strip at 123 um where a 1 um strip would need 246 um for the same value. The kit's model widens the strip by 6 nm on each side and adds 35 Ohm um of head resistance at each end, so a unit is 260 Ohm/sq x 122.8 / 0.512 + 2 x 70 Ohm = 62.5 kOhm at tt. The ladder is then 1 MOhm and draws 0.5 uA from 0.5 V. The strips sit at a pitch of 0.86 um, which is the strip width plus twice the 0.18 um pSD enclosure. At that pitch the pSD, SalBlock and EXTBlock of neighbouring strips merge into one field, the Metal1 heads keep 0.4 um apart, and all 18 strips fit in 15.3 um, so a linear gradient across the array stays small.
+
+The units are joined in a serpentine by Metal1 bridges between neighbouring heads, alternately at the top and the bottom. Each junction has one Via1 and a Metal2 stub that crosses the guard ring, with the port label outside the ring. t0 is tied to the ring by a via where its stub crosses the ring's bottom side.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| jonlay/tech.py | the kit's rules by name from its tech file, layers from its layer properties file, the PCell library |
+| jonlay/devices.py | PCell placement with parameter checks, and each device's SPICE line |
+| jonlay/draw.py | boxes, pins and vias on the grid |
+| jonlay/netlist.py | jinja2 subcircuits |
+| jonlay/primitives/ | resistor array and guard ring |
+| jonlay/blocks/ | the ladder and the guard-ring test cell |
+| jonlay/cells.py | every cell that the build draws and signoff judges |
+| signoff/ | the configuration, the locked limits and the pending list |
