@@ -122,11 +122,6 @@ def snap(value_um, kit=None):
     return (to_dbu(value_um) // step) * step
 
 
-def snap_up(value_um, kit=None):
-    step = to_dbu(grid_um(kit))
-    return -((-to_dbu(value_um)) // step) * step
-
-
 @lru_cache(maxsize=None)
 def pcell_library(kit=None):
     """Load the kit's SG13_dev PCells into the klayout module and return the library."""

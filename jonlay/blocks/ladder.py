@@ -7,7 +7,7 @@ import klayout.db as db
 from jonlay import draw, tech
 from jonlay.netlist import subcircuit, unique_subcircuits
 from jonlay.primitives.guard_ring import guard_ring
-from jonlay.primitives.resistor_array import resistor_array
+from jonlay.primitives.resistor_array import RAIL_WIDTH, resistor_array
 
 UNITS = 16
 # 260 ohm/sq over the model's 0.512 um effective width plus two 70 ohm heads: 62.5 kohm at tt
@@ -33,9 +33,7 @@ def ports():
 
 def ladder(name="ladder", layout=None):
     layout = layout or tech.new_layout()
-    ring_width = RING_WIDTH
-    clearance = RING_CLEARANCE
-    reach = clearance + ring_width + PIN_LENGTH + tech.rule("M1_b")
+    reach = RING_CLEARANCE + RING_WIDTH + PIN_LENGTH + tech.rule("M1_b")
     array = resistor_array(UNITS, UNIT_WIDTH, UNIT_LENGTH, UNIT_PITCH, tap_reach=reach, layout=layout,
                            name=f"{name}_array", labels=False)
 
@@ -43,26 +41,24 @@ def ladder(name="ladder", layout=None):
     core = array.cell.bbox()
     top_end = max(y for _x, y in array.tap_ends.values())
     bottom_end = min(y for _x, y in array.tap_ends.values())
-    inner = (draw.um(core.left) - clearance, bottom_end + PIN_LENGTH + tech.rule("M1_b") + ring_width,
-             draw.um(core.right) + clearance, top_end - PIN_LENGTH - tech.rule("M1_b") - ring_width)
+    inner = (draw.um(core.left) - RING_CLEARANCE, bottom_end + PIN_LENGTH + tech.rule("M1_b") + RING_WIDTH,
+             draw.um(core.right) + RING_CLEARANCE, top_end - PIN_LENGTH - tech.rule("M1_b") - RING_WIDTH)
     inner = tuple(tech.snap(value) / tech.DBU_PER_UM for value in inner)
-    ring = guard_ring(*inner, width=ring_width, layout=layout, name=f"{name}_ring", labels=False)
+    ring = guard_ring(*inner, width=RING_WIDTH, layout=layout, name=f"{name}_ring", labels=False)
 
     cell = layout.create_cell(name)
     cell.insert(db.CellInstArray(array.cell.cell_index(), db.Trans()))
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
 
     # vss rails of the array to the ring's sides, at the height of the vss bar
-    bar = draw.merged_region(array.cell, "Metal1")
-    rail_bottom = min(polygon.bbox().bottom for polygon in bar.each())
-    y1 = draw.um(rail_bottom)
-    y2 = y1 + 0.5
-    draw.box(cell, "Metal1", inner[0], y1, draw.um(core.left) + 0.5, y2)
-    draw.box(cell, "Metal1", draw.um(core.right) - 0.5, y1, inner[2], y2)
+    y1 = draw.um(draw.merged_region(array.cell, "Metal1").bbox().bottom)
+    y2 = y1 + RAIL_WIDTH
+    draw.box(cell, "Metal1", inner[0], y1, draw.um(core.left) + RAIL_WIDTH, y2)
+    draw.box(cell, "Metal1", draw.um(core.right) - RAIL_WIDTH, y1, inner[2], y2)
 
     # t0 joins the ring where its stub crosses the ring's bottom side
     x0, _y0 = array.tap_ends["t0"]
-    draw.via1(cell, x0, inner[1] - ring_width / 2)
+    draw.via1(cell, x0, inner[1] - RING_WIDTH / 2)
 
     # ports in the top cell
     half = 0.15

@@ -73,6 +73,8 @@ def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout
     layout = layout or tech.new_layout()
     extents, heads, strip_box = _strip_geometry(layout, width, length)
     check_pitch(extents, pitch)
+    if heads[0].height() < tech.to_dbu(tech.rule("V1_a") + 2 * tech.rule("V1_c1")):
+        raise RuntimeError("rppd head is too short for a Via1 with its Metal1 endcaps")
 
     name = name or f"rarray_n{units}_w{devices.um_text(width)}_l{devices.um_text(length)}_p{devices.um_text(pitch)}"
     name = name.replace(".", "p")
@@ -103,7 +105,6 @@ def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout
 
     bottom_head = head(1, False)
     top_head = head(1, True)
-    head_height = bottom_head[3] - bottom_head[1]
     spacing = tech.rule("M1_b")
 
     # junction bridges, alternately at the top and the bottom
@@ -154,9 +155,6 @@ def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout
             draw.box(cell, "Metal2", x - half, low, x + half, y + half)
             draw.pin(cell, "Metal2", f"t{junction}", x - half, low, x + half, low + TAP_WIDTH * 2, labels)
         tap_ends[f"t{junction}"] = (x, high if top else low)
-
-    if head_height < tech.rule("V1_a") + 2 * tech.rule("V1_c1"):
-        raise RuntimeError("rppd head is too short for a Via1 with its Metal1 endcaps")
 
     ports = [f"t{junction}" for junction in range(units + 1)] + ["vss"]
     spice = subcircuit(name, ports, lines, title=f"{units}-unit rppd array, w={width} um, l={length} um, pitch {pitch} um")

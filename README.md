@@ -13,7 +13,7 @@ make signoff    # build every GDS and netlist into build/, then sign them off
 make test       # the unit tests
 ```
 
-`make` alone builds build/gds/CELL.gds and build/spice/CELL.spice for every cell. On the 8-core development machine the whole build of seven cells took 3 s of wall time, of which the ladder took 0.8 s (run of 2026-12-20, `make all` after `make clean` in a fresh clone, pip set-up excluded). The Makefile exports `PDK=ihp-sg13g2`, because the machine's default kit is sky130A and ngspice would otherwise load the wrong models, and `KLAYOUT_PATH` at the kit's klayout folder.
+`make` alone builds build/gds/CELL.gds and build/spice/CELL.spice for every cell. In a fresh clone on the 8-core development machine, `make all` after `rm -rf build` took 1.3 to 1.4 s of wall time for the seven cells, 0.8 s of it for the ladder (two runs on 2026-12-20, with .venv already set up). Setting up .venv took about 20 s more on the first run. The Makefile exports `PDK=ihp-sg13g2`, because the machine's default kit is sky130A and ngspice would otherwise load the wrong models, and `KLAYOUT_PATH` at the kit's klayout folder.
 
 The generators run in the pip klayout module (0.30.12), with the kit's klayout python folder on sys.path. KLayout's own `klayout -zz -r` runs the system Python 3.13, which lacks jinja2, so the build does not use it.
 
@@ -51,3 +51,4 @@ The units are joined in a serpentine by Metal1 bridges between neighbouring head
 | jonlay/blocks/ | the ladder and the guard-ring test cell |
 | jonlay/cells.py | every cell that the build draws and signoff judges |
 | signoff/ | the configuration, the locked limits and the pending list |
+| doc/ | bench rules and the design review table |
