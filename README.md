@@ -39,7 +39,15 @@ Each unit is one straight rppd strip, 0.5 um wide and 122.8 um long. The width i
 
 The units are joined in a serpentine by Metal1 bridges between neighbouring heads, alternately at the top and the bottom. Each junction has one Via1 and a Metal2 stub that crosses the guard ring, with the port label outside the ring. t0 is tied to the ring by a via where its stub crosses the ring's bottom side.
 
-## Layout
+## Kit limits that the code works round
+
+devices.py refuses the sizes at which the kit's PCells draw broken devices, with an error that names the parameter.
+
+- The rppd PCell stops with a NameError in its pSD notch fill for two or more bends when ps - 0.36 um lies between 0 and 0.31 um, and KLayout keeps the half-drawn strip (seen here with b = 2 and 3 at ps = 0.395 um).
+- The same PCell overlaps the segments of an even bend count at ps of 0.4 um or more.
+- A MOS finger under 0.3 um that is no multiple of 10 nm gets no contacts, and an ntap1 under 1 um fails NBL.a.
+
+## Code layout
 
 | Path | Contents |
 |---|---|
