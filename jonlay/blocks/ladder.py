@@ -51,10 +51,9 @@ def ladder(name="ladder", layout=None):
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
 
     # vss rails of the array to the ring's sides, at the height of the vss bar
-    y1 = draw.um(draw.merged_region(array.cell, "Metal1").bbox().bottom)
-    y2 = y1 + RAIL_WIDTH
-    draw.box(cell, "Metal1", inner[0], y1, draw.um(core.left) + RAIL_WIDTH, y2)
-    draw.box(cell, "Metal1", draw.um(core.right) - RAIL_WIDTH, y1, inner[2], y2)
+    bar_left, y1, bar_right, y2 = array.vss_bar
+    draw.box(cell, "Metal1", inner[0], y1, bar_left + RAIL_WIDTH, y2)
+    draw.box(cell, "Metal1", bar_right - RAIL_WIDTH, y1, inner[2], y2)
 
     # t0 joins the ring where its stub crosses the ring's bottom side
     x0, _y0 = array.tap_ends["t0"]

@@ -7,6 +7,7 @@ import klayout.db as db
 from jonlay import devices, draw, tech
 from jonlay.netlist import subcircuit
 from jonlay.primitives.guard_ring import guard_ring
+from jonlay.primitives.resistor_array import strip_geometry
 
 STRIP_WIDTH = 0.5
 MARGIN = 1.5
@@ -27,10 +28,8 @@ def ring_test(width, height, ring_width, name, layout=None):
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
 
     # strip length leaves the margin between the heads' implants and the ring
-    probe = layout.create_cell(f"{name}_probe")
-    devices.place(probe, "rppd", "probe", ("a", "b", "vss"), w=f"{STRIP_WIDTH}u", l="1u")
-    overhang = draw.um(probe.bbox().height()) - 1.0
-    layout.delete_cell(probe.cell_index())
+    _extents, _heads, strip_box = strip_geometry(layout, STRIP_WIDTH, 1.0)
+    overhang = draw.um(strip_box.height()) - 1.0
     length = tech.snap(height - 2 * MARGIN - overhang) / tech.DBU_PER_UM
     if length < tech.rule_um("rppd_minL"):
         raise ValueError(f"ring box {width:g} x {height:g} um is too small for the test strip")

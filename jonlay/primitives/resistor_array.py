@@ -22,9 +22,10 @@ class Array:
     length: float
     pitch: float
     tap_ends: dict
+    vss_bar: tuple
 
 
-def _strip_geometry(layout, width, length):
+def strip_geometry(layout, width, length):
     """Extents of one rppd strip, read from the PCell: layer boxes and its two Metal1 heads."""
     probe = layout.create_cell("rppd_probe")
     devices.place(probe, "rppd", "probe", ("p", "m", "b"), w=f"{width}u", l=f"{length}u")
@@ -71,7 +72,7 @@ def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout
     devices.check("rppd", {"w": f"{width}u", "l": f"{length}u"})
 
     layout = layout or tech.new_layout()
-    extents, heads, strip_box = _strip_geometry(layout, width, length)
+    extents, heads, strip_box = strip_geometry(layout, width, length)
     check_pitch(extents, pitch)
     if heads[0].height() < tech.to_dbu(tech.rule("V1_a") + 2 * tech.rule("V1_c1")):
         raise RuntimeError("rppd head is too short for a Via1 with its Metal1 endcaps")
@@ -158,4 +159,5 @@ def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout
 
     ports = [f"t{junction}" for junction in range(units + 1)] + ["vss"]
     spice = subcircuit(name, ports, lines, title=f"{units}-unit rppd array, w={width} um, l={length} um, pitch {pitch} um")
-    return Array(cell, spice, ports, units, width, length, pitch, tap_ends)
+    vss_bar = (rails[0][0], bar_bottom, rails[1][1], bar_top)
+    return Array(cell, spice, ports, units, width, length, pitch, tap_ends, vss_bar)
