@@ -1,0 +1,1 @@
+"""Device sizing from simulated characteristics of the kit."""
