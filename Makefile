@@ -4,9 +4,9 @@ export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-SOURCES := $(shell find jonlay -name '*.py' -o -name '*.j2')
+SOURCES := $(shell find jonlay -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff tables sizing edges clean
 
 all: build/.built
 
@@ -20,11 +20,29 @@ build/.built: $(PYTHON) $(SOURCES)
 	$(PYTHON) -m jonlay.build --out build
 	touch $@
 
-test: $(PYTHON)
+# the sizing and cross-check tests read the gm/ID tables and the built buffer schematic
+test: $(PYTHON) build/gmid/.done build/.built
 	$(PYTHON) -m pytest -q
 
 signoff: all
 	signoff run signoff/gatebias.toml
+
+tables: build/gmid/.done
+
+build/gmid/.done: $(PYTHON) jonlay/sizing/gmid.py jonlay/sizing/spice.py signoff/gatebias.limits.toml
+	$(PYTHON) -m jonlay.sizing.gmid --out build/gmid
+	touch $@
+
+# the sizing model's largest offset sigma over the corners, rounded up (doc/sizing.md)
+OFFSET_SIGMA_MV ?= 1.0
+
+edges: build/.built
+	$(PYTHON) -m jonlay.sizing.edges --sigma-mv $(OFFSET_SIGMA_MV) --netlist build/spice/buffer.spice \
+		--out build/edges --report doc/sizing_edges.md
+
+# sizes and doc/sizing.md from the tables; both are committed
+sizing: build/gmid/.done
+	$(PYTHON) -m jonlay.sizing.buffer --tables build/gmid
 
 clean:
 	rm -rf build spec

@@ -1,7 +1,117 @@
 Design review
 =============
 
-The findings of the first review of the plan (DR1 to DR19) are not entered here yet. The cases below came from a second review of the plan, done by reading the plan and the specification with nothing simulated. Both hold for the plan as written, and the parts they concern are not built yet, so nothing has been run against them.
+Every finding of the plan's first review (DR1 to DR19) is entered below with the fix that the design carries and the test or run that covers it now. The cases of the second review (SR1, SR2) and the faults that the sizing step found in its own probe runs (SZ1 to SZ5) follow. A finding whose test does not exist yet says so, and its key stays in signoff/pending as a jonlay:review row until the test lands.
+
+The schematic benches named here run on the ``buffer`` schematic, driven by an ideal DAC source, because the ladder and switch tree are not in a schematic yet. The sizing bounds are those of doc/sizing.md, which ``make sizing`` computes from the gm/ID tables, and the sizing tests compare them with ngspice at one point each.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - DR1
+     - serious
+     - A five-transistor first stage cannot lift the output gate above the pair's common source, so an output device that sinks I2 at ss_cold leaks most of I2 at ff_hot and the follower misses by tens of mV.
+     - Symmetrical first stage, pair n-well on vdd, and the sizing bounds on output-device leakage (at most 0.1 I2 at ff_hot) and on every mirror's drain voltage (4 UT).
+     - Rows offset and offset_mc on the buffer schematic at five corners (codes 1, 8 and 15); sizing bounds "output-device leakage over I2" and "mirror drain voltage". The dnl row waits for the ladder (gatebias:spec:dnl).
+   * - DR2
+     - serious
+     - Weak-inversion load diodes at ff_hot leave 37 dB of open-loop gain and 6 to 8 mV of gain error at code 15.
+     - Load diodes sized for 0.175 V at ff_hot, both NMOS mirrors cascoded, and 0.469 V / A0 counted in the systematic offset.
+     - Sizing bounds "load diode VGS" and "open-loop gain, codes 2 to 15"; the loop bench prints a0 at codes 1, 8 and 15; the offset row at code 15. The gain bound is not met at code 2 at ss_hot and ff_hot (jonlay:sizing:gain_code2).
+   * - DR3
+     - serious
+     - The second pole left out the first-stage node capacitance.
+     - The sizing model's loop gain carries the o1 node capacitance, the mirror poles and the bcs Cc; Cc is 4 pF.
+     - Row phase_margin on the buffer schematic at five corners and four settings; the sizing test compares the model's unity-gain frequency and margin with the loop bench at tt.
+   * - DR4
+     - serious
+     - Long tree switches leak more in this kit, 0.33 LSB at code 8 for a 2/1 um switch.
+     - Tree switches of 1/0.13 um, in the sizes file.
+     - Sizing bound "tree switch leakage" at codes 1, 2, 4 and 8. No test yet: the tree is not in a schematic, so no bench measures it (jonlay:review:DR4).
+   * - DR5
+     - major
+     - Offset sized as 3.1 sigma plus 1.3 mV fails make mc in about a third of the draws.
+     - Sigma bound of 0.95 mV and the 3.7 sigma plus systematic bound of 6 mV.
+     - Sizing bounds "offset sigma" (from the kit's mismatch, with its confidence bounds for 40 and 500 samples) and "3.7 sigma plus systematic"; row offset_mc (40 samples) on the buffer schematic. The sigma bound is not met (jonlay:sizing:offset_sigma), and make mc waits for its issue (jonlay:study:mc500).
+   * - DR6
+     - major
+     - With four or eight fingers a side, halving one finger shifts the offset by only 2.4 to 5.3 mV.
+     - Input pair of two 10 um fingers a side.
+     - Sizing bound "offset with one pair finger halved", with the predicted shift at every corner. No test yet: the fault pair_finger_halved is not written (jonlay:review:DR6).
+   * - DR7
+     - major
+     - A centroid check that groups by gate net passes a mirror drawn AABB and an AABB over BBAA pair fault.
+     - Group by gate and drain nets, leave dummies out, require exactly two groups.
+     - No test yet: the centroid check is not written (jonlay:review:DR7).
+   * - DR8
+     - major
+     - Scaling only the tail leaves about 40 degrees at twice the default current.
+     - The ib legs scale the bias diode current, from which the tail, the output load, the cascode gate and the parking replica are all mirrored.
+     - Row phase_margin on the buffer schematic at ib = 0, 1, 2 and 3; sizing bound "phase margin" at every setting.
+   * - DR9
+     - major
+     - The DNL cross-check compared the extracted ladder (exactly 0) with the output's DNL.
+     - The dc bench prints dnl_dac_max at the buffer input.
+     - No test yet: the dc bench and the cross-check are not written (jonlay:review:DR9).
+   * - DR10
+     - minor
+     - A delivering source reads negative, so the greatest I(vdd) + I(vref) picks the least draw.
+     - The supply bench prints -(I(vdd) + I(vref)).
+     - No test yet: the supply bench is not written (jonlay:review:DR10). The sizing model counts every branch (doc/sizing.md).
+   * - DR11
+     - minor
+     - Halving the unit under vref only scales the output.
+     - ladder_unit_half halves a unit below tap 15.
+     - No test yet: the fault is not written (jonlay:review:DR11).
+   * - DR12
+     - serious
+     - The NMOS mirror that feeds the PMOS mirror sits at 0.8 V against 0.25 V on its diode, -6.5 to -11.7 mV of offset.
+     - That mirror is cascoded, and so is the one that feeds o1 (SZ2).
+     - Row offset on the buffer schematic at five corners.
+   * - DR13
+     - serious
+     - Code 0 and ff_hot conflict for any class-A output device.
+     - Code 0 is decoded: the load switch opens, out is held by its own switch and o1 is parked.
+     - Rows settling and settling_end_value on the buffer schematic (the 0 to 15 edge starts from code 0). The dnl row waits for the ladder.
+   * - DR14
+     - serious
+     - Cc of 1.6 pF with Rz of 20 kOhm leaves 28 to 42 degrees.
+     - Cc of 4 pF and Rz of one 62.5 kOhm ladder strip, above 1/gm of the output device at every corner and setting.
+     - Rows phase_margin and settling on the buffer schematic.
+   * - DR15
+     - serious
+     - With the loop left to hold out at code 0, an offset that asks for out above vss latches out 0.18 V below vss.
+     - out is held by its own switch at code 0, and o1 is parked at the gate of a replica of the output device.
+     - ``make edges``: both code-0 edges with plus and minus 3 sigma of offset at the input, at five corners (doc/sizing_edges.md); row settling_end_value on the buffer schematic.
+   * - DR16
+     - serious
+     - Parking o1 at vdd costs 3.3 us of discharge, 6.2 us of settling at ss_cold.
+     - The replica parking of DR15.
+     - Row settling on the buffer schematic at ss_cold; sizing bound "settling from code 0" at ss_cold (4 us).
+   * - DR17
+     - serious
+     - Every branch counted, the default setting draws 7.96 uA at ff_hot with a PTAT reference.
+     - The sizing step compares the PTAT beta multiplier with a gate-source-over-rppd reference on supply at ff_hot and settling at ss_cold, and keeps the latter.
+     - Sizing bounds "supply current" (6.5 uA at ff_hot) and "settling from code 0" (4 us at ss_cold), and the reference table of doc/sizing.md. No supply bench yet, so the supply_current row is not measured (jonlay:review:DR17).
+   * - DR18
+     - major
+     - A fixed cascode gate cannot serve every corner, and code 1 sits above code 15 in triode.
+     - Cascode gate from a stacked replica, and the code-1 offset bounded at 2.5 mV.
+     - Row offset on the buffer schematic at codes 1, 8 and 15 and five corners; sizing bound "systematic offset".
+   * - DR19
+     - serious
+     - A phase-margin point at 0 V input can never be printed.
+     - The loop bench's lowest input is 31.25 mV (code 1).
+     - The loop bench (inputs at codes 1, 8 and 15).
 
 Second review
 -------------
@@ -17,8 +127,42 @@ Second review
    * - SR1
      - Settling and start-up are timed against the output's own final value. A reference stuck at zero current leaves out near 0 V at code 8, which "settles" within 1 us, and the latch 0.18 V below vss after a step to code 0 also counts as settled.
      - The step and startup benches also require the end value within 0.25 LSB of k x vref/16, and print no time otherwise (doc/benches.md).
-     - Rows settling_end_value and startup_end_value, both pending until the benches exist.
+     - Row settling_end_value on the buffer schematic through the step bench. Row startup_end_value waits for the startup bench.
    * - SR2
      - The only start-up case is a 1 us vdd ramp with en already high, whose supply edge can start the reference by itself. Raising en with vdd steady at 1.08 V and -40 C may leave the reference off, and nothing checks that en low holds out at vss at a non-zero code.
      - The startup bench adds an enable case with vdd steady and a 10 ms vdd ramp, each timed from its own enabling event, and checks out within 1 mV of vss while en is low (doc/benches.md).
-     - Rows startup_from_en, startup_slow_ramp and en_low_hold, all pending until the bench exists.
+     - Rows startup_from_en, startup_slow_ramp and en_low_hold, all pending until the startup bench exists.
+
+Sizing step
+-----------
+
+These were found in schematic probe runs of earlier candidate sizes, which are not committed. Each fix is in the design, and the row or bound named covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - SZ1
+     - The gate-source-over-rppd reference relaxed with a period of a few us, rb swinging between 0 and 1.1 V, seen as out wandering by 90 mV at code 15.
+     - A 4/4 um NMOS capacitor on rb makes that node dominant.
+     - Rows settling and settling_end_value on the buffer schematic.
+   * - SZ2
+     - With only the first NMOS mirror cascoded, o1 moves by 0.2 to 0.3 V between codes 1 and 15, and this kit's NMOS gm/gds of about 45 at L = 8 um gives 2.4 to 3.6 mV at code 1 at ss_hot and 57 dB at ff_hot.
+     - The mirror that feeds o1 is cascoded from the same gate, and the output device is of minimum length, where its triode penalty at code 1 is least.
+     - Row offset on the buffer schematic at code 1; sizing bounds "systematic offset" and "open-loop gain".
+   * - SZ3
+     - With I2 at eight bias units and Cc at 3 pF, the loop kept 53 to 55 degrees at ff_hot at ib = 0 and 1.
+     - I2 at ten units and Cc of 4 pF.
+     - Row phase_margin on the buffer schematic.
+   * - SZ4
+     - A 0.15 um finger has up to 65 mV less VGS at ff_hot than a 2 um finger at the same current density, so the 2 um tables mispredict the reference.
+     - The reference device and the mirror legs are swept in a table of their own at 0.15 um.
+     - The sizing test that compares the reference current at ff_hot with ngspice.
+   * - SZ5
+     - With a 2/2 um MOS hold capacitor on the start-up node, the start-up branch drew 23 nA at ff_hot, over the 20 nA budget; 11 nA of it was the capacitor's gate current on its source side alone.
+     - A 1/1 um capacitor.
+     - No test yet: the startup bench, which measures the start-up branch, is not written (jonlay:review:SZ5).

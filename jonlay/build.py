@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from jonlay import tech
-from jonlay.cells import catalogue
+from jonlay.cells import catalogue, schematics
 
 
 def write(name, builder, folder):
@@ -37,13 +37,18 @@ def main(argv=None):
     parser.add_argument("cells", nargs="*", help="cells to draw; all when none is named")
     args = parser.parse_args(argv)
     builders = catalogue()
-    names = args.cells or list(builders)
-    unknown = [name for name in names if name not in builders]
+    netlists = schematics()
+    names = args.cells or list(builders) + list(netlists)
+    unknown = [name for name in names if name not in builders and name not in netlists]
     if unknown:
         parser.error(f"unknown cell {', '.join(unknown)}")
     for name in names:
         start = time.monotonic()
-        write(name, builders[name], args.out)
+        if name in builders:
+            write(name, builders[name], args.out)
+        else:
+            (args.out / "spice").mkdir(parents=True, exist_ok=True)
+            (args.out / "spice" / f"{name}.spice").write_text(netlists[name]())
         print(f"{name}: {time.monotonic() - start:.1f} s")
     return 0
 

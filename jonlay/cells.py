@@ -1,5 +1,6 @@
 """Every cell that the build draws and signoff judges, by name."""
 
+from jonlay.blocks.buffer import buffer
 from jonlay.blocks.ladder import ladder
 from jonlay.blocks.ring_test import ring_test
 from jonlay.primitives.resistor_array import resistor_array
@@ -39,3 +40,8 @@ def catalogue():
         builders[name] = (lambda layout, args=(width, height, ring), name=name:
                           ring_test(*args, name=name, layout=layout))
     return builders
+
+
+def schematics():
+    """Name to builder of the cells that have a schematic and no layout yet; a builder returns SPICE text."""
+    return {"buffer": lambda: buffer().spice}

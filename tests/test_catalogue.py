@@ -1,7 +1,7 @@
 import tomllib
 from pathlib import Path
 
-from jonlay.cells import catalogue
+from jonlay.cells import catalogue, schematics
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -10,5 +10,5 @@ def test_signoff_lists_every_drawn_cell_and_the_block():
     config = tomllib.loads((ROOT / "signoff" / "gatebias.toml").read_text())
     listed = config["library"]["cells"]
     assert listed == list(catalogue())
-    assert [cell["name"] for cell in config["cell"]] == ["gatebias"]
+    assert [cell["name"] for cell in config["cell"]] == ["gatebias", *schematics()]
     assert config["include"] == "signoff/gatebias.limits.toml"

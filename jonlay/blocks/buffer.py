@@ -1,0 +1,80 @@
+"""The buffer op-amp's schematic, from its template and the sizes file that the sizing step writes."""
+
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+from types import SimpleNamespace
+
+from jonlay import devices
+from jonlay.netlist import check_name, render
+
+SIZES = Path(__file__).resolve().parents[1] / "sizing" / "buffer_sizes.toml"
+PORTS = ["vdd", "vss", "inp", "inn", "out", "d0", "d1", "d2", "d3", "ib0", "ib1", "en", "ibias"]
+
+
+class SizesError(ValueError):
+    pass
+
+
+@dataclass
+class Schematic:
+    spice: str
+    ports: list
+
+
+def read_sizes(path=SIZES):
+    path = Path(path)
+    if not path.is_file():
+        raise SizesError(f"{path}: no sizes file (make sizing writes it)")
+    try:
+        sizes = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizesError(f"{path}: {error}") from None
+    for group in ("device", "resistor", "capacitor"):
+        if group not in sizes:
+            raise SizesError(f"{path}: no [{group}.*] tables")
+    return sizes
+
+
+def _device(name, entry, where):
+    missing = [key for key in ("kind", "w", "l", "ng") if key not in entry]
+    if missing:
+        raise SizesError(f"{where}: device {name} has no {', '.join(missing)}")
+    return SimpleNamespace(**entry)
+
+
+def buffer(path=SIZES):
+    sizes = read_sizes(path)
+    sized = {name: _device(name, entry, path) for name, entry in sizes["device"].items()}
+
+    def mos(name, drain, gate, source, bulk, device):
+        values = devices.check(device.kind, {"w": device.w, "l": device.l, "ng": device.ng})
+        return devices.spice_line(device.kind, name, (drain, gate, source, bulk), values)
+
+    def resistors(name, top, bottom):
+        entry = sizes["resistor"].get(name)
+        if entry is None:
+            raise SizesError(f"{path}: no resistor {name}")
+        units = int(entry["units"])
+        values = devices.check("rppd", {"w": entry["w"], "l": entry["l"]})
+        nets = [top] + [check_name(f"{name}_{index}") for index in range(1, units)] + [bottom]
+        return "\n".join(devices.spice_line("rppd", f"{name}{index}", (nets[index], nets[index + 1], "vss"), values)
+                         for index in range(units))
+
+    def cap(name, top, bottom, entry):
+        values = devices.check("cmim", {"w": entry.w, "l": entry.l})
+        return devices.spice_line("cmim", name, (top, bottom), values)
+
+    missing = sorted(set(TEMPLATE_DEVICES) - set(sized))
+    if missing:
+        raise SizesError(f"{path}: no sizes for {', '.join(missing)}")
+    capacitors = {name: SimpleNamespace(**entry) for name, entry in sizes["capacitor"].items()}
+    text = render("buffer.sp.j2", d=SimpleNamespace(**sized), c=SimpleNamespace(**capacitors), mos=mos,
+                  resistors=resistors, cap=cap, source=Path(path).name)
+    return Schematic(text, list(PORTS))
+
+
+TEMPLATE_DEVICES = ("logic_n", "logic_p", "mr1", "mr2", "mr3", "mr4", "mrc", "me1", "me2", "me3", "ms1", "ms2",
+                    "ms3", "ms4", "ma0", "mw0", "ma1", "mw1", "ma2", "mw2", "mpb", "mt", "m1a1", "m1a2", "m1b1",
+                    "m1b2", "m3", "m4", "m5", "m5c", "m6", "m6c", "m7", "m8", "mcp", "mcb2", "mcb1", "mo", "ml",
+                    "mls", "mz", "mrp", "mrs", "mrd", "mps", "mpsp")

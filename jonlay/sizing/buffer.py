@@ -1,0 +1,796 @@
+"""Sizes of the buffer, its reference and the tree switches from the gm/ID tables, with the plan's bounds."""
+
+import argparse
+import cmath
+import math
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from jonlay import tech
+from jonlay.sizing import gmid, kit
+
+GENERATOR = "python -m jonlay.sizing.buffer"
+ROOT = Path(__file__).resolve().parents[2]
+SIZES = Path(__file__).with_name("buffer_sizes.toml")
+REPORT = ROOT / "doc" / "sizing.md"
+
+# Design choices, at tt and the default setting
+REFERENCE_AMPS = 0.27e-6
+SETTING_UNITS = (1, 2, 3, 4)
+DEFAULT_SETTING = 1
+TAIL_RATIO = 4
+OUTPUT_RATIO = 10
+CASCODE_RATIO = 0.5
+PARK_DIVIDER = 2
+LOAD_VGS_MARGIN = 0.035
+CASCODE_LIFT = 0.03
+REPLICA_MIN_W = 0.5
+OUTPUT_VGS_ABOVE_LOAD = 0.16
+PMOS_MIRROR_GM_ID = 9.5
+CASCODE_GM_ID = 24.0
+PAIR_AREA_UM2 = 55.0
+COMPENSATION_FARADS = 4e-12
+CLOAD = 2e-12
+TREE_SWITCH = (1.0, 0.13)
+
+# Lengths (um)
+REFERENCE_L = 10.0
+LOAD_L = 10.0
+PMOS_MIRROR_L = 10.0
+BIAS_L = 4.0
+CASCODE_L = 4.0
+OUTPUT_L = 0.13
+SWITCH_L = 0.13
+
+# The ladder strip, also used for the reference resistor and Rz
+STRIP = (0.5, 122.8)
+LADDER_UNITS = 16
+LSB_CODES = 16
+
+# Plan's bounds
+BOUND = {
+    "settling_us": 4.0,
+    "settling_spec_us": 5.0,
+    "supply_ua": 6.5,
+    "supply_spec_ua": 8.0,
+    "out_code0_mv": 1.0,
+    "leak_fraction": 0.1,
+    "mirror_ut": 4.0,
+    "load_vgs": 0.14,
+    "gain_db": 60.0,
+    "offset_mv": 1.3,
+    "offset_code1_mv": 2.5,
+    "sigma_mv": 0.95,
+    "offset_total_mv": 6.0,
+    "pm_deg": 55.0,
+    "noise_nv": 200.0,
+    "switch_leak_lsb": 0.05,
+}
+
+
+class SizingError(RuntimeError):
+    pass
+
+
+# Table lookups
+
+class Tables:
+    """The gm/ID tables of one corner, read once."""
+
+    def __init__(self, corner, folder):
+        self.corner = corner
+        self.folder = str(folder)
+        self.nmos = gmid.load("nmos", corner.name, str(folder))
+        self.pmos = gmid.load("pmos", corner.name, str(folder))
+        self.narrow = gmid.load("nmos", corner.name, str(folder), gmid.NARROW_UM)
+
+    def table(self, kind):
+        return {"nmos": self.nmos, "pmos": self.pmos, "narrow": self.narrow}[kind]
+
+
+def _bracket(table, vds):
+    """The two swept drain voltages around vds and the weight of the upper one."""
+    drains = table.drains
+    vds = min(max(vds, drains[0]), drains[-1])
+    for low, high in zip(drains, drains[1:]):
+        if low <= vds <= high:
+            return low, high, (vds - low) / (high - low)
+    return drains[-1], drains[-1], 0.0
+
+
+def _blend(first, second, weight):
+    values = {name: (1 - weight) * getattr(first, name) + weight * getattr(second, name)
+              for name in gmid.COLUMNS}
+
+    # gm/gds grows about exponentially with vds near triode, so it is blended geometrically
+    if first.gm_gds > 0 and second.gm_gds > 0:
+        values["gm_gds"] = first.gm_gds ** (1 - weight) * second.gm_gds ** weight
+    return gmid.Row(**values)
+
+
+def by_density(table, l_um, vds, id_w):
+    """Row at a current density, linear in vds between the swept drain voltages (clamped to the sweep)."""
+    low, high, weight = _bracket(table, vds)
+    return _blend(table.by_id_w(l_um, low, id_w), table.by_id_w(l_um, high, id_w), weight)
+
+
+def density_range(table, l_um, vds):
+    """Current densities that by_density can look up at this drain voltage."""
+    low, high, _weight = _bracket(table, vds)
+    ranges = []
+    for drain in (low, high):
+        row = table.at(l_um, drain, 0.0), table.at(l_um, drain, gmid.GATE_STOP_V)
+        ranges.append((row[0].id_w, row[1].id_w))
+    return max(first for first, _ in ranges), min(last for _, last in ranges)
+
+
+def by_gate(table, l_um, vds, vgs):
+    low, high, weight = _bracket(table, vds)
+    return _blend(table.at(l_um, low, vgs), table.at(l_um, high, vgs), weight)
+
+
+def diode(table, l_um, amps, width_um):
+    """Row of a diode-connected device, whose drain sits at its own gate."""
+    vgs = 0.3
+    for _ in range(6):
+        row = by_density(table, l_um, vgs, amps / width_um)
+        vgs = row.vgs
+    return row
+
+
+def width_for_density(amps, id_w, step=0.01):
+    return max(step, round(amps / id_w / step) * step)
+
+
+# Sizes
+
+@dataclass
+class Device:
+    kind: str
+    w: float
+    l: float
+    ng: int = 1
+
+    @property
+    def finger(self):
+        return self.w / self.ng
+
+
+@dataclass
+class Sizes:
+    reference: str
+    devices: dict
+    resistors: dict
+    capacitors: dict
+    notes: list = field(default_factory=list)
+
+
+def reference_units(kind, tables_tt, amps):
+    """Strips of the reference resistor that set the reference current at tt."""
+    unit = kit.rppd("typ").ohms(*STRIP, tables_tt.corner.temp)
+    if kind == "vgsr":
+        device = reference_devices(kind)["mr1"]
+        vgs = by_density(tables_tt.narrow, device.l, 0.7, amps / device.w).vgs
+        ohms = vgs / amps
+    else:
+        devices = reference_devices(kind)
+        diode_row = diode(tables_tt.nmos, devices["mr2"].l, amps, devices["mr2"].w)
+        source_row = by_density(tables_tt.nmos, devices["mr1"].l, 0.7, amps / devices["mr1"].w)
+        ohms = (diode_row.vgs - source_row.vgs) / amps
+    return max(1, round(ohms / unit))
+
+
+# the reference device whose gate the mirror array copies
+MIRRORED = {"vgsr": "mr1", "ptat": "mr2"}
+
+
+def reference_devices(kind):
+    if kind == "vgsr":
+        # narrow fingers near the zero-temperature-coefficient point of VGS
+        return {"mr1": Device("narrow", 2 * gmid.NARROW_UM, REFERENCE_L, 2),
+                "mr2": Device("nmos", 1.0, 1.0),
+                "mr3": Device("pmos", 1.0, BIAS_L), "mr4": Device("pmos", 1.0, BIAS_L)}
+    if kind == "ptat":
+        return {"mr1": Device("nmos", 16.0, 2.0, 8), "mr2": Device("nmos", 4.0, 2.0, 2),
+                "mr3": Device("pmos", 1.0, BIAS_L), "mr4": Device("pmos", 1.0, BIAS_L)}
+    raise SizingError(f"unknown reference {kind!r}")
+
+
+_REFERENCE_CACHE = {}
+
+
+def reference_amps(kind, units, tables):
+    """Reference current at the tables' corner: I R = VGS(I) (vgsr), or I R = dVGS(I) (ptat)."""
+    key = (kind, units, tables.corner.name, tables.folder)
+    if key not in _REFERENCE_CACHE:
+        _REFERENCE_CACHE[key] = _solve_reference(kind, units, tables)
+    return _REFERENCE_CACHE[key]
+
+
+def _vgs(table, l_um, vds, amps, width_um):
+    """VGS for a current, taken as 0 V below the sweep's least density (the device is then under VGS = 0)."""
+    least, _most = density_range(table, l_um, vds)
+    if amps / width_um <= least:
+        return 0.0
+    return by_density(table, l_um, vds, amps / width_um).vgs
+
+
+def _solve_reference(kind, units, tables):
+    corner = tables.corner
+    resistor = units * kit.rppd(corner.res).ohms(*STRIP, corner.temp)
+    devices = reference_devices(kind)
+
+    def excess(amps):
+        if kind == "vgsr":
+            device = devices["mr1"]
+            return _vgs(tables.narrow, device.l, 0.7, amps, device.w) - amps * resistor
+        gate = diode(tables.nmos, devices["mr2"].l, amps, devices["mr2"].w).vgs
+        return gate - _vgs(tables.nmos, devices["mr1"].l, 0.7, amps, devices["mr1"].w) - amps * resistor
+
+    # start where the device that sets the voltage is above its VGS = 0 leakage
+    lead = devices["mr1"] if kind == "vgsr" else devices["mr2"]
+    least, _most = density_range(tables.table(lead.kind), lead.l, 0.7)
+    low, high = 2 * least * lead.w, 1.5e-6
+    if excess(low) < 0 or excess(high) > 0:
+        raise SizingError(f"{kind} reference has no operating point between {low:.3g} A and {high:.3g} A "
+                          f"at {corner.name}")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if excess(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def bias_amps(sizes, tables, iref, setting):
+    """Current of the enabled legs, each a finger of the mirrored reference device at the bias diode's drain."""
+    corner = tables.corner
+    gate_device = reference_devices(sizes.reference)[MIRRORED[sizes.reference]]
+    table = tables.table(gate_device.kind)
+    gate = by_density(table, gate_device.l, 0.7, iref / gate_device.w).vgs
+    bias = sizes.devices["mpb"]
+    drain = corner.vdd
+    for _ in range(6):
+        amps = SETTING_UNITS[setting] * gate_device.finger * by_gate(table, gate_device.l, drain, gate).id_w
+        drain = corner.vdd - diode(tables.pmos, bias.l, amps, bias.w).vgs
+    return amps
+
+
+def size(folder, kind="vgsr"):
+    """Every device of the buffer and its reference, from the tables at tt (and ff_hot where stated)."""
+    corners = {corner.name: corner for corner in kit.corners()}
+    tt = Tables(corners["tt"], folder)
+    hot = Tables(corners["ff_hot"], folder)
+    devices = dict(reference_devices(kind))
+    units = reference_units(kind, tt, REFERENCE_AMPS)
+    notes = []
+
+    # currents at the default setting
+    reference = {name: reference_amps(kind, units, Tables(corner, folder)) for name, corner in corners.items()}
+    fingers = reference_devices(kind)[MIRRORED[kind]].ng
+    bias = {name: amps * SETTING_UNITS[DEFAULT_SETTING] / fingers for name, amps in reference.items()}
+    branch = {name: amps * TAIL_RATIO / 2 for name, amps in bias.items()}
+    output = {name: amps * OUTPUT_RATIO for name, amps in bias.items()}
+
+    # reference support: compensation of rb, start-up, enable
+    devices.update(mrc=Device("nmos", 4.0, 4.0), ms1=Device("pmos", 0.15, 4.0), ms2=Device("pmos", 1.0, BIAS_L),
+                   ms3=Device("nmos", 0.15, SWITCH_L), ms4=Device("nmos", 1.0, 1.0),
+                   me1=Device("pmos", 0.3, SWITCH_L), me2=Device("nmos", 0.15, SWITCH_L),
+                   me3=Device("pmos", 0.3, SWITCH_L))
+
+    # mirror array: each unit is one finger of the reference device, so a unit carries half its current
+    leg = reference_devices(kind)[MIRRORED[kind]]
+    leg_unit = Device(leg.kind, leg.finger, leg.l)
+    for index, count in enumerate((SETTING_UNITS[0], 1, 2)):
+        devices[f"ma{index}"] = Device(leg_unit.kind, leg_unit.w * count, leg_unit.l, count)
+        devices[f"mw{index}"] = Device("nmos", 0.5, SWITCH_L)
+
+    # bias line: one-micron PMOS fingers, tail and loads in whole fingers
+    finger = Device("pmos", 1.0, BIAS_L)
+    devices["mpb"] = finger
+    devices["mt"] = Device("pmos", finger.w * TAIL_RATIO, BIAS_L, TAIL_RATIO)
+    devices["ml"] = Device("pmos", finger.w * OUTPUT_RATIO, BIAS_L, OUTPUT_RATIO)
+    devices["mcp"] = Device("pmos", finger.w * CASCODE_RATIO, BIAS_L)
+    devices["mrp"] = Device("pmos", finger.w * OUTPUT_RATIO / PARK_DIVIDER, BIAS_L, OUTPUT_RATIO // PARK_DIVIDER)
+
+    # input pair: two widest fingers a side, length for the plan's gate area
+    pair_finger = tech.rule_um("pmos_maxW")
+    pair_l = min(length for length in gmid.LENGTHS_UM if 2 * pair_finger * length >= PAIR_AREA_UM2)
+    for side in ("a", "b"):
+        for index in (1, 2):
+            devices[f"m1{side}{index}"] = Device("pmos", pair_finger, pair_l)
+
+    # NMOS loads and mirrors: the widest whose VGS at ff_hot keeps a margin over the bound
+    load_density = by_gate(hot.nmos, LOAD_L, BOUND["load_vgs"] + LOAD_VGS_MARGIN,
+                           BOUND["load_vgs"] + LOAD_VGS_MARGIN).id_w
+    load_w = width_for_density(branch["ff_hot"], load_density, 0.1)
+    for name in ("m3", "m4", "m5", "m6"):
+        devices[name] = Device("nmos", load_w, LOAD_L)
+
+    # PMOS mirror in moderate inversion, which keeps its share of the offset small
+    pmos_row = tt.pmos.by_gm_id(PMOS_MIRROR_L, 0.3, PMOS_MIRROR_GM_ID)
+    pmos_w = width_for_density(branch["tt"], pmos_row.id_w, 0.1)
+    devices["m7"] = Device("pmos", pmos_w, PMOS_MIRROR_L)
+    devices["m8"] = Device("pmos", pmos_w, PMOS_MIRROR_L)
+
+    # cascodes in weak inversion, and the stacked replica that lifts their sources above the loads
+    cascode_row = tt.nmos.by_gm_id(CASCODE_L, 0.2, CASCODE_GM_ID)
+    cascode_w = width_for_density(branch["tt"], cascode_row.id_w, 0.1)
+    devices["m5c"] = Device("nmos", cascode_w, CASCODE_L)
+    devices["m6c"] = Device("nmos", cascode_w, CASCODE_L)
+    replica_amps = bias["tt"] * CASCODE_RATIO
+    devices["mcb1"] = Device("nmos", round(load_w * replica_amps / branch["tt"], 2), LOAD_L)
+    target = by_density(tt.nmos, CASCODE_L, 0.2, branch["tt"] / cascode_w).vgs + CASCODE_LIFT
+    for length in (value for value in gmid.LENGTHS_UM if value >= CASCODE_L):
+        width = width_for_density(replica_amps, by_gate(tt.nmos, length, target, target).id_w)
+        if width >= REPLICA_MIN_W:
+            break
+    devices["mcb2"] = Device("nmos", width, length)
+
+    # output device: VGS at ff_hot far enough above the load's for the cascode under o1
+    load_vgs_hot = diode(hot.nmos, LOAD_L, branch["ff_hot"], load_w).vgs
+    out_vgs = load_vgs_hot + OUTPUT_VGS_ABOVE_LOAD
+    out_w = width_for_density(output["ff_hot"], by_gate(hot.nmos, OUTPUT_L, 0.47, out_vgs).id_w, 0.005)
+    devices["mo"] = Device("nmos", out_w, OUTPUT_L)
+    devices["mrd"] = Device("nmos", round(out_w / PARK_DIVIDER, 2), OUTPUT_L)
+
+    # switches and logic at the kit's minimum length
+    devices.update(logic_n=Device("nmos", 0.15, SWITCH_L), logic_p=Device("pmos", 0.3, SWITCH_L),
+                   mls=Device("pmos", 1.0, SWITCH_L), mz=Device("nmos", 1.0, SWITCH_L),
+                   mps=Device("nmos", 0.5, SWITCH_L), mpsp=Device("pmos", 0.5, SWITCH_L),
+                   mrs=Device("pmos", 0.3, SWITCH_L),
+                   tree=Device("nmos", *TREE_SWITCH))
+
+    # compensation: one ladder strip for Rz, a near-square MIM for Cc
+    width = 50.0
+    length = round((COMPENSATION_FARADS / kit.cmim_per_um2("typ")) / width, 0)
+    capacitors = {"cc": {"w": width, "l": length}}
+    resistors = {"rr": {"units": units, "w": STRIP[0], "l": STRIP[1]},
+                 "rz": {"units": 1, "w": STRIP[0], "l": STRIP[1]}}
+    return Sizes(kind, devices, resistors, capacitors, notes)
+
+
+# Operating point estimate
+
+@dataclass
+class Point:
+    corner: object
+    setting: int
+    code: int
+    values: dict
+
+
+def estimate(sizes, tables, setting=DEFAULT_SETTING, code=8):
+    """Node voltages, currents, small-signal figures and capacitances of the follower at one code."""
+    corner = tables.corner
+    d = sizes.devices
+    v = {}
+    v["lsb"] = corner.vref / LSB_CODES
+    v["vin"] = code * v["lsb"]
+    v["iref"] = reference_amps(sizes.reference, sizes.resistors["rr"]["units"], tables)
+    v["ib"] = bias_amps(sizes, tables, v["iref"], setting)
+    v["it"] = v["ib"] * TAIL_RATIO
+    v["i1"] = v["it"] / 2
+    v["i2"] = v["ib"] * OUTPUT_RATIO
+    v["ic"] = v["ib"] * CASCODE_RATIO
+
+    # first stage
+    load = diode(tables.nmos, d["m3"].l, v["i1"], d["m3"].w)
+    v["vload"] = load.vgs
+    v["gm_load"] = load.gm_id * v["i1"]
+    replica_low = diode(tables.nmos, d["mcb1"].l, v["ic"], d["mcb1"].w)
+    replica_high = diode(tables.nmos, d["mcb2"].l, v["ic"], d["mcb2"].w)
+    v["vcas"] = replica_low.vgs + replica_high.vgs
+    cascode = by_density(tables.nmos, d["m5c"].l, 0.2, v["i1"] / d["m5c"].w)
+    v["vmirror"] = v["vcas"] - cascode.vgs
+    v["gm_cascode"] = cascode.gm_id * v["i1"]
+    pmos_mirror = diode(tables.pmos, d["m7"].l, v["i1"], d["m7"].w)
+    v["vsg7"] = pmos_mirror.vgs
+    v["gm7"] = pmos_mirror.gm_id * v["i1"]
+
+    pair_w = d["m1a1"].w + d["m1a2"].w
+    pair = by_density(tables.pmos, d["m1a1"].l, 0.3, v["i1"] / pair_w)
+
+    # the pair's n-well is on vdd, so its source sits above the zero-bias figure
+    vsg = pair.vgs
+    for _ in range(6):
+        body = corner.vdd - (v["vin"] + vsg)
+        vsg = pair.vgs + pair.gmb_gm * body * 0.5
+    v["vsg_pair"] = vsg
+    v["vcs"] = v["vin"] + vsg
+    v["gm1"] = pair.gm_id * v["i1"]
+    v["gm_id_pair"] = pair.gm_id
+
+    # second stage
+    vout = max(v["vin"], 0.03)
+    out = by_density(tables.nmos, d["mo"].l, vout, v["i2"] / d["mo"].w)
+    v["vo1"] = out.vgs
+    v["gm_out"] = out.gm_id * v["i2"]
+    v["gds_out"] = v["gm_out"] / out.gm_gds
+    output_load = by_density(tables.pmos, d["ml"].l, corner.vdd - vout, v["ib"] / d["mpb"].w)
+    v["gds_load"] = output_load.gm_id * v["i2"] / output_load.gm_gds
+
+    # output resistance of o1: PMOS mirror against the cascoded NMOS mirror
+    m8 = by_density(tables.pmos, d["m8"].l, corner.vdd - v["vo1"], v["i1"] / d["m8"].w)
+    m6 = by_density(tables.nmos, d["m6"].l, v["vmirror"], v["i1"] / d["m6"].w)
+    m6c = by_density(tables.nmos, d["m6c"].l, max(v["vo1"] - v["vmirror"], 0.03), v["i1"] / d["m6c"].w)
+    m5 = by_density(tables.nmos, d["m5"].l, v["vmirror"], v["i1"] / d["m5"].w)
+    v["gds8"] = m8.gm_id * v["i1"] / m8.gm_gds
+    v["gds6"] = m6.gm_id * v["i1"] / m6.gm_gds
+    v["gds5"] = m5.gm_id * v["i1"] / m5.gm_gds
+    gds6c = m6c.gm_id * v["i1"] / m6c.gm_gds
+    v["r1"] = 1 / (v["gds8"] + v["gds6"] * gds6c / (m6c.gm_id * v["i1"]))
+    v["r2"] = 1 / (v["gds_out"] + v["gds_load"])
+    v["a1"] = v["gm1"] * v["r1"]
+    v["a2"] = v["gm_out"] * v["r2"]
+    v["a0"] = v["a1"] * v["a2"]
+
+    # systematic offset from the drain voltages that differ between mirror halves
+    excess_up = v["gds5"] * (v["vmirror"] - v["vload"]) + v["gds8"] * ((corner.vdd - v["vo1"]) - v["vsg7"])
+    excess_down = v["gds6"] * (v["vmirror"] - v["vload"])
+    v["offset"] = -(excess_up - excess_down) / v["gm1"] - v["vin"] / v["a0"]
+
+    # capacitances at the first stage's inner nodes and at o1
+    def gate(name, row):
+        return row.cgg_w * d[name].w
+
+    def drain(name, row):
+        return (row.cjd_w + row.cgdo_w) * d[name].w
+
+    pair_drain = by_density(tables.pmos, d["m1a1"].l, max(v["vcs"] - v["vload"], 0.03), v["i1"] / pair_w)
+    v["c_da"] = 2 * gate("m3", load) + pair_drain.cjd_w * pair_w + drain("m3", load)
+    v["c_db"] = v["c_da"]
+    v["c_dm"] = drain("m5", m5) + gate("m5c", cascode) * 2 / 3
+    v["c_dn"] = drain("m6", m6) + gate("m6c", cascode) * 2 / 3
+    v["c_pm"] = 2 * gate("m7", pmos_mirror) + drain("m7", pmos_mirror) + drain("m5c", cascode)
+    v["c1"] = drain("m8", m8) + drain("m6c", m6c) + gate("mo", out) + drain("mps", m6c)
+    v["cl"] = CLOAD + drain("mo", out) + drain("mz", out)
+    v["cc"] = kit.cmim_farads(sizes.capacitors["cc"]["w"], sizes.capacitors["cc"]["l"], corner.cap)
+    v["rz"] = sizes.resistors["rz"]["units"] * kit.rppd(corner.res).ohms(*STRIP, corner.temp)
+    return Point(corner, setting, code, v)
+
+
+def loop_gain(v, frequency):
+    """Follower loop gain of the two-stage model: mirror poles in the first stage, Miller Cc with Rz."""
+    s = 2j * math.pi * frequency
+    direct = 1 / ((1 + s * v["c_db"] / v["gm_load"]) * (1 + s * v["c_dn"] / v["gm_cascode"]))
+    mirrored = 1 / ((1 + s * v["c_da"] / v["gm_load"]) * (1 + s * v["c_dm"] / v["gm_cascode"])
+                    * (1 + s * v["c_pm"] / v["gm7"]))
+    gm = v["gm1"] * (direct + mirrored) / 2
+    coupling = 1 / (v["rz"] + 1 / (s * v["cc"]))
+
+    # node equations of o1 and out for a unit differential input
+    a11 = 1 / v["r1"] + s * v["c1"] + coupling
+    a12 = -coupling
+    a21 = v["gm_out"] - coupling
+    a22 = 1 / v["r2"] + s * v["cl"] + coupling
+    determinant = a11 * a22 - a12 * a21
+    vo1 = (-gm * a22) / determinant
+    return -(a21 * vo1) / a22
+
+
+def phase_margin(v):
+    """Unity-gain frequency and phase margin of the model, phase followed continuously from 1 Hz."""
+    frequencies = [10 ** (exponent / 50) for exponent in range(0, 451)]
+    previous = loop_gain(v, frequencies[0])
+    phase = math.degrees(cmath.phase(previous))
+    for frequency in frequencies[1:]:
+        gain = loop_gain(v, frequency)
+        step = math.degrees(cmath.phase(gain / previous))
+        if abs(gain) < 1 <= abs(previous):
+            low, high, base = frequency / 10 ** (1 / 50), frequency, phase
+            for _ in range(40):
+                middle = math.sqrt(low * high)
+                if abs(loop_gain(v, middle)) >= 1:
+                    low = middle
+                else:
+                    high = middle
+            crossing = math.sqrt(low * high)
+            angle = base + math.degrees(cmath.phase(loop_gain(v, crossing) / previous))
+            return crossing, 180 + angle
+        phase += step
+        previous = gain
+    raise SizingError("the model's loop gain never falls through 1")
+
+
+# Figures of the plan's bounds
+
+def settling_us(v):
+    """Slew from code 0 to code 15 at It/Cc, then linear settling to 0.5 LSB at the closed-loop bandwidth."""
+    step = 15 * v["lsb"]
+    linear = min(step, v["it"] / v["gm1"])
+    slew = (step - linear) * v["cc"] / v["it"]
+    tau = v["cc"] / v["gm1"]
+    return (slew + tau * math.log(linear / (0.5 * v["lsb"]))) * 1e6
+
+
+def leakage(table, device, vds):
+    return by_gate(table, device.l, vds, 0.0).id_w * device.w
+
+
+def supply_ua(sizes, tables, v):
+    """Every branch at code 15 and the leakage of the devices that are off there."""
+    corner = tables.corner
+    d = sizes.devices
+    branches = {
+        "reference core, two branches": 2 * v["iref"],
+        "bias diode": v["ib"],
+        "first-stage tail": v["it"],
+        "first-stage mirror branches, two": 2 * v["i1"],
+        "cascode gate replica": v["ic"],
+        "second stage": v["i2"],
+        "ladder": corner.vref / (LADDER_UNITS * kit.rppd(corner.res).ohms(*STRIP, corner.temp)),
+    }
+    off = (("mz", v["vin"]), ("mps", abs(v["vo1"] - 0.1)), ("mrs", corner.vdd), ("me1", corner.vdd - 0.4),
+           ("me2", 0.7), ("me3", corner.vdd - 0.5), ("ms3", corner.vdd))
+    leak = sum(leakage(tables.table(d[name].kind), d[name], vds) for name, vds in off)
+
+    # five static gates, each with one minimum device off across the supply
+    gate = Device("nmos", 0.15, SWITCH_L)
+    leak += 5 * leakage(tables.nmos, gate, corner.vdd)
+    branches["leakage of off devices"] = leak
+    return {name: amps * 1e6 for name, amps in branches.items()}
+
+
+def out_code0_mv(sizes, tables):
+    corner = tables.corner
+    d = sizes.devices
+    leak = leakage(tables.pmos, d["mls"], corner.vdd)
+    switch = by_gate(tables.nmos, d["mz"].l, 0.03, corner.vdd)
+    ohms = 0.03 / (switch.id_w * d["mz"].w)
+    return leak * ohms * 1e3
+
+
+def mirror_drains(sizes, tables):
+    """Drain-source voltage of every mirror device at its worst code, default setting."""
+    corner = tables.corner
+    low = estimate(sizes, tables, code=1).values
+    high = estimate(sizes, tables, code=15).values
+    park = diode(tables.nmos, sizes.devices["mrd"].l, high["i2"] / PARK_DIVIDER, sizes.devices["mrd"].w).vgs
+    return {
+        "m3, m4 (load diodes)": high["vload"],
+        "m5, m6 (cascoded mirrors)": min(low["vmirror"], high["vmirror"]),
+        "m7 (PMOS diode)": high["vsg7"],
+        "m8 (PMOS mirror, code 1 or the parked o1)": corner.vdd - max(low["vo1"], park),
+        "mt (tail, code 15)": corner.vdd - high["vcs"],
+        "ml (output load, code 15)": corner.vdd - 15 * high["lsb"],
+    }
+
+
+def tree_leak_lsb(sizes, tables, code):
+    """Error at dac from the off tree switches that touch the selected path, through the tap's resistance."""
+    corner = tables.corner
+    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
+    switch = sizes.devices["tree"]
+    lsb = corner.vref / LSB_CODES
+    thevenin = unit * code * (LADDER_UNITS - code) / LADDER_UNITS
+    current = 0.0
+    for level in range(4):
+        span = 1 << level
+
+        # the sibling branch at this level sits span LSB above or below the selected one
+        sign = -1 if (code >> level) & 1 == 0 else 1
+        current += sign * leakage(tables.nmos, switch, span * lsb)
+    return abs(current) * thevenin / lsb
+
+
+def noise_budget(sizes, tables, v):
+    """Output density squared at 100 kHz, code 8, by source: ladder tap, tree switches, buffer devices."""
+    corner = tables.corner
+    d = sizes.devices
+    four_kt = 4 * kit.BOLTZMANN * corner.kelvin
+    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
+    tap = unit * 8 * 8 / LADDER_UNITS
+    switch = by_gate(tables.nmos, d["tree"].l, 0.03, corner.vdd - 0.25)
+    switch_ohms = 0.03 / (switch.id_w * d["tree"].w)
+    budget = {"ladder tap": four_kt * tap, "four tree switches": four_kt * 4 * switch_ohms}
+
+    # shot-like drain noise 2 q I of the eight devices whose current reaches o1, over gm1
+    gm1 = v["gm1"]
+    budget["buffer, white"] = 8 * 2 * kit.CHARGE * v["i1"] / gm1 ** 2
+
+    # flicker, per device from the table's 1 um figure, referred by gm over gm1
+    pair_w = d["m1a1"].w + d["m1a2"].w
+    pair = by_density(tables.pmos, d["m1a1"].l, 0.3, v["i1"] / pair_w)
+    load = diode(tables.nmos, d["m3"].l, v["i1"], d["m3"].w)
+    pmos_mirror = diode(tables.pmos, d["m7"].l, v["i1"], d["m7"].w)
+    flicker = 0.0
+    for row, width, gain, count in ((pair, pair_w, 1.0, 2), (load, d["m3"].w, v["gm_load"] / gm1, 4),
+                                    (pmos_mirror, d["m7"].w, v["gm7"] / gm1, 2)):
+        flicker += count * (row.vn_flicker_100k * 1e-9) ** 2 / width * gain ** 2
+    budget["buffer, flicker"] = flicker
+    return budget
+
+
+def noise_nv(sizes, tables, v):
+    return math.sqrt(sum(noise_budget(sizes, tables, v).values())) * 1e9
+
+
+def offset_sigma_mv(sizes, v):
+    """Input-referred sigma from the kit's threshold and current-factor mismatch of the eight matched devices."""
+    d = sizes.devices
+    pair_w = d["m1a1"].w + d["m1a2"].w
+    terms = [2 * kit.sigma_vth("pmos", pair_w, d["m1a1"].l) ** 2,
+             2 * (kit.sigma_beta("pmos", pair_w, d["m1a1"].l) / v["gm_id_pair"]) ** 2]
+    for name, device, gm in (("m3", "nmos", v["gm_load"]), ("m4", "nmos", v["gm_load"]),
+                             ("m5", "nmos", v["gm_load"]), ("m6", "nmos", v["gm_load"]),
+                             ("m7", "pmos", v["gm7"]), ("m8", "pmos", v["gm7"])):
+        ratio = gm / v["gm1"]
+        terms.append((kit.sigma_vth(device, d[name].w, d[name].l) * ratio) ** 2)
+        terms.append((kit.sigma_beta(device, d[name].w, d[name].l) * v["i1"] / v["gm1"]) ** 2)
+    return math.sqrt(sum(terms)) * 1e3
+
+
+def halved_finger_shift_mv(sizes, tables, v):
+    """Offset after one input-pair finger is drawn at half width: both sides carry I1 on unequal widths."""
+    d = sizes.devices
+    full = d["m1a1"].w + d["m1a2"].w
+    halved = d["m1a1"].w / 2 + d["m1a2"].w
+    l_um = d["m1a1"].l
+    return (by_density(tables.pmos, l_um, 0.3, v["i1"] / halved).vgs
+            - by_density(tables.pmos, l_um, 0.3, v["i1"] / full).vgs) * 1e3
+
+
+# Bounds
+
+@dataclass
+class Bound:
+    name: str
+    corner: str
+    value: float
+    limit: float
+    sense: str
+    unit: str
+    where: str = ""
+
+    @property
+    def margin(self):
+        return self.limit - self.value if self.sense == "max" else self.value - self.limit
+
+    @property
+    def met(self):
+        return self.margin >= 0
+
+
+def worst(bounds):
+    """The bound with the least margin; the first of equals."""
+    if not bounds:
+        raise SizingError("no bound to pick from")
+    chosen = bounds[0]
+    for bound in bounds[1:]:
+        if bound.margin < chosen.margin:
+            chosen = bound
+    return chosen
+
+
+def bounds(sizes, folder):
+    found = []
+    for corner in kit.corners():
+        tables = Tables(corner, folder)
+        name = corner.name
+        points = {code: estimate(sizes, tables, code=code).values for code in range(1, 16)}
+        v8, v15 = points[8], points[15]
+        ut4 = BOUND["mirror_ut"] * corner.thermal_voltage
+
+        # the plan binds settling at ss_cold and supply at ff_hot; elsewhere the specification's limits stand
+        settle_limit = BOUND["settling_us"] if name == "ss_cold" else BOUND["settling_spec_us"]
+        supply_limit = BOUND["supply_ua"] if name == "ff_hot" else BOUND["supply_spec_ua"]
+        found.append(Bound("settling from code 0", name, settling_us(v15), settle_limit, "max", "us"))
+        found.append(Bound("supply current", name, sum(supply_ua(sizes, tables, v15).values()), supply_limit,
+                           "max", "uA"))
+        found.append(Bound("out at code 0", name, out_code0_mv(sizes, tables), BOUND["out_code0_mv"], "max", "mV"))
+        leak = leakage(tables.nmos, sizes.devices["mo"], 0.469)
+        found.append(Bound("output-device leakage over I2", name, leak / v15["i2"], BOUND["leak_fraction"],
+                           "max", ""))
+        for device, volts in mirror_drains(sizes, tables).items():
+            found.append(Bound("mirror drain voltage", name, volts, ut4, "min", "V", device))
+        found.append(Bound("load diode VGS", name, v15["vload"], BOUND["load_vgs"], "min", "V"))
+        gains = {code: 20 * math.log10(points[code]["a0"]) for code in range(2, 16)}
+        code = min(gains, key=gains.get)
+        found.append(Bound("open-loop gain, codes 2 to 15", name, gains[code], BOUND["gain_db"], "min", "dB",
+                           f"code {code}"))
+        for code, limit in ((1, BOUND["offset_code1_mv"]), (8, BOUND["offset_mv"]), (15, BOUND["offset_mv"])):
+            found.append(Bound("systematic offset", name, abs(points[code]["offset"]) * 1e3, limit, "max", "mV",
+                               f"code {code}, {points[code]['offset'] * 1e3:+.2f} mV"))
+        sigma = offset_sigma_mv(sizes, v8)
+        found.append(Bound("offset sigma", name, sigma, BOUND["sigma_mv"], "max", "mV"))
+        largest = max(abs(points[code]["offset"]) * 1e3 for code in (1, 8, 15))
+        found.append(Bound("3.7 sigma plus systematic", name, 3.7 * sigma + largest, BOUND["offset_total_mv"],
+                           "max", "mV"))
+        for setting in range(len(SETTING_UNITS)):
+            margins = []
+            for code in (1, 8, 15):
+                point = estimate(sizes, tables, setting=setting, code=code).values
+                try:
+                    margins.append((phase_margin(point)[1], f"code {code}"))
+                except SizingError:
+                    margins.append((math.nan, f"code {code}: the model's loop gain stays under 1"))
+            failed = [entry for entry in margins if math.isnan(entry[0])]
+            least, where = failed[0] if failed else min(margins)
+            found.append(Bound("phase margin", name, least, BOUND["pm_deg"], "min", "deg",
+                               f"ib = {setting}, {where}"))
+        found.append(Bound("noise at 100 kHz, code 8", name, noise_nv(sizes, tables, v8), BOUND["noise_nv"],
+                           "max", "nV/rtHz"))
+        for code in (1, 2, 4, 8):
+            found.append(Bound("tree switch leakage", name, tree_leak_lsb(sizes, tables, code),
+                               BOUND["switch_leak_lsb"], "max", "LSB", f"code {code}"))
+        shift = halved_finger_shift_mv(sizes, tables, v8)
+        found.append(Bound("offset with one pair finger halved", name, abs(shift + v8["offset"] * 1e3),
+                           BOUND["offset_total_mv"], "min", "mV", f"shift {shift:+.1f} mV"))
+    return found
+
+
+# Reference choice
+
+def compare_references(folder):
+    """Supply at ff_hot and settling at ss_cold with either reference, both set to the same current at tt."""
+    results = {}
+    for kind in ("vgsr", "ptat"):
+        sizes = size(folder, kind)
+        hot = Tables(kit.corner("ff_hot"), folder)
+        cold = Tables(kit.corner("ss_cold"), folder)
+        v_hot = estimate(sizes, hot, code=15).values
+        v_cold = estimate(sizes, cold, code=15).values
+        supply = Bound("supply current", "ff_hot", sum(supply_ua(sizes, hot, v_hot).values()),
+                       BOUND["supply_ua"], "max", "uA")
+        settle = Bound("settling from code 0", "ss_cold", settling_us(v_cold), BOUND["settling_us"], "max", "us")
+        currents = {corner.name: reference_amps(kind, sizes.resistors["rr"]["units"], Tables(corner, folder))
+                    for corner in kit.corners()}
+        results[kind] = {"sizes": sizes, "supply": supply, "settling": settle, "currents": currents,
+                         "worse": worst([supply, settle])}
+    return results
+
+
+def choose_reference(results):
+    """The reference whose worse margin of the two first checks is the larger; the first of equals."""
+    names = list(results)
+    chosen = names[0]
+    for name in names[1:]:
+        if results[name]["worse"].margin > results[chosen]["worse"].margin:
+            chosen = name
+    return chosen
+
+
+# Output
+
+def toml_text(sizes):
+    lines = [f"# generated by {GENERATOR} from the gm/ID tables; make sizing writes it again",
+             f'reference = "{sizes.reference}"', ""]
+    for name, device in sizes.devices.items():
+        kind = "nmos" if device.kind == "narrow" else device.kind
+        lines += [f"[device.{name}]", f'kind = "{kind}"', f"w = {device.w:.4g}", f"l = {device.l:.4g}",
+                  f"ng = {device.ng}", ""]
+    for name, resistor in sizes.resistors.items():
+        lines += [f"[resistor.{name}]"] + [f"{key} = {value:g}" for key, value in resistor.items()] + [""]
+    for name, capacitor in sizes.capacitors.items():
+        lines += [f"[capacitor.{name}]"] + [f"{key} = {value:g}" for key, value in capacitor.items()] + [""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default="build/gmid", type=Path)
+    parser.add_argument("--sizes", default=SIZES, type=Path)
+    parser.add_argument("--report", default=REPORT, type=Path)
+    args = parser.parse_args(argv)
+
+    from jonlay.sizing import report
+
+    results = compare_references(args.tables)
+    chosen = choose_reference(results)
+    sizes = results[chosen]["sizes"]
+    found = bounds(sizes, args.tables)
+    args.sizes.write_text(toml_text(sizes))
+    args.report.write_text(report.markdown(sizes, found, results, chosen, args.tables))
+    unmet = [bound for bound in found if not bound.met]
+    for bound in unmet:
+        print(f"unmet: {bound.name} at {bound.corner} {bound.where}: {bound.value:.3g} {bound.unit} "
+              f"against {bound.limit:g}")
+    print(f"{args.sizes}: {len(sizes.devices)} devices; {args.report}: {len(found)} bounds, {len(unmet)} unmet")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

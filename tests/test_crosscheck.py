@@ -1,0 +1,122 @@
+"""The sizing model's figures against ngspice runs of the buffer schematic, one point of each kind."""
+
+import math
+from pathlib import Path
+
+import pytest
+
+from jonlay.blocks import buffer as schematic
+from jonlay.sizing import benchrun, buffer, kit
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "gmid"
+CASES = Path(__file__).parent / "cases" / "crosscheck"
+BENCHES = ROOT / "benches"
+
+
+@pytest.fixture(scope="module")
+def sizes():
+    if not (TABLES / ".done").is_file():
+        pytest.fail("build/gmid holds no tables; make tables writes them")
+    return buffer.size(TABLES)
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return schematic.buffer().spice
+
+
+def model(sizes, corner, code=8, setting=buffer.DEFAULT_SETTING):
+    tables = buffer.Tables(kit.corner(corner), TABLES)
+    return tables, buffer.estimate(sizes, tables, setting=setting, code=code).values
+
+
+def test_loop_gain_against_the_loop_bench(tmp_path, sizes, netlist):
+    """Unity-gain frequency, margin and gain of the model against benches/loop.sp at tt, code 8."""
+    _tables, point = model(sizes, "tt")
+    ugf, margin = buffer.phase_margin(point)
+    bench = benchrun.run_bench(BENCHES / "loop.sp", netlist, "tt", {"cload": "2p", "ib": 1}, tmp_path)
+    assert ugf == pytest.approx(bench["ugf_8_hz"], rel=0.3)
+    assert margin == pytest.approx(bench["pm_8"], abs=10)
+    assert 20 * math.log10(point["a0"]) == pytest.approx(bench["a0_8_db"], abs=6)
+
+
+def test_operating_point_against_ngspice(tmp_path, sizes, netlist):
+    """gm of the pair, a load and the output device, node voltages and supply current at tt, code 8."""
+    tables, point = model(sizes, "tt")
+    found = benchrun.run_bench(CASES / "follower_op.sp", netlist, "tt", {}, tmp_path)
+    assert point["gm1"] == pytest.approx(found["gm1"], rel=0.15)
+    assert point["gm_load"] == pytest.approx(found["gm_load"], rel=0.15)
+    assert point["gm_out"] == pytest.approx(found["gm_out"], rel=0.25)
+    assert point["vload"] == pytest.approx(found["vload"], abs=0.03)
+    assert point["vo1"] == pytest.approx(found["vo1"], abs=0.05)
+
+    # the supply model adds the ladder's current from vref, which this run has no ladder for
+    supply = buffer.supply_ua(sizes, tables, point)
+    assert sum(supply.values()) - supply["ladder"] == pytest.approx(found["idd"] * 1e6, rel=0.1)
+
+
+def test_systematic_offset_against_ngspice(tmp_path, sizes, netlist):
+    """Sign and size of the model's offset at ff_hot, code 8, where it is largest."""
+    _tables, point = model(sizes, "ff_hot")
+    found = benchrun.run_bench(CASES / "follower_op.sp", netlist, "ff_hot", {}, tmp_path)
+    assert point["offset"] * found["offset"] > 0
+    assert 0.5 < point["offset"] / found["offset"] < 2
+
+
+def test_settling_against_the_step_bench(tmp_path, sizes, netlist):
+    _tables, point = model(sizes, "ss_cold", code=15)
+    bench = benchrun.run_bench(BENCHES / "step.sp", netlist, "ss_cold", {"cload": "2p"}, tmp_path)
+    assert buffer.settling_us(point) == pytest.approx(bench["t_settle"], rel=0.25)
+
+
+def test_offset_sigma_against_forty_samples(tmp_path, sizes, netlist):
+    _tables, point = model(sizes, "tt")
+    samples = benchrun.run_samples(BENCHES / "offset.sp", netlist, "tt", {}, tmp_path, 40)
+    values = [sample["vos_8"] for sample in samples]
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    assert buffer.offset_sigma_mv(sizes, point) == pytest.approx(sigma, rel=0.35)
+
+
+def test_halved_pair_finger_against_ngspice(tmp_path, sizes, netlist):
+    _tables, point = model(sizes, "tt")
+    finger = sizes.devices["m1a1"].w
+    line = next(line for line in netlist.splitlines() if line.startswith("Xm1a1 "))
+    halved = netlist.replace(line, line.replace(f"w={finger:g}u", f"w={finger / 2:g}u"))
+    assert halved != netlist
+    clean = benchrun.run_bench(CASES / "follower_op.sp", netlist, "tt", {}, tmp_path / "clean")
+    patched = benchrun.run_bench(CASES / "follower_op.sp", halved, "tt", {}, tmp_path / "halved")
+    shift = (patched["offset"] - clean["offset"]) * 1e3
+    assert buffer.halved_finger_shift_mv(sizes, buffer.Tables(kit.corner("tt"), TABLES), point) == \
+        pytest.approx(shift, rel=0.2)
+
+
+def test_buffer_noise_against_a_noise_run(tmp_path, sizes, netlist):
+    """The buffer's own part of the noise budget at ss_hot against .noise with the ladder left out."""
+    tables, point = model(sizes, "ss_hot")
+    budget = buffer.noise_budget(sizes, tables, point)
+    own = math.sqrt(budget["buffer, white"] + budget["buffer, flicker"]) * 1e9
+    found = benchrun.run_bench(CASES / "noise.sp", netlist, "ss_hot", {"cload": "2p"}, tmp_path)
+    assert own == pytest.approx(found["density"], rel=0.3)
+
+
+def test_leakage_against_ngspice(tmp_path, sizes):
+    """The tables' off current at ff_hot, as the tree-switch and output-device bounds read it.
+
+    The tables are swept at 2 um, and the 0.6 um output device leaks about 14 % less per um there.
+    """
+    tables = buffer.Tables(kit.corner("ff_hot"), TABLES)
+    device = sizes.devices["mo"]
+    found = benchrun.run_bench(CASES / "leakage.sp", "", "ff_hot",
+                               {"width": device.w, "length": device.l, "vds": 0.469}, tmp_path)
+    assert buffer.leakage(tables.nmos, device, 0.469) / device.w == pytest.approx(found["id_w"], rel=0.25)
+
+
+def test_out_at_code_0_against_ngspice(tmp_path, sizes, netlist):
+    """Both far under the bound; the model counts the load switch's leakage through the out switch only."""
+    tables = buffer.Tables(kit.corner("ff_hot"), TABLES)
+    found = benchrun.run_bench(CASES / "code0.sp", netlist, "ff_hot", {}, tmp_path)
+    estimate = buffer.out_code0_mv(sizes, tables)
+    assert abs(found["out_mv"]) < buffer.BOUND["out_code0_mv"] / 10
+    assert estimate < buffer.BOUND["out_code0_mv"] / 10

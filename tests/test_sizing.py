@@ -1,0 +1,168 @@
+import math
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jonlay.sizing import buffer, gmid, kit, report
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "gmid"
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def tables():
+    if not (TABLES / ".done").is_file():
+        pytest.fail("build/gmid holds no tables; make tables writes them")
+    return TABLES
+
+
+@pytest.fixture(scope="module")
+def sizes(tables):
+    return buffer.size(tables)
+
+
+# Bounds and picks
+
+@pytest.mark.parametrize("sense, value, met", [
+    ("max", 4.001, False), ("max", 3.999, True), ("min", 54.999, False), ("min", 55.001, True),
+])
+def test_bound_just_past_and_just_within_its_limit(sense, value, met):
+    limit = 4.0 if sense == "max" else 55.0
+    assert buffer.Bound("x", "tt", value, limit, sense, "").met is met
+
+
+def test_bound_that_could_not_be_computed_is_not_met():
+    assert not buffer.Bound("phase margin", "tt", math.nan, 55.0, "min", "deg").met
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_bound_in_either_order(order):
+    bounds = [buffer.Bound("a", "tt", 3.0, 4.0, "max", "us"), buffer.Bound("b", "ss_cold", 60.0, 55.0, "min", "deg")]
+    picked = buffer.worst([bounds[index] for index in order])
+    assert picked.name == "a"
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(buffer.SizingError):
+        buffer.worst([])
+
+
+@pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
+def test_reference_with_the_larger_worse_margin_is_chosen(order):
+    results = {"first": {"worse": buffer.Bound("s", "ff_hot", 6.0, 6.5, "max", "uA")},
+               "second": {"worse": buffer.Bound("t", "ss_cold", 3.0, 4.0, "max", "us")}}
+    assert buffer.choose_reference({name: results[name] for name in order}) == "second"
+
+
+# Tables
+
+def test_missing_tables_fail(tmp_path):
+    with pytest.raises(gmid.TableError, match="no such table"):
+        buffer.size(tmp_path)
+
+
+def test_garbled_table_fails(tmp_path, tables):
+    for path in tables.glob("*.csv"):
+        shutil.copy(path, tmp_path / path.name)
+    lines = (tmp_path / "nmos_ff_hot.csv").read_text().splitlines()
+    lines[40] = lines[40].replace(",", ";", 1)
+    (tmp_path / "nmos_ff_hot.csv").write_text("\n".join(lines) + "\n")
+    gmid.load.cache_clear()
+    try:
+        with pytest.raises(gmid.TableError, match=r"nmos_ff_hot\.csv:41"):
+            buffer.size(tmp_path)
+    finally:
+        gmid.load.cache_clear()
+
+
+# Kit figures against a hand calculation or a second simulation
+
+def test_chi_square_quantile_against_the_printed_table():
+    assert kit.chi2_quantile(0.05, 39) == pytest.approx(25.695, abs=0.01)
+    assert kit.chi2_quantile(0.95, 39) == pytest.approx(54.572, abs=0.03)
+    with pytest.raises(ValueError):
+        kit.chi2_quantile(0.05, 10)
+
+
+def test_cmim_against_area_and_perimeter_by_hand():
+    assert kit.cmim_farads(50, 53, "typ") == pytest.approx(1.5e-15 * 50 * 53 + 40e-18 * 2 * 103, rel=1e-6)
+    assert kit.cmim_farads(50, 53, "bcs") < kit.cmim_farads(50, 53, "typ") < kit.cmim_farads(50, 53, "wcs")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(kit.KitFileError, match="nokit_corner"):
+        kit.corner("nokit_corner")
+
+
+@pytest.mark.parametrize("temp", [-40, 125])
+def test_rppd_strip_against_ngspice(tmp_path, temp):
+    from jonlay.sizing import spice
+
+    text = spice.run(f"""* one rppd strip at {temp} C
+.lib cornerRES.lib res_wcs
+.temp {temp}
+XR1 a 0 0 rppd w=0.5u l=122.8u b=0 m=1
+V1 a 0 0.1
+.control
+set num_threads=1
+op
+let ohms = 0.1 / (-i(v1))
+echo "ohms = $&ohms"
+.endc
+.end
+""", tmp_path)
+    assert kit.rppd("wcs").ohms(0.5, 122.8, temp) == pytest.approx(spice.values(text)["ohms"], rel=1e-3)
+
+
+# Reference and sizes
+
+def test_reference_current_against_ngspice(tmp_path, tables, sizes):
+    """The table's VGS over R against an operating point of the reference core at ff_hot."""
+    from jonlay.sizing import spice
+
+    corner = kit.corner("ff_hot")
+    units = sizes.resistors["rr"]["units"]
+    resistors = "\n".join(f"XR{index} r{index} r{index + 1} 0 rppd w=0.5u l=122.8u b=0 m=1"
+                          for index in range(units))
+    text = spice.run(f"""* vgsr reference core at ff_hot
+.lib cornerMOSlv.lib mos_ff
+.lib cornerRES.lib res_bcs
+.temp {corner.temp:g}
+Vdd vdd 0 {corner.vdd:g}
+{resistors.replace(f"r{units} ", "0 ")}
+XM1 rb r0 0 0 sg13_lv_nmos w=0.3u l=10u ng=2 m=1
+XM2 rc rb r0 0 sg13_lv_nmos w=1u l=1u ng=1 m=1
+XM3 rc rc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
+XM4 rb rc vdd vdd sg13_lv_pmos w=1u l=4u ng=1 m=1
+.nodeset v(rb)=0.7 v(r0)=0.3 v(rc)=0.9
+.control
+set num_threads=1
+op
+let amps = v(r0) / {units * kit.rppd("bcs").ohms(0.5, 122.8, corner.temp):.6g}
+echo "amps = $&amps"
+.endc
+.end
+""", tmp_path)
+    simulated = spice.values(text)["amps"]
+    predicted = buffer.reference_amps("vgsr", units, buffer.Tables(corner, tables))
+    assert predicted == pytest.approx(simulated, rel=0.05)
+
+
+def test_sizes_are_drawable(sizes):
+    from jonlay import devices
+
+    for name, device in sizes.devices.items():
+        kind = "nmos" if device.kind == "narrow" else device.kind
+        devices.check(kind, {"w": device.w, "l": device.l, "ng": device.ng})
+
+
+def test_committed_sizes_and_report_follow_from_the_tables(tables):
+    """make sizing writes the same sizes file and report as those committed."""
+    results = buffer.compare_references(tables)
+    chosen = buffer.choose_reference(results)
+    sized = results[chosen]["sizes"]
+    assert buffer.toml_text(sized) == buffer.SIZES.read_text()
+    found = buffer.bounds(sized, tables)
+    assert report.markdown(sized, found, results, chosen, "build/gmid") == buffer.REPORT.read_text()

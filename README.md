@@ -2,7 +2,7 @@
 
 jonlay is a Python library of analog layout primitives for IHP SG13G2, drawn on klayout.db with the kit's own SG13_dev PCells for the devices. Its first block is the gate-bias generator of a 0.5 V push-pull PA in a 2.4 GHz body-area-network transmitter. A 4-bit rppd ladder DAC feeds a sub-threshold buffer op-amp that drives the 2 pF PA gate, and a resistor-based reference with an enable-programmable mirror biases the buffer. Everything runs on sg13_lv devices at 1.2 V.
 
-So far the library draws the rppd resistor array, the substrate guard ring and the 16-unit `ladder` cell built from both. The buffer, the switch tree and the whole `gatebias` block are not drawn yet, and signoff/pending lists every open item.
+So far the library draws the rppd resistor array, the substrate guard ring and the 16-unit `ladder` cell built from both. The buffer op-amp is sized from gm/ID tables and exists as a schematic, on which the loop, offset and step benches run at every corner. The buffer's layout, the switch tree and the whole `gatebias` block are not drawn yet, and signoff/pending lists every open item.
 
 ## Set-up and use
 
@@ -17,13 +17,24 @@ make test       # the unit tests
 
 The generators run in the pip klayout module (0.30.12), with the kit's klayout python folder on sys.path. KLayout's own `klayout -zz -r` runs the system Python 3.13, which lacks jinja2, so the build does not use it.
 
-The project imports klayout, jinja2 and psutil (the last one because the kit's PCell library imports it), with pytest for the tests. numpy and scipy are not in pyproject.toml yet, because nothing here imports them until the sizing code does.
+The project imports klayout, jinja2, numpy and psutil (the last one because the kit's PCell library imports it), with pytest for the tests.
+
+## Sizing and benches
+
+| Command | What it does |
+|---|---|
+| `make tables` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at the five corners into build/gmid (gm/ID, ID/W, gm/gds, fT, gate and drain capacitance, flicker density), and of the 0.15 um NMOS finger that the reference uses |
+| `make sizing` | sizes the buffer, its reference and the tree switches from the tables, and writes jonlay/sizing/buffer_sizes.toml and doc/sizing.md, both committed |
+| `make edges` | the code-0 edges with plus and minus 3 sigma of input offset at five corners, into doc/sizing_edges.md |
+| `signoff sim signoff/gatebias.toml BENCH --schematic` | one bench (loop, offset or step) on the buffer schematic at every corner |
+
+The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes file, and `make` writes it to build/spice/buffer.spice. Every element in it is a kit device. The benches in benches/ drive it from an ideal source where the ladder_dac cell will sit. doc/sizing.md holds the sizes, the supply, noise and offset budgets and every bound of the plan at every corner, and doc/design_review.rst says which test or run covers each finding. `make test` reads the tables and the built schematic, so it runs `make tables` and `make` first. On the 8-core development machine `make tables` took 7 s (runs of 2026-12-20).
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, which are the ladder, four resistor-array variants and two guard-ring test cells.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, which are the ladder, four resistor-array variants, two guard-ring test cells and the buffer's schematic, and the loop, offset and step benches.
 
 ## The ladder
 
@@ -55,8 +66,10 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 | jonlay/devices.py | PCell placement with parameter checks, and each device's SPICE line |
 | jonlay/draw.py | boxes, pins and vias on the grid |
 | jonlay/netlist.py | jinja2 subcircuits |
+| jonlay/sizing/ | gm/ID sweeps, the buffer sizing and its report, ngspice runs of the benches |
 | jonlay/primitives/ | resistor array and guard ring |
-| jonlay/blocks/ | the ladder and the guard-ring test cell |
+| jonlay/blocks/ | the ladder, the guard-ring test cell and the buffer's schematic |
+| benches/ | ngspice decks for signoff, and studies/ for runs outside it |
 | jonlay/cells.py | every cell that the build draws and signoff judges |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | bench rules and the design review table |
+| doc/ | bench rules, the sizing report and the design review table |

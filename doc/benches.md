@@ -1,6 +1,14 @@
 # Benches
 
-The specification benches are plain ngspice decks in benches/, one a figure family, which signoff runs on the extracted `gatebias` at every corner. None is written yet. This page holds the rules for the step and startup benches that a plain "settled to its own final value" measurement would miss, so that the decks are written to them from the start.
+The specification benches are plain ngspice decks in benches/, one a figure family, which signoff runs on the extracted `gatebias` at every corner. Three are written so far, and they run on the `buffer` schematic, driven by an ideal source in place of the ladder_dac cell, until the block has a schematic of its own.
+
+| Bench | Prints | How |
+|---|---|---|
+| loop | pm, and a0, ugf and pm at codes 1, 8 and 15 | a 0 V source with an AC stimulus in series between out and inn; the loop gain is -v(out)/v(inn), a0 is read at 10 Hz and pm is 180 degrees plus its phase where it falls through 0 dB |
+| offset | vos_abs, and vos at codes 1, 8 and 15 | operating point of the follower with inn tied to out |
+| step | t_settle, t_up, t_down and end_error | code 0 until 20 us, 15 until 40 us, then 0, with the rule below |
+
+This page also holds the rules for the step and startup benches that a plain "settled to its own final value" measurement would miss.
 
 ## End value against the code
 
