@@ -49,6 +49,23 @@ def test_worst_of_nothing_fails():
         buffer.worst([])
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_least_value_in_any_order(order):
+    entries = [(61.0, "code 2"), (60.5, "code 3"), (75.0, "code 15")]
+    assert buffer.least([entries[index] for index in order]) == (60.5, "code 3")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_value_that_could_not_be_computed_is_picked_first(order):
+    entries = [(40.0, "code 8"), (math.nan, "code 1")]
+    assert buffer.least([entries[index] for index in order])[1] == "code 1"
+
+
+def test_least_of_nothing_fails():
+    with pytest.raises(buffer.SizingError):
+        buffer.least([])
+
+
 @pytest.mark.parametrize("order", [("first", "second"), ("second", "first")])
 def test_reference_with_the_larger_worse_margin_is_chosen(order):
     results = {"first": {"worse": buffer.Bound("s", "ff_hot", 6.0, 6.5, "max", "uA")},
@@ -86,9 +103,19 @@ def test_chi_square_quantile_against_the_printed_table():
         kit.chi2_quantile(0.05, 10)
 
 
-def test_cmim_against_area_and_perimeter_by_hand():
+def test_cmim_against_its_area_and_perimeter():
     assert kit.cmim_farads(50, 53, "typ") == pytest.approx(1.5e-15 * 50 * 53 + 40e-18 * 2 * 103, rel=1e-6)
     assert kit.cmim_farads(50, 53, "bcs") < kit.cmim_farads(50, 53, "typ") < kit.cmim_farads(50, 53, "wcs")
+
+
+def test_missing_model_folder_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    kit.rppd.cache_clear()
+    try:
+        with pytest.raises(kit.KitFileError, match="does not exist"):
+            kit.rppd("nokit")
+    finally:
+        kit.rppd.cache_clear()
 
 
 def test_unknown_corner_fails():

@@ -665,6 +665,19 @@ def worst(bounds):
     return chosen
 
 
+def least(entries):
+    """The (value, label) pair of least value; a value that could not be computed (NaN) comes first."""
+    if not entries:
+        raise SizingError("no value to pick from")
+    chosen = entries[0]
+    for entry in entries[1:]:
+        if math.isnan(chosen[0]):
+            break
+        if math.isnan(entry[0]) or entry[0] < chosen[0]:
+            chosen = entry
+    return chosen
+
+
 def bounds(sizes, folder):
     found = []
     for corner in kit.corners():
@@ -687,10 +700,8 @@ def bounds(sizes, folder):
         for device, volts in mirror_drains(sizes, tables).items():
             found.append(Bound("mirror drain voltage", name, volts, ut4, "min", "V", device))
         found.append(Bound("load diode VGS", name, v15["vload"], BOUND["load_vgs"], "min", "V"))
-        gains = {code: 20 * math.log10(points[code]["a0"]) for code in range(2, 16)}
-        code = min(gains, key=gains.get)
-        found.append(Bound("open-loop gain, codes 2 to 15", name, gains[code], BOUND["gain_db"], "min", "dB",
-                           f"code {code}"))
+        gain, where = least([(20 * math.log10(points[code]["a0"]), f"code {code}") for code in range(2, 16)])
+        found.append(Bound("open-loop gain, codes 2 to 15", name, gain, BOUND["gain_db"], "min", "dB", where))
         for code, limit in ((1, BOUND["offset_code1_mv"]), (8, BOUND["offset_mv"]), (15, BOUND["offset_mv"])):
             found.append(Bound("systematic offset", name, abs(points[code]["offset"]) * 1e3, limit, "max", "mV",
                                f"code {code}, {points[code]['offset'] * 1e3:+.2f} mV"))
@@ -707,9 +718,8 @@ def bounds(sizes, folder):
                     margins.append((phase_margin(point)[1], f"code {code}"))
                 except SizingError:
                     margins.append((math.nan, f"code {code}: the model's loop gain stays under 1"))
-            failed = [entry for entry in margins if math.isnan(entry[0])]
-            least, where = failed[0] if failed else min(margins)
-            found.append(Bound("phase margin", name, least, BOUND["pm_deg"], "min", "deg",
+            margin, where = least(margins)
+            found.append(Bound("phase margin", name, margin, BOUND["pm_deg"], "min", "deg",
                                f"ib = {setting}, {where}"))
         found.append(Bound("noise at 100 kHz, code 8", name, noise_nv(sizes, tables, v8), BOUND["noise_nv"],
                            "max", "nV/rtHz"))
