@@ -28,7 +28,7 @@ def netlist():
 
 def model(sizes, corner, code=8, setting=buffer.DEFAULT_SETTING):
     tables = buffer.Tables(kit.corner(corner), TABLES)
-    return tables, buffer.estimate(sizes, tables, setting=setting, code=code).values
+    return tables, buffer.estimate(sizes, tables, setting=setting, code=code)
 
 
 def test_loop_gain_against_the_loop_bench(tmp_path, sizes, netlist):

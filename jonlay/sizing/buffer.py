@@ -4,7 +4,7 @@ import argparse
 import cmath
 import math
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from jonlay import tech
@@ -163,7 +163,6 @@ class Sizes:
     devices: dict
     resistors: dict
     capacitors: dict
-    notes: list = field(default_factory=list)
 
 
 def reference_units(kind, tables_tt, amps):
@@ -265,7 +264,6 @@ def size(folder, kind="vgsr"):
     hot = Tables(corners["ff_hot"], folder)
     devices = dict(reference_devices(kind))
     units = reference_units(kind, tt, REFERENCE_AMPS)
-    notes = []
 
     # currents at the default setting
     reference = {name: reference_amps(kind, units, Tables(corner, folder)) for name, corner in corners.items()}
@@ -327,6 +325,8 @@ def size(folder, kind="vgsr"):
         width = width_for_density(replica_amps, by_gate(tt.nmos, length, target, target).id_w)
         if width >= REPLICA_MIN_W:
             break
+    else:
+        raise SizingError(f"no swept length gives the cascode replica {REPLICA_MIN_W} um or more")
     devices["mcb2"] = Device("nmos", width, length)
 
     # output device: VGS at ff_hot far enough above the load's for the cascode under o1
@@ -349,18 +349,10 @@ def size(folder, kind="vgsr"):
     capacitors = {"cc": {"w": width, "l": length}}
     resistors = {"rr": {"units": units, "w": STRIP[0], "l": STRIP[1]},
                  "rz": {"units": 1, "w": STRIP[0], "l": STRIP[1]}}
-    return Sizes(kind, devices, resistors, capacitors, notes)
+    return Sizes(kind, devices, resistors, capacitors)
 
 
 # Operating point estimate
-
-@dataclass
-class Point:
-    corner: object
-    setting: int
-    code: int
-    values: dict
-
 
 def estimate(sizes, tables, setting=DEFAULT_SETTING, code=8):
     """Node voltages, currents, small-signal figures and capacitances of the follower at one code."""
@@ -449,7 +441,7 @@ def estimate(sizes, tables, setting=DEFAULT_SETTING, code=8):
     v["cl"] = CLOAD + drain("mo", out) + drain("mz", out)
     v["cc"] = kit.cmim_farads(sizes.capacitors["cc"]["w"], sizes.capacitors["cc"]["l"], corner.cap)
     v["rz"] = sizes.resistors["rz"]["units"] * kit.rppd(corner.res).ohms(*STRIP, corner.temp)
-    return Point(corner, setting, code, v)
+    return v
 
 
 def loop_gain(v, frequency):
@@ -546,8 +538,8 @@ def out_code0_mv(sizes, tables):
 def mirror_drains(sizes, tables):
     """Drain-source voltage of every mirror device at its worst code, default setting."""
     corner = tables.corner
-    low = estimate(sizes, tables, code=1).values
-    high = estimate(sizes, tables, code=15).values
+    low = estimate(sizes, tables, code=1)
+    high = estimate(sizes, tables, code=15)
     park = diode(tables.nmos, sizes.devices["mrd"].l, high["i2"] / PARK_DIVIDER, sizes.devices["mrd"].w).vgs
     return {
         "m3, m4 (load diodes)": high["vload"],
@@ -683,7 +675,7 @@ def bounds(sizes, folder):
     for corner in kit.corners():
         tables = Tables(corner, folder)
         name = corner.name
-        points = {code: estimate(sizes, tables, code=code).values for code in range(1, 16)}
+        points = {code: estimate(sizes, tables, code=code) for code in range(1, 16)}
         v8, v15 = points[8], points[15]
         ut4 = BOUND["mirror_ut"] * corner.thermal_voltage
 
@@ -713,7 +705,7 @@ def bounds(sizes, folder):
         for setting in range(len(SETTING_UNITS)):
             margins = []
             for code in (1, 8, 15):
-                point = estimate(sizes, tables, setting=setting, code=code).values
+                point = estimate(sizes, tables, setting=setting, code=code)
                 try:
                     margins.append((phase_margin(point)[1], f"code {code}"))
                 except SizingError:
@@ -741,8 +733,8 @@ def compare_references(folder):
         sizes = size(folder, kind)
         hot = Tables(kit.corner("ff_hot"), folder)
         cold = Tables(kit.corner("ss_cold"), folder)
-        v_hot = estimate(sizes, hot, code=15).values
-        v_cold = estimate(sizes, cold, code=15).values
+        v_hot = estimate(sizes, hot, code=15)
+        v_cold = estimate(sizes, cold, code=15)
         supply = Bound("supply current", "ff_hot", sum(supply_ua(sizes, hot, v_hot).values()),
                        BOUND["supply_ua"], "max", "uA")
         settle = Bound("settling from code 0", "ss_cold", settling_us(v_cold), BOUND["settling_us"], "max", "us")

@@ -124,7 +124,7 @@ def markdown(sizes, bounds, references, chosen, folder):
     columns, budget = [], {}
     for corner in corners:
         tables = buffer.Tables(corner, folder)
-        point = buffer.estimate(sizes, tables, code=15).values
+        point = buffer.estimate(sizes, tables, code=15)
         columns.append(corner.name)
         for branch, amps in buffer.supply_ua(sizes, tables, point).items():
             budget.setdefault(branch, []).append(amps)
@@ -138,7 +138,7 @@ def markdown(sizes, bounds, references, chosen, folder):
               "Output density at code 8 and the default setting, in nV/rtHz, each source alone and all together. "
               "The buffer's sources are referred to its input, and the follower passes them at unity gain.", ""]
     budgets = {corner.name: buffer.noise_budget(sizes, buffer.Tables(corner, folder),
-                                                buffer.estimate(sizes, buffer.Tables(corner, folder), code=8).values)
+                                                buffer.estimate(sizes, buffer.Tables(corner, folder), code=8))
                for corner in corners}
     sources = list(next(iter(budgets.values())))
     rows = [[source, *[f"{math.sqrt(budgets[corner.name][source]) * 1e9:.1f}" for corner in corners]]
@@ -154,7 +154,7 @@ def markdown(sizes, bounds, references, chosen, folder):
              ("gm_id_pair", "pair gm/ID (1/V)", 1), ("gm1", "pair gm (uS)", 1e6),
              ("gm_out", "output gm (uS)", 1e6), ("a1", "first-stage gain", 1), ("a2", "second-stage gain", 1),
              ("c1", "o1 node capacitance (fF)", 1e15), ("cc", "Cc (pF)", 1e12), ("rz", "Rz (kOhm)", 1e-3))
-    points = {corner.name: buffer.estimate(sizes, buffer.Tables(corner, folder), code=8).values
+    points = {corner.name: buffer.estimate(sizes, buffer.Tables(corner, folder), code=8)
               for corner in corners}
     rows = [[label, *[_figure(points[corner.name][key] * scale) for corner in corners]]
             for key, label, scale in names]
