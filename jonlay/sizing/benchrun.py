@@ -1,9 +1,6 @@
 """The project's bench decks run in ngspice by jonlay itself, for studies and cross-checks outside signoff."""
 
-import os
-import queue
 import re
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -88,28 +85,8 @@ def run_bench(deck_path, netlist_text, corner, params, folder, seed=None):
 
 def run_cases(cases, netlist_text, out, jobs=None):
     """Every case, one ngspice run each on a pool of workers; the results come back in the cases' order."""
-    jobs = jobs or os.cpu_count() or 1
-
-    # one run folder per worker, handed from case to case
-    folders = queue.SimpleQueue()
-    for index in range(jobs):
-        folders.put(Path(out) / "runs" / f"worker{index}")
-
-    def task(case):
-        folder = folders.get()
-        try:
-            return run_bench(case.deck, netlist_text, case.corner, case.params, folder, case.seed)
-        finally:
-            folders.put(folder)
-
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = [pool.submit(task, case) for case in cases]
-        try:
-            return [future.result() for future in futures]
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
+    return spice.run_all(lambda case, folder: run_bench(case.deck, netlist_text, case.corner, case.params, folder,
+                                                        case.seed), cases, out, jobs)
 
 
 def run_samples(deck_path, netlist_text, corner, params, out, samples, jobs=None):

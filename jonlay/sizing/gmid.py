@@ -3,9 +3,7 @@
 import argparse
 import math
 import os
-import queue
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
@@ -193,30 +191,17 @@ def write_tables(out, jobs=None, swept=SWEPT, corner_names=None):
     chosen = [corner for corner in corners() if corner_names is None or corner.name in corner_names]
     if corner_names is not None and len(chosen) != len(set(corner_names)):
         raise SweepError(f"corners {', '.join(corner_names)} are not all in {LIMITS}")
-    jobs = jobs or os.cpu_count() or 1
-
-    # one run folder per worker, handed from job to job
-    folders = queue.SimpleQueue()
-    for index in range(jobs):
-        folders.put(out / "runs" / f"worker{index}")
-
-    def task(device, corner, vds, width):
-        folder = folders.get()
-        try:
-            return sweep(device, corner, vds, folder, width)
-        finally:
-            folders.put(folder)
-
     out.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=jobs) as pool:
-        pending = {(device, width, corner.name): (corner, [pool.submit(task, device, corner, vds, width)
-                                                           for vds in DRAINS_V])
-                   for device, width in swept for corner in chosen}
-        counts = {}
-        for (device, width, name), (corner, futures) in pending.items():
-            rows = [row for future in futures for row in future.result()]
-            path = out / file_name(device, name, width)
-            counts[path] = write_table(path, device, corner, rows, width)
+    runs = [(device, width, corner, vds) for device, width in swept for corner in chosen for vds in DRAINS_V]
+    results = spice.run_all(lambda run, folder: sweep(run[0], run[2], run[3], folder, run[1]), runs, out, jobs)
+
+    grouped = {}
+    for (device, width, corner, _vds), rows in zip(runs, results):
+        grouped.setdefault((device, width, corner.name), (corner, []))[1].extend(rows)
+    counts = {}
+    for (device, width, name), (corner, rows) in grouped.items():
+        path = out / file_name(device, name, width)
+        counts[path] = write_table(path, device, corner, rows, width)
     return counts
 
 

@@ -2,9 +2,11 @@
 
 import math
 import os
+import queue
 import re
 import shutil
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from jonlay import tech
@@ -80,3 +82,28 @@ def values(text):
             raise SpiceError(f"line {number} of ngspice output gives {match.group(1)} = {match.group(2)}")
         found[match.group(1)] = value
     return found
+
+
+def run_all(function, items, out, jobs=None):
+    """function(item, folder) for every item on a pool of workers, each with a run folder of its own under
+    out/runs; the results come back in the items' order."""
+    jobs = jobs or os.cpu_count() or 1
+    folders = queue.SimpleQueue()
+    for index in range(jobs):
+        folders.put(Path(out) / "runs" / f"worker{index}")
+
+    def task(item):
+        folder = folders.get()
+        try:
+            return function(item, folder)
+        finally:
+            folders.put(folder)
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = [pool.submit(task, item) for item in items]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
