@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find jonlay -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all test signoff tables sizing edges clean
+.PHONY: all test signoff tables sizing edges centroid rings sweep clean
 
 all: build/.built
 
@@ -26,6 +26,23 @@ test: $(PYTHON) build/gmid/.done build/.built
 
 signoff: all
 	signoff run signoff/gatebias.toml
+
+# own checks on the drawn cells that hold a common-centroid pair or a guard ring
+centroid: build/.built
+	$(PYTHON) -m jonlay.checks.centroid $$($(PYTHON) -m jonlay.build --list matched | sed 's|.*|build/gds/&.gds|')
+
+rings: build/.built
+	$(PYTHON) -m jonlay.checks.rings $$($(PYTHON) -m jonlay.build --list ringed | sed 's|.*|build/gds/&.gds|')
+
+# the wide sweep outside CI: every variant through the own checks, then drc and lvs
+sweep: $(PYTHON)
+	$(PYTHON) -m jonlay.sweep --out build/sweep
+	-$(PYTHON) -m jonlay.checks.centroid $$(cat build/sweep/matched.txt) > build/sweep/centroid.txt
+	-$(PYTHON) -m jonlay.checks.rings $$(cat build/sweep/ringed.txt) > build/sweep/rings.txt
+	@for check in centroid rings; do \
+		echo "$$check: $$(grep -c passed build/sweep/$$check.txt) passed, $$(grep -c failed build/sweep/$$check.txt) failed"; \
+	done
+	signoff run build/sweep/gatebias.toml --only drc,lvs
 
 tables: build/gmid/.done
 

@@ -51,7 +51,7 @@ First review
      - major
      - A centroid check that groups by gate net passes a mirror drawn AABB and an AABB over BBAA pair fault.
      - Group by gate and drain nets, leave dummies out, require exactly two groups.
-     - No test yet: the centroid check is not written (jonlay:review:DR7).
+     - The centroid check (jonlay/checks/centroid.py) keys each finger by its type, gate net and pair of diffusion nets, and its tests fail a mirror drawn AABB (one gate net) and pass AABB over BBAA. The fault pair_aabb puts every pair of the fixed sweep in AABB rows, and ``make centroid`` must fail on it in ``signoff run``.
    * - DR8
      - major
      - Scaling only the tail leaves about 40 degrees at twice the default current.

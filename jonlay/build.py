@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from jonlay import tech
-from jonlay.cells import catalogue, schematics
+from jonlay.cells import catalogue, matched, ringed, schematics
 
 
 def write(name, builder, folder):
@@ -34,8 +34,13 @@ def write(name, builder, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build", type=Path)
+    parser.add_argument("--list", choices=("matched", "ringed"),
+                        help="print the cells that the centroid or the ring-closure check judges, and draw nothing")
     parser.add_argument("cells", nargs="*", help="cells to draw; all when none is named")
     args = parser.parse_args(argv)
+    if args.list:
+        print("\n".join(matched() if args.list == "matched" else ringed()))
+        return 0
     builders = catalogue()
     netlists = schematics()
     names = args.cells or list(builders) + list(netlists)

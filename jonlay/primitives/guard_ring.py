@@ -1,4 +1,4 @@
-"""Substrate guard ring: a closed ptap ring around a box, contacted to Metal1 all round."""
+"""Guard ring around a box, contacted to Metal1 all round: ptap on the substrate or ntap in an n-well."""
 
 import math
 from dataclasses import dataclass
@@ -15,6 +15,11 @@ class Ring:
     inner: tuple
     outer: tuple
     width: float
+    well: str = "p"
+    well_box: tuple | None = None
+
+
+WELLS = ("p", "n")
 
 
 def minimum_width():
@@ -34,8 +39,14 @@ def _contact_centres(start, end):
     return [tech.snap(start + index * step) / tech.DBU_PER_UM for index in range(gaps + 1)]
 
 
-def guard_ring(x1, y1, x2, y2, width=0.5, net="vss", name=None, layout=None, labels=True):
-    """Draw a ring whose inner edge is the box (x1, y1; x2, y2) in um. Port: net."""
+def guard_ring(x1, y1, x2, y2, width=0.5, net="vss", name=None, layout=None, labels=True, well="p"):
+    """Draw a ring whose inner edge is the box (x1, y1; x2, y2) in um. Port: net.
+
+    well="p" draws a ptap ring on the substrate. well="n" draws an ntap ring and one NWell box over the ring
+    and the whole box, so that PMOS devices placed inside share the ring's well."""
+    if well not in WELLS:
+        raise ValueError(f"well {well!r} is not known; a guard ring is drawn with well='p' (ptap on the substrate) "
+                         f"or well='n' (ntap in an n-well)")
     for label, value in (("x1", x1), ("y1", y1), ("x2", x2), ("y2", y2), ("width", width)):
         if not isinstance(value, (int, float)) or isinstance(value, bool):
             raise ValueError(f"{label} = {value!r} is not a length in um")
@@ -49,7 +60,7 @@ def guard_ring(x1, y1, x2, y2, width=0.5, net="vss", name=None, layout=None, lab
         raise ValueError(f"guarded box {x2 - x1:g} x {y2 - y1:g} um is too small for a ring")
 
     layout = layout or tech.new_layout()
-    name = name or f"guard_ring_p_{devices.um_text(x2 - x1)}x{devices.um_text(y2 - y1)}_w{devices.um_text(width)}"
+    name = name or f"guard_ring_{well}_{devices.um_text(x2 - x1)}x{devices.um_text(y2 - y1)}_w{devices.um_text(width)}"
     cell = layout.create_cell(name.replace(".", "p"))
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
 
@@ -63,7 +74,8 @@ def guard_ring(x1, y1, x2, y2, width=0.5, net="vss", name=None, layout=None, lab
 
     # diffusion, implant and metal
     ring("Activ", 0.0)
-    ring("pSD", tech.rule("pSD_c1"))
+    if well == "p":
+        ring("pSD", tech.rule("pSD_c1"))
     ring("Metal1", 0.0)
 
     # contacts on the ring's centre line, corners included
@@ -83,6 +95,16 @@ def guard_ring(x1, y1, x2, y2, width=0.5, net="vss", name=None, layout=None, lab
         y = tech.snap(y) / tech.DBU_PER_UM
         draw.box(cell, "Cont", x - half, y - half, x + half, y + half)
 
+    # We draw no nBuLay, unlike the kit's ntap1, which fails NBL.a under 1 um. The deck then derives its
+    # buried layer from this solid NWell box alone, so rings narrower than 1 um pass NBL.a too.
+    well_box = None
+    if well == "n":
+        grow = tech.rule("NW_e")
+        well_box = tuple(tech.to_dbu(value) / tech.DBU_PER_UM
+                         for value in (outer[0] - grow, outer[1] - grow, outer[2] + grow, outer[3] + grow))
+        draw.box(cell, "NWell", *well_box)
+
     draw.pin(cell, "Metal1", net, outer[0], outer[1], outer[2], y1, labels)
-    spice = subcircuit(cell.name, [net], [], title=f"substrate guard ring, {width} um wide")
-    return Ring(cell, spice, [net], (x1, y1, x2, y2), outer, width)
+    kind = "substrate guard ring" if well == "p" else "n-well guard ring"
+    spice = subcircuit(cell.name, [net], [], title=f"{kind}, {width} um wide")
+    return Ring(cell, spice, [net], (x1, y1, x2, y2), outer, width, well, well_box)

@@ -1,0 +1,163 @@
+"""Ring-closure check: each guard ring in a GDS is one closed loop in diffusion and Metal1 round what it guards."""
+
+import argparse
+import sys
+from collections import Counter
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from jonlay import draw
+
+# first record of every GDS stream: HEADER, 6 bytes long, two-byte integer
+GDS_HEADER = b"\x00\x06\x00\x02"
+
+
+class RingError(Exception):
+    pass
+
+
+@dataclass
+class Result:
+    cell: str
+    passed: bool
+    reason: str
+
+    def line(self):
+        return f"{self.cell}: ring closure {'passed' if self.passed else 'failed'}: {self.reason}"
+
+
+def load(path):
+    """The layout and its one top cell, flattened."""
+    path = Path(path)
+    if not path.is_file():
+        raise RingError(f"file {path} does not exist")
+    with open(path, "rb") as handle:
+        head = handle.read(len(GDS_HEADER))
+    if not head:
+        raise RingError(f"file {path} is empty")
+    if head != GDS_HEADER:
+        raise RingError(f"file {path} is not a GDS stream")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise RingError(f"file {path} cannot be read ({error})") from None
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        names = ", ".join(cell.name for cell in tops) or "none"
+        raise RingError(f"file {path} has {len(tops)} top cells ({names}), where exactly one is expected")
+    top = tops[0]
+    top.flatten(-1, True)
+    return layout, top
+
+
+def _where(layout, box):
+    return f"({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}) um"
+
+
+def _hole(polygon):
+    return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+
+
+def judge(layout, cell):
+    """Result for one flat cell."""
+
+    def region(name):
+        return db.Region(cell.begin_shapes_rec(draw.layer_index(layout, name))).merged()
+
+    activ = region("Activ")
+    poly = region("GatPoly")
+    implant = region("pSD")
+    well = region("NWell")
+
+    # Activ that GatPoly touches is a MOS's source and drain. Any other Activ is tap diffusion: ptap
+    # where it lies under pSD outside NWell, ntap where it lies inside NWell and not under pSD. What is
+    # left of Activ, and all GatPoly (so rppd strips over field too), is the guarded content.
+    free = activ.not_interacting(poly)
+    ptap = ((free & implant) - well).merged()
+    ntap = ((free & well) - implant).merged()
+    content = (poly + (activ - ptap - ntap)).merged()
+
+    rings = [("ptap", polygon) for polygon in ptap.each()] + [("ntap", polygon) for polygon in ntap.each()]
+    rings.sort(key=lambda ring: (ring[1].bbox().left, ring[1].bbox().bottom, ring[0]))
+    if not rings:
+        return Result(cell.name, False, "diffusion: no tap diffusion (ptap or ntap) in the cell")
+    if content.is_empty():
+        return Result(cell.name, False, "nothing guarded: no GatPoly and no Activ other than taps")
+
+    # diffusion loops
+    holes = db.Region()
+    for kind, polygon in rings:
+        where = _where(layout, polygon.bbox())
+        if polygon.holes() == 0:
+            return Result(cell.name, False, f"diffusion: {kind} ring at {where} is open")
+        # A bar across a ring, or two rings that touch, is refused, because each primitive draws its own ring.
+        if polygon.holes() > 1:
+            return Result(cell.name, False, f"diffusion: {kind} ring at {where} has {polygon.holes()} holes, "
+                                            f"where one closed loop is expected")
+        hole = _hole(polygon)
+        if (content & hole).is_empty():
+            return Result(cell.name, False, f"diffusion: {kind} ring at {where} guards nothing")
+        holes += hole
+
+    outside = content - holes
+    if not outside.is_empty():
+        return Result(cell.name, False, f"diffusion: guarded content at {_where(layout, outside.bbox())} "
+                                        f"lies outside every ring")
+
+    # Metal1 loops over each ring's diffusion
+    metal = region("Metal1")
+    for kind, polygon in rings:
+        where = _where(layout, polygon.bbox())
+        over = (metal & db.Region(polygon)).merged()
+        pieces = list(over.each())
+        if not pieces:
+            return Result(cell.name, False, f"Metal1: none over the {kind} ring at {where}")
+        if len(pieces) > 1:
+            return Result(cell.name, False, f"Metal1 over the {kind} ring at {where} is in {len(pieces)} pieces, "
+                                            f"where one closed loop is expected")
+        if pieces[0].holes() == 0:
+            return Result(cell.name, False, f"Metal1 over the {kind} ring at {where} is open")
+        if pieces[0].holes() > 1:
+            return Result(cell.name, False, f"Metal1 over the {kind} ring at {where} has {pieces[0].holes()} holes")
+        guarded = content & _hole(polygon)
+        if not (guarded - _hole(pieces[0])).is_empty():
+            return Result(cell.name, False, f"Metal1 loop over the {kind} ring at {where} does not go round "
+                                            f"the guarded content")
+
+    tally = Counter(kind for kind, _polygon in rings)
+    kinds = ", ".join(f"{tally[kind]} {kind}" for kind in ("ptap", "ntap") if tally[kind])
+    count = content.count()
+    return Result(cell.name, True, f"{len(rings)} ring{'s' if len(rings) > 1 else ''} ({kinds}) closed in diffusion "
+                                   f"and Metal1 around {count} guarded shape{'s' if count > 1 else ''}")
+
+
+def check(path):
+    """Result for one GDS file. A file that cannot be judged fails."""
+    try:
+        layout, cell = load(path)
+    except RingError as error:
+        return Result(Path(path).stem, False, str(error))
+    return judge(layout, cell)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check that every guard ring in each GDS is closed.")
+    parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
+    args = parser.parse_args(argv)
+    passed = True
+    for path in args.files:
+        # a crash in one file is reported as its failure, and the other files are still judged
+        try:
+            result = check(path)
+        except Exception as error:
+            result = Result(path.stem, False, f"check could not run ({type(error).__name__}: {error})")
+        print(result.line(), flush=True)
+        passed = passed and result.passed
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,216 @@
+"""Rows of single-finger MOS PCells with gate contacts below and wiring tracks above and below."""
+
+from dataclasses import dataclass
+
+import klayout.db as db
+
+from jonlay import devices, draw, tech
+from jonlay.primitives.guard_ring import guard_ring
+
+# Metal2 tracks and Metal3 columns: width and pitch (um)
+TRACK_WIDTH = 0.3
+TRACK_PITCH = 0.6
+# first track centre from the Activ edge, below for gates and above for source and drain
+GATE_TRACK_OFFSET = 0.75
+DIFFUSION_TRACK_OFFSET = 0.6
+# guard ring: width, and clearance from the devices and from the wiring to its inner edge
+RING_WIDTH = 1.0
+DEVICE_CLEARANCE = 1.0
+WIRE_CLEARANCE = 0.5
+
+
+@dataclass
+class Shape:
+    """The parts of one PCell that the wiring needs, in um from the PCell's origin."""
+    activ: tuple
+    gate: tuple
+    poly: tuple
+    strips: tuple
+
+
+@dataclass
+class Finger:
+    name: str
+    kind: str
+    w: float
+    l: float
+    x: float
+    y: float
+    shape: Shape
+    nets: tuple  # left diffusion, gate, right diffusion
+    spice: str
+
+    def strip(self, side):
+        """Metal1 strip over the left (0) or right (1) diffusion, as (x1, y1, x2, y2)."""
+        x1, y1, x2, y2 = self.shape.strips[side]
+        return (self.x + x1, self.y + y1, self.x + x2, self.y + y2)
+
+    def strip_centre(self, side):
+        x1, _y1, x2, _y2 = self.strip(side)
+        return snap((x1 + x2) / 2)
+
+    @property
+    def gate_centre(self):
+        x1, _y1, x2, _y2 = self.shape.gate
+        return snap(self.x + (x1 + x2) / 2)
+
+    @property
+    def left(self):
+        return self.x + self.shape.activ[0]
+
+    @property
+    def right(self):
+        return self.x + self.shape.activ[2]
+
+    @property
+    def top(self):
+        return self.y + self.shape.activ[3]
+
+
+def snap(value):
+    return tech.snap(value + tech.grid_um() / 2) / tech.DBU_PER_UM
+
+
+_SHAPES = {}
+
+
+def shape(layout, kind, w, l):
+    """Activ, gate and Metal1 strips of one finger, read from the PCell once per size."""
+    key = (id(layout), kind, w, l)
+    if key in _SHAPES:
+        return _SHAPES[key]
+    probe = layout.create_cell(f"{kind}_probe")
+    devices.place(probe, kind, "probe", ("d", "g", "s", "b"), w=devices.um_text(w), l=devices.um_text(l))
+    activ = draw.merged_region(probe, "Activ")
+    gate = draw.merged_region(probe, "GatPoly") & activ
+    strips = sorted((polygon.bbox() for polygon in draw.merged_region(probe, "Metal1").each()),
+                    key=lambda box: box.left)
+    if activ.count() != 1 or gate.count() != 1 or len(strips) != 2:
+        raise RuntimeError(f"{kind} PCell at w={w} l={l} drew {activ.count()} Activ, {gate.count()} gates "
+                           f"and {len(strips)} Metal1 strips; expected 1, 1 and 2")
+
+    def um_box(box):
+        return (draw.um(box.left), draw.um(box.bottom), draw.um(box.right), draw.um(box.top))
+
+    poly = draw.merged_region(probe, "GatPoly").bbox()
+    result = Shape(um_box(activ.bbox()), um_box(gate.bbox()), um_box(poly), tuple(um_box(box) for box in strips))
+    layout.delete_cell(probe.cell_index())
+    _SHAPES[key] = result
+    return result
+
+
+def spacing():
+    """Activ gap between neighbouring fingers of a row."""
+    return tech.rule("Act_b")
+
+
+def place_row(cell, slots, x, y):
+    """Place slots (name, kind, w, l, (left, gate, right), bulk) left to right from x with the Activ
+    bottoms at y; returns the fingers."""
+    layout = cell.layout()
+    fingers = []
+    for name, kind, w, l, nets, bulk in slots:
+        part = shape(layout, kind, w, l)
+        origin = snap(x - part.activ[0])
+        left, gate, right = nets
+        placed = devices.place(cell, kind, name, (left, gate, right, bulk), x=origin, y=snap(y - part.activ[1]),
+                               w=devices.um_text(w), l=devices.um_text(l))
+        fingers.append(Finger(name, kind, w, l, origin, snap(y - part.activ[1]), part, nets, placed.spice))
+        x = origin + part.activ[2] + spacing()
+    return fingers
+
+
+def gate_contact(cell, finger):
+    """Poly pad, contact and Metal1 under the gate; returns the Metal1's top and bottom y."""
+    size = tech.rule("Cnt_a")
+    centre = finger.gate_centre
+    half = size / 2
+    bottom_of_activ = finger.y + finger.shape.activ[1]
+    bottom_of_strips = finger.y + min(strip[1] for strip in finger.shape.strips)
+    bottom_of_poly = finger.y + finger.shape.poly[1]
+
+    # the Metal1 endcap above the contact keeps the strip spacing to the diffusion strips
+    contact_top = snap(min(bottom_of_strips - tech.rule("M1_b") - tech.rule("M1_c1"),
+                           bottom_of_activ - tech.rule("Cnt_e")))
+    contact_bottom = contact_top - size
+    enclosure = tech.rule("Cnt_d")
+    gate_half = (finger.shape.gate[2] - finger.shape.gate[0]) / 2
+    pad_half = snap(max(gate_half, half + enclosure))
+    # the pad overlaps the gate's endcap, which a narrow finger's PCell draws shorter
+    pad_top = max(contact_top + enclosure, bottom_of_poly + 2 * tech.grid_um())
+    draw.box(cell, "GatPoly", centre - pad_half, contact_bottom - enclosure, centre + pad_half, pad_top)
+    draw.box(cell, "Cont", centre - half, contact_bottom, centre + half, contact_top)
+    return contact_top + tech.rule("M1_c1"), contact_bottom
+
+
+def gate_to(cell, finger, y_end):
+    """Gate contact and a Metal1 stub down to y_end."""
+    top, _bottom = gate_contact(cell, finger)
+    half = tech.rule("Cnt_a") / 2
+    centre = finger.gate_centre
+    draw.box(cell, "Metal1", centre - half, y_end, centre + half, top)
+
+
+def gate_track(cell, finger, y_track):
+    """Gate contact, stub and Via1 onto the Metal2 track at y_track."""
+    gate_to(cell, finger, y_track)
+    draw.via1(cell, finger.gate_centre, y_track)
+
+
+def strip_track(cell, finger, side, y_track):
+    """Extend a diffusion strip up to the Metal2 track at y_track and drop a Via1 there."""
+    x1, _y1, x2, y2 = finger.strip(side)
+    draw.box(cell, "Metal1", x1, y2 - tech.grid_um() * 2, x2, y_track)
+    draw.via1(cell, finger.strip_centre(side), y_track)
+
+
+def tie_off(cell, finger):
+    """A dummy: one Metal1 block over both strips and the gate contact."""
+    _top, bottom = gate_contact(cell, finger)
+    x1 = finger.strip(0)[0]
+    x2 = finger.strip(1)[2]
+    draw.box(cell, "Metal1", x1, snap(bottom - tech.rule("M1_c1")), x2, finger.strip(0)[3])
+    return (x1, snap(bottom - tech.rule("M1_c1")), x2, finger.strip(0)[3])
+
+
+def track(cell, y, x1, x2, metal="Metal2"):
+    half = TRACK_WIDTH / 2
+    draw.box(cell, metal, x1 - half, y - half, x2 + half, y + half)
+
+
+def column(cell, x, y1, y2):
+    half = TRACK_WIDTH / 2
+    draw.box(cell, "Metal3", x - half, y1 - half, x + half, y2 + half)
+
+
+def via2(cell, x, y):
+    """One Via2 cut centred at (x, y) with its Metal2 and Metal3 pads."""
+    size = tech.rule("Vn_a")
+    pad = size / 2 + tech.rule("Vn_c1")
+    half = size / 2
+    draw.box(cell, "Via2", x - half, y - half, x + half, y + half)
+    draw.box(cell, "Metal2", x - pad, y - pad, x + pad, y + pad)
+    draw.box(cell, "Metal3", x - pad, y - pad, x + pad, y + pad)
+
+
+def ring_around(cell, fingers, dummies, ties, name):
+    """A guard ring round the devices and wiring drawn so far, PMOS in an n-well ring and NMOS in a substrate
+    ring, with each end dummy's tie reaching its side of the ring; returns the ring."""
+    devices_box = db.Box()
+    for finger in fingers + dummies:
+        devices_box += db.Box(tech.to_dbu(finger.left), tech.to_dbu(finger.y),
+                              tech.to_dbu(finger.right), tech.to_dbu(finger.top))
+    inner_box = devices_box.enlarged(tech.to_dbu(DEVICE_CLEARANCE), tech.to_dbu(DEVICE_CLEARANCE))
+    inner_box += cell.bbox().enlarged(tech.to_dbu(WIRE_CLEARANCE), tech.to_dbu(WIRE_CLEARANCE))
+    inner = tuple(snap(draw.um(value)) for value in (inner_box.left, inner_box.bottom,
+                                                     inner_box.right, inner_box.top))
+    well = "n" if fingers[0].kind == "pmos" else "p"
+    ring = guard_ring(*inner, width=RING_WIDTH, net="b", name=f"{name}_ring", layout=cell.layout(), labels=False,
+                      well=well)
+    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    for dummy, (x1, _y1, x2, _y2) in zip(dummies, ties):
+        if x2 < fingers[0].left:
+            draw.box(cell, "Metal1", inner[0], dummy.y, x2, dummy.top)
+        else:
+            draw.box(cell, "Metal1", x1, dummy.y, inner[2], dummy.top)
+    return ring

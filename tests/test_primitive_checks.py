@@ -1,0 +1,82 @@
+"""The own checks on every cell of the fixed sweep, and the planted faults of the primitives."""
+
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from jonlay import build, draw, tech
+from jonlay.cells import catalogue, matched, ringed
+from jonlay.checks import centroid, rings
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sweep")
+    for name in sorted(set(matched()) | set(ringed())):
+        build.write(name, catalogue()[name], folder)
+    return folder
+
+
+@pytest.mark.parametrize("name", matched())
+def test_every_pair_passes_the_centroid_check(built, name):
+    result = centroid.check(built / "gds" / f"{name}.gds")
+    assert result.passed, result.line()
+
+
+@pytest.mark.parametrize("name", ringed())
+def test_every_ringed_cell_passes_the_ring_check(built, name):
+    result = rings.check(built / "gds" / f"{name}.gds")
+    assert result.passed, result.line()
+
+
+def patched_copy(tmp_path, fault):
+    """A copy of the package with the fault applied; the patch must apply without offset or fuzz."""
+    assert shutil.which("patch"), "patch is not on PATH"
+    copy = tmp_path / "tree"
+    shutil.copytree(ROOT / "jonlay", copy / "jonlay", ignore=shutil.ignore_patterns("__pycache__"))
+    patch = ROOT / "tests" / "faults" / f"{fault}.patch"
+    assert patch.read_text().startswith("Deliberate test bug")
+    applied = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=copy, capture_output=True, text=True,
+                             timeout=60)
+    assert applied.returncode == 0, applied.stdout + applied.stderr
+    assert "offset" not in applied.stdout and "fuzz" not in applied.stdout
+    return copy
+
+
+def build_in(copy, name):
+    environment = dict(os.environ, PYTHONPATH=str(copy))
+    subprocess.run([sys.executable, "-m", "jonlay.build", "--out", "build", name], cwd=copy, env=environment,
+                   check=True, capture_output=True, timeout=300)
+    return copy / "build" / "gds" / f"{name}.gds"
+
+
+def test_pair_aabb_fails_the_centroid_check(tmp_path):
+    name = matched()[0]
+    copy = patched_copy(tmp_path, "pair_aabb")
+    result = centroid.check(build_in(copy, name))
+    assert not result.passed
+    assert "centroids apart" in result.reason
+
+
+def test_spacing_cut_puts_fingers_under_the_activ_space(tmp_path):
+    """The patched pair has Activ gaps under Act.b, where the clean one has none (signoff's drc judges it)."""
+    name = matched()[0]
+    space = tech.to_dbu(tech.rule("Act_b"))
+
+    def gaps_under_rule(path):
+        layout = db.Layout()
+        layout.read(str(path))
+        return draw.merged_region(layout.top_cell(), "Activ").space_check(space).count()
+
+    clean = tmp_path / "clean"
+    build.write(name, catalogue()[name], clean)
+    assert gaps_under_rule(clean / "gds" / f"{name}.gds") == 0
+    copy = patched_copy(tmp_path, "spacing_cut")
+    assert gaps_under_rule(build_in(copy, name)) > 0
