@@ -316,7 +316,7 @@ def test_centroid_figure(tmp_path):
     assert "dx 2000 nm, dy 0 nm" in result.line
 
 
-# odd gate geometry, drawn by hand without wiring
+# odd gate geometry, drawn from plain boxes without wiring
 
 def bent_gate(cell):
     draw.box(cell, "Activ", 0.0, 0.0, 2.0, 1.0)

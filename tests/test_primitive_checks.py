@@ -27,13 +27,13 @@ def built(tmp_path_factory):
 @pytest.mark.parametrize("name", matched())
 def test_every_pair_passes_the_centroid_check(built, name):
     result = centroid.check(built / "gds" / f"{name}.gds")
-    assert result.passed, result.line()
+    assert result.passed, result.line
 
 
 @pytest.mark.parametrize("name", ringed())
 def test_every_ringed_cell_passes_the_ring_check(built, name):
     result = rings.check(built / "gds" / f"{name}.gds")
-    assert result.passed, result.line()
+    assert result.passed, result.line
 
 
 def patched_copy(tmp_path, fault):

@@ -56,10 +56,10 @@ def judged(layout, tmp_path, name="top.gds"):
 
 
 def failed(result, *words):
-    assert not result.passed, result.line()
-    assert PHRASE in result.line()
+    assert not result.passed, result.line
+    assert PHRASE in result.line
     for word in words:
-        assert word in result.reason, result.line()
+        assert word in result.reason, result.line
 
 
 # closed rings pass
@@ -70,8 +70,8 @@ def test_closed_ring_passes(layout, tmp_path, well, width):
     top = layout.create_cell("top")
     ringed(layout, top, well=well, width=width)
     result = judged(layout, tmp_path)
-    assert result.passed, result.line()
-    assert result.line().startswith("top: ring closure passed: 1 ring")
+    assert result.passed, result.line
+    assert result.line.startswith("top: ring closure passed: 1 ring")
     assert ("ntap" if well == "n" else "ptap") in result.reason
 
 
@@ -88,7 +88,7 @@ def test_two_closed_rings_pass(layout, tmp_path):
     ringed(layout, top, x=0.0, well="p")
     ringed(layout, top, x=20.0, well="n")
     result = judged(layout, tmp_path)
-    assert result.passed, result.line()
+    assert result.passed, result.line
     assert "2 rings (1 ptap, 1 ntap)" in result.reason
 
 
@@ -96,7 +96,7 @@ def test_two_closed_rings_pass(layout, tmp_path):
 def test_built_ring_cells_pass(tmp_path, name):
     build.write(name, catalogue()[name], tmp_path)
     result = rings.check(tmp_path / "gds" / f"{name}.gds")
-    assert result.passed, result.line()
+    assert result.passed, result.line
     assert result.cell == name
 
 
@@ -293,7 +293,7 @@ def test_command_line(layout, tmp_path):
 
     passed = run(good)
     assert passed.returncode == 0, passed.stdout + passed.stderr
-    assert passed.stdout.splitlines() == [rings.check(good).line()]
+    assert passed.stdout.splitlines() == [rings.check(good).line]
     assert passed.stdout.startswith("top: ring closure passed: ")
 
     mixed = run(good, bad, tmp_path / "absent.gds")

@@ -24,6 +24,7 @@ class Result:
     passed: bool
     reason: str
 
+    @property
     def line(self):
         return f"{self.cell}: ring closure {'passed' if self.passed else 'failed'}: {self.reason}"
 
@@ -154,7 +155,7 @@ def main(argv=None):
             result = check(path)
         except Exception as error:
             result = Result(path.stem, False, f"check could not run ({type(error).__name__}: {error})")
-        print(result.line(), flush=True)
+        print(result.line, flush=True)
         passed = passed and result.passed
     return 0 if passed else 1
 

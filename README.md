@@ -2,7 +2,7 @@
 
 jonlay is a Python library of analog layout primitives for IHP SG13G2, drawn on klayout.db with the kit's own SG13_dev PCells for the devices. Its first block is the gate-bias generator of a 0.5 V push-pull PA in a 2.4 GHz body-area-network transmitter. A 4-bit rppd ladder DAC feeds a sub-threshold buffer op-amp that drives the 2 pF PA gate, and a resistor-based reference with an enable-programmable mirror biases the buffer. Everything runs on sg13_lv devices at 1.2 V.
 
-So far the library draws the rppd resistor array, the substrate guard ring and the 16-unit `ladder` cell built from both. The buffer op-amp is sized from gm/ID tables and exists as a schematic, on which the loop, offset and step benches run at every corner. The buffer's layout, the switch tree and the whole `gatebias` block are not drawn yet, and signoff/pending lists every open item.
+So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings, and the 16-unit `ladder` cell. Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The buffer op-amp is sized from gm/ID tables and exists as a schematic, on which the loop, offset and step benches run at every corner. The buffer's layout, the switch tree and the whole `gatebias` block are not drawn yet, and signoff/pending lists every open item.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ make signoff    # build every GDS and netlist into build/, then sign them off
 make test       # the unit tests
 ```
 
-`make` alone builds build/gds/CELL.gds and build/spice/CELL.spice for every cell. In a fresh clone on the 8-core development machine, `make all` after `rm -rf build` took 1.3 to 1.4 s of wall time for the seven cells, 0.8 s of it for the ladder (two runs on 2026-12-20, with .venv already set up). Setting up .venv took about 20 s more on the first run. The Makefile exports `PDK=ihp-sg13g2`, because the machine's default kit is sky130A and ngspice would otherwise load the wrong models, and `KLAYOUT_PATH` at the kit's klayout folder.
+`make` alone builds build/gds/CELL.gds and build/spice/CELL.spice for every cell. On the 8-core development machine, `make all` after removing build/gds, build/spice and build/.built took 3.7 to 3.8 s of wall time for the 25 drawn cells and the buffer's schematic, 0.7 to 0.9 s of it for the ladder and at most 0.2 s for any pair or mirror array (two runs on 2026-12-20, with .venv already set up). Setting up .venv took about 20 s more on the first run. The Makefile exports `PDK=ihp-sg13g2`, because the machine's default kit is sky130A and ngspice would otherwise load the wrong models, and `KLAYOUT_PATH` at the kit's klayout folder.
 
 The generators run in the pip klayout module (0.30.12), with the kit's klayout python folder on sys.path. KLayout's own `klayout -zz -r` runs the system Python 3.13, which lacks jinja2, so the build does not use it.
 
@@ -34,7 +34,17 @@ The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes f
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, which are the ladder, four resistor-array variants, two guard-ring test cells and the buffer's schematic, and the loop, offset and step benches.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells, twelve pairs and four mirror arrays) and the buffer's schematic. The benches are loop, offset and step. The faults spacing_cut, pair_aabb and guard_ring_opened are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid` or `make rings` fail there.
+
+## Primitives and own checks
+
+doc/primitives.md describes the pair, the mirror array, the guard rings and the two checks, with the sweep figures.
+
+| Command | What it does |
+|---|---|
+| `make centroid` | the centroid check on every pair of the fixed sweep |
+| `make rings` | the ring-closure check on every drawn cell with a guard ring |
+| `make sweep` | draws the wide sweep (248 cells) into build/sweep, runs both checks on it and then `signoff run build/sweep/gatebias.toml --only drc,lvs`; outside CI |
 
 ## The ladder
 
@@ -67,9 +77,12 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 | jonlay/draw.py | boxes, pins and vias on the grid |
 | jonlay/netlist.py | jinja2 subcircuits |
 | jonlay/sizing/ | gm/ID sweeps, the buffer sizing and its report, ngspice runs of the benches |
-| jonlay/primitives/ | resistor array and guard ring |
+| jonlay/primitives/ | resistor array, guard rings, common-centroid pair, mirror array, and the MOS row placement that the last two share |
+| jonlay/checks/ | the ring-closure and centroid checks, each with a command line |
+| jonlay/sweep.py | the wide sweep of `make sweep` |
 | jonlay/blocks/ | the ladder, the guard-ring test cell and the buffer's schematic |
 | benches/ | ngspice decks for signoff, and studies/ for runs outside it |
+| tests/faults/ | the planted faults, one patch each |
 | jonlay/cells.py | every cell that the build draws and signoff judges |
 | signoff/ | the configuration, the locked limits and the pending list |
 | doc/ | bench rules, the sizing report and the design review table |
