@@ -106,8 +106,6 @@ def draw_rows(kind, w, l, letters, name, layout=None, labels=True):
     # tracks across the row; with two rows, Metal3 columns at the sides join each net's two tracks
     left = min(finger.left for finger in dummies)
     right = max(finger.right for finger in dummies)
-    first = min(finger.gate_centre for finger in fingers)
-    last = max(finger.gate_centre for finger in fingers)
     spans = {}
     for net in gate_tracks + diffusion_tracks:
         xs = [finger.gate_centre for finger in fingers if finger.nets[1] == net]
