@@ -78,3 +78,9 @@ print one
     found = spice.values(text)
     assert found["one"] == pytest.approx(1e-6, rel=0.15)
     assert found["both"] / found["one"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_cell_stays_usable_without_a_given_layout():
+    result = mirror("nmos", 0.5, 2.0, 2)
+    assert result.cell.name == "mirror_nmos_n2_w0p5_l2"
+    assert not result.cell.bbox().empty()

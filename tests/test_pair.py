@@ -103,3 +103,9 @@ def test_pmos_sits_in_the_ring_well(layout):
 def test_nmos_has_no_well(layout):
     result = pair("nmos", 1.0, 0.5, 2, "abba", layout=layout)
     assert draw.merged_region(result.cell, "NWell").is_empty()
+
+
+def test_cell_stays_usable_without_a_given_layout():
+    result = pair("nmos", 1.0, 0.5, 2, "abba")
+    assert result.cell.name == "pair_nmos_abba_n2_w1_l0p5"
+    assert not result.cell.bbox().empty()

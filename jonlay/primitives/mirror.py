@@ -19,6 +19,8 @@ class Mirror:
     order: list
     fingers: list
     inner: tuple
+    # the layout that holds the cell, kept alive with it
+    layout: object = None
 
 
 def ports(legs):
@@ -127,7 +129,7 @@ def mirror(kind, w, l, legs, switch_w=0.5, switch_l=0.13, name=None, layout=None
     spice = subcircuit(name, names, lines, title=f"{kind} mirror array, diode and {legs} switched legs, "
                        f"w={w} um l={l} um, switches w={switch_w} um l={switch_l} um")
     labels_order = [("D" if role == "D" else f"{role}{leg}") for role, leg in sequence]
-    return Mirror(cell, spice, names, labels_order, fingers, inner)
+    return Mirror(cell, spice, names, labels_order, fingers, inner, layout)
 
 
 def diode_drain(cell, finger, y_track):

@@ -22,6 +22,8 @@ class Pair:
     rows: tuple
     fingers: list
     inner: tuple
+    # the layout that holds the cell, kept alive with it
+    layout: object = None
 
 
 def rows(pattern, fingers):
@@ -142,4 +144,4 @@ def draw_rows(kind, w, l, letters, name, layout=None, labels=True):
     layout_text = " over ".join(reversed(letters))
     spice = subcircuit(name, PORTS, lines, title=f"{kind} common-centroid pair {layout_text}, "
                        f"w={w} um l={l} um a finger")
-    return Pair(cell, spice, list(PORTS), tuple(letters), fingers, inner)
+    return Pair(cell, spice, list(PORTS), tuple(letters), fingers, inner, layout)
