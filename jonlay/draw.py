@@ -38,12 +38,21 @@ def pin(cell, metal, text, x1, y1, x2, y2, label=True):
 
 def via1(cell, x, y):
     """One Via1 cut centred at (x, y) with its Metal1 and Metal2 pads."""
-    size = tech.rule("V1_a")
-    pad = size / 2 + tech.rule("V1_c1")
+    _via(cell, "Via1", ("Metal1", "Metal2"), tech.rule("V1_a"), tech.rule("V1_c1"), x, y)
+
+
+def via2(cell, x, y):
+    """One Via2 cut centred at (x, y) with its Metal2 and Metal3 pads."""
+    _via(cell, "Via2", ("Metal2", "Metal3"), tech.rule("Vn_a"), tech.rule("Vn_c1"), x, y)
+
+
+def _via(cell, cut, metals, size, enclosure, x, y):
+    """A square cut with square pads that carry the end-cap enclosure on every side."""
     half = size / 2
-    box(cell, "Via1", x - half, y - half, x + half, y + half)
-    box(cell, "Metal1", x - pad, y - pad, x + pad, y + pad)
-    box(cell, "Metal2", x - pad, y - pad, x + pad, y + pad)
+    pad = half + enclosure
+    box(cell, cut, x - half, y - half, x + half, y + half)
+    for metal in metals:
+        box(cell, metal, x - pad, y - pad, x + pad, y + pad)
 
 
 def merged_region(cell, name, purpose="drawing"):

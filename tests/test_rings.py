@@ -242,7 +242,7 @@ def test_empty_cell_fails(layout, tmp_path):
 
 
 def test_no_cell_fails(layout, tmp_path):
-    failed(judged(layout, tmp_path), "0 top cells")
+    failed(judged(layout, tmp_path), "no top cell")
 
 
 def test_two_top_cells_fail(layout, tmp_path):
@@ -265,7 +265,7 @@ def test_empty_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_text("this is no GDS stream\n")
-    failed(rings.check(path), "not a GDS stream")
+    failed(rings.check(path), "not a GDS file")
 
 
 def test_truncated_file_fails(layout, tmp_path):
@@ -320,7 +320,7 @@ def test_check_imports_no_generator():
             imported.update(f"{node.module}.{alias.name}" if node.module == "jonlay" else node.module
                             for alias in node.names)
     ours = {name for name in imported if name.startswith("jonlay")}
-    assert ours <= {"jonlay.tech", "jonlay.draw"}, ours
+    assert ours <= {"jonlay.tech", "jonlay.draw", "jonlay.checks"}, ours
 
 
 # planted fault

@@ -1,12 +1,12 @@
 """Guard-ring test cells: a ring around one device, so that LVS has something to match."""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
 
 from jonlay import devices, draw, tech
 from jonlay.netlist import subcircuit
+from jonlay.primitives import mosrow
 from jonlay.primitives.guard_ring import WELLS, guard_ring
 from jonlay.primitives.resistor_array import strip_geometry
 
@@ -14,6 +14,8 @@ STRIP_WIDTH = 0.5
 MARGIN = 1.5
 PMOS_WIDTH = 1.0
 PMOS_LENGTH = 1.0
+# the gate's Metal1 stub below the diffusion, long enough for the Metal1 area rule
+GATE_STUB = 1.0
 
 
 @dataclass
@@ -70,52 +72,26 @@ def _strip(cell, width, height):
 
 
 def _pmos(cell, width, height):
-    layout = cell.layout()
-    placed = devices.place(cell, "pmos", "M1", ("d", "g", "s", "vdd"), w=f"{PMOS_WIDTH}u", l=f"{PMOS_LENGTH}u")
-    variant = layout.cell(placed.instance.cell_index)
+    # diffusion centred in the box, the gate contact and its Metal1 stub below it
+    part = mosrow.shape(cell.layout(), "pmos", PMOS_WIDTH, PMOS_LENGTH)
+    x = mosrow.snap((width - (part.activ[2] - part.activ[0])) / 2)
+    y = mosrow.snap((height - (part.activ[3] - part.activ[1])) / 2)
+    (finger,) = mosrow.place_row(cell, [("M1", "pmos", PMOS_WIDTH, PMOS_LENGTH, ("d", "g", "s"), "vdd")], x, y)
+    gate_bottom = mosrow.snap(y - GATE_STUB)
+    mosrow.gate_to(cell, finger, gate_bottom)
 
-    # diffusion centred in the box
-    diffusion = draw.merged_region(variant, "Activ").bbox()
-    x = tech.snap((width - draw.um(diffusion.width())) / 2 - draw.um(diffusion.left))
-    y = tech.snap((height - draw.um(diffusion.height())) / 2 - draw.um(diffusion.bottom))
-    placed.instance.trans = db.Trans(x, y)
-
-    def region(name):
-        return draw.merged_region(variant, name).moved(x, y)
-
-    # gate contact above the channel, clear of the diffusion by Cnt_e
-    gate = region("GatPoly").bbox()
-    active_top = draw.um(region("Activ").bbox().top)
-    size = tech.rule("Cnt_a")
-    poly = tech.rule("Cnt_d")
-    step = tech.grid_um()
-    centre = tech.snap(draw.um(gate.center().x)) / tech.DBU_PER_UM
-    bottom = max(draw.um(gate.top) + poly, active_top + tech.rule("Cnt_e"))
-    bottom = math.ceil(round(bottom / step, 6)) * step
-    gate_poly = (centre - size / 2 - poly, draw.um(gate.top) - poly, centre + size / 2 + poly, bottom + size + poly)
-    contact = (centre - size / 2, bottom, centre + size / 2, bottom + size)
-
-    # the pad's Metal1 is an end cap on every side and long enough for the area rule
-    cap = tech.rule("M1_c1")
-    pad_width = size + 2 * cap
-    pad_height = max(pad_width, math.ceil(round(tech.rule("M1_d") / pad_width / step, 6)) * step)
-    gate_pad = (centre - pad_width / 2, bottom - cap, centre + pad_width / 2, bottom - cap + pad_height)
-    gate_poly, contact, gate_pad = ([round(value, 6) for value in shape] for shape in (gate_poly, contact, gate_pad))
-
-    device = (region("NWell") + region("pSD")).bbox() + db.Box(*(tech.to_dbu(value) for value in gate_pad))
+    well = tech.to_dbu(tech.rule("NW_c"))
+    device = db.Box(*(tech.to_dbu(value) for value in (finger.left, finger.y, finger.right, finger.top)))
+    device = device.enlarged(well, well) + db.Point(tech.to_dbu(finger.gate_centre), tech.to_dbu(gate_bottom))
     room = tech.to_dbu(MARGIN)
     if min(device.left, device.bottom) < room or device.right > tech.to_dbu(width) - room \
             or device.top > tech.to_dbu(height) - room:
         raise ValueError(f"ring box {width:g} x {height:g} um is too small for the test PMOS")
-    draw.box(cell, "GatPoly", *gate_poly)
-    draw.box(cell, "Cont", *contact)
 
-    # ports: source and drain strips, then the gate pad
-    strips = sorted((polygon.bbox() for polygon in region("Metal1").each()), key=lambda box: box.left)
-    if len(strips) != 2:
-        raise ValueError(f"the pmos PCell drew {len(strips)} Metal1 strips, where the test cell expects 2")
-    for label, strip in zip(("s", "d"), strips):
-        draw.pin(cell, "Metal1", label, draw.um(strip.left), draw.um(strip.bottom), draw.um(strip.right),
-                 draw.um(strip.top))
-    draw.pin(cell, "Metal1", "g", *gate_pad)
-    return ["d", "g", "s"], placed.spice
+    # ports: source and drain strips, then the gate stub
+    for label, side in (("d", 0), ("s", 1)):
+        draw.pin(cell, "Metal1", label, *finger.strip(side))
+    half = tech.rule("Cnt_a") / 2
+    centre = finger.gate_centre
+    draw.pin(cell, "Metal1", "g", centre - half, gate_bottom, centre + half, gate_bottom + GATE_STUB / 2)
+    return ["d", "g", "s"], finger.spice

@@ -9,11 +9,10 @@ from pathlib import Path
 import klayout.db as db
 
 from jonlay import tech
+from jonlay.checks import gds
 
 LIMIT_NM = 5
 
-# first record of every GDS stream: HEADER, 6 bytes long, two-byte integer
-GDS_HEADER = b"\x00\x06\x00\x02"
 
 WIRING = ("Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
 STACK = (("diffusion", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1"), ("Metal1", "Via1"),
@@ -104,39 +103,6 @@ class Result:
 def nm_text(value):
     text = f"{float(value):.3f}".rstrip("0").rstrip(".")
     return "0" if text == "-0" else text
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise CheckError("file does not exist")
-    with open(path, "rb") as handle:
-        head = handle.read(len(GDS_HEADER))
-    if not head:
-        raise CheckError("file is empty")
-    if head != GDS_HEADER:
-        raise CheckError("file is not a GDS file")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"file cannot be read: {error}") from None
-    return layout
-
-
-def top_cell(layout, name=None):
-    if name is not None:
-        cell = layout.cell(name)
-        if cell is None:
-            raise CheckError(f"file has no cell {name}")
-        return cell
-    tops = layout.top_cells()
-    if not tops:
-        raise CheckError("file has no top cell")
-    if len(tops) > 1:
-        names = ", ".join(sorted(cell.name for cell in tops))
-        raise CheckError(f"file has {len(tops)} top cells ({names}), expected exactly one")
-    return tops[0]
 
 
 def _region(cell, name, purpose="drawing"):
@@ -271,9 +237,9 @@ def judge(name, found, dbu):
 def check(path, cell=None):
     """Check the top cell of a GDS file (or the cell named); never raises for a bad input."""
     try:
-        layout = read(path)
-        top = top_cell(layout, cell)
-    except CheckError as error:
+        layout = gds.read(path)
+        top = gds.top_cell(layout, cell)
+    except gds.GdsError as error:
         return Result(str(path), False, str(error))
     try:
         found = fingers(top)

@@ -9,13 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from jonlay import draw
-
-# first record of every GDS stream: HEADER, 6 bytes long, two-byte integer
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-class RingError(Exception):
-    pass
+from jonlay.checks import gds
 
 
 @dataclass
@@ -27,31 +21,6 @@ class Result:
     @property
     def line(self):
         return f"{self.cell}: ring closure {'passed' if self.passed else 'failed'}: {self.reason}"
-
-
-def load(path):
-    """The layout and its one top cell, flattened."""
-    path = Path(path)
-    if not path.is_file():
-        raise RingError(f"file {path} does not exist")
-    with open(path, "rb") as handle:
-        head = handle.read(len(GDS_HEADER))
-    if not head:
-        raise RingError(f"file {path} is empty")
-    if head != GDS_HEADER:
-        raise RingError(f"file {path} is not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise RingError(f"file {path} cannot be read ({error})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        names = ", ".join(cell.name for cell in tops) or "none"
-        raise RingError(f"file {path} has {len(tops)} top cells ({names}), where exactly one is expected")
-    top = tops[0]
-    top.flatten(-1, True)
-    return layout, top
 
 
 def _where(layout, box):
@@ -138,8 +107,9 @@ def judge(layout, cell):
 def check(path):
     """Result for one GDS file. A file that cannot be judged fails."""
     try:
-        layout, cell = load(path)
-    except RingError as error:
+        layout = gds.read(path)
+        cell = gds.top_cell(layout)
+    except gds.GdsError as error:
         return Result(Path(path).stem, False, str(error))
     return judge(layout, cell)
 

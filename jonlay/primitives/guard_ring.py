@@ -17,6 +17,8 @@ class Ring:
     width: float
     well: str = "p"
     well_box: tuple | None = None
+    # the layout that holds the cell, kept alive with it
+    layout: object = None
 
 
 WELLS = ("p", "n")
@@ -107,4 +109,4 @@ def guard_ring(x1, y1, x2, y2, width=0.5, net="vss", name=None, layout=None, lab
     draw.pin(cell, "Metal1", net, outer[0], outer[1], outer[2], y1, labels)
     kind = "substrate guard ring" if well == "p" else "n-well guard ring"
     spice = subcircuit(cell.name, [net], [], title=f"{kind}, {width} um wide")
-    return Ring(cell, spice, [net], (x1, y1, x2, y2), outer, width, well, well_box)
+    return Ring(cell, spice, [net], (x1, y1, x2, y2), outer, width, well, well_box, layout)

@@ -93,8 +93,7 @@ def mirror(kind, w, l, legs, switch_w=0.5, switch_l=0.13, name=None, layout=None
             mosrow.gate_track(cell, finger, track_y["g"])
             spans["g"].append(finger.gate_centre)
         else:
-            mosrow.gate_to(cell, finger, enable_y)
-            draw.via1(cell, finger.gate_centre, enable_y)
+            mosrow.gate_track(cell, finger, enable_y)
             enables[gate] = finger.gate_centre
         for side, net in ((0, left), (1, right)):
             if net in ("s", "out"):
@@ -111,8 +110,7 @@ def mirror(kind, w, l, legs, switch_w=0.5, switch_l=0.13, name=None, layout=None
     for net, y_track in track_y.items():
         mosrow.track(cell, y_track, min(spans[net]), max(spans[net]))
 
-    ring = mosrow.ring_around(cell, fingers, dummies, ties, name)
-    inner = ring.inner
+    ring = mosrow.ring_around(cell, fingers, dummies, ties, name, labels)
 
     # ports
     half = mosrow.TRACK_WIDTH / 2
@@ -121,15 +119,13 @@ def mirror(kind, w, l, legs, switch_w=0.5, switch_l=0.13, name=None, layout=None
         draw.pin(cell, "Metal2", net, end - PIN_LENGTH, y_track - half, end, y_track + half, labels)
     for net, x in enables.items():
         draw.pin(cell, "Metal2", net, x - half, enable_y + half - PIN_LENGTH, x + half, enable_y + half, labels)
-    outer = ring.outer
-    draw.pin(cell, "Metal1", "b", outer[0], outer[1], outer[2], inner[1], labels)
 
     names = ports(legs)
     lines = [finger.spice for finger in dummies + fingers]
     spice = subcircuit(name, names, lines, title=f"{kind} mirror array, diode and {legs} switched legs, "
                        f"w={w} um l={l} um, switches w={switch_w} um l={switch_l} um")
     labels_order = [("D" if role == "D" else f"{role}{leg}") for role, leg in sequence]
-    return Mirror(cell, spice, names, labels_order, fingers, inner, layout)
+    return Mirror(cell, spice, names, labels_order, fingers, ring.inner, layout)
 
 
 def diode_drain(cell, finger, y_track):

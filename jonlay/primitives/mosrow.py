@@ -76,7 +76,7 @@ _SHAPES = {}
 
 def shape(layout, kind, w, l):
     """Activ, gate and Metal1 strips of one finger, read from the PCell once per size."""
-    key = (id(layout), kind, w, l)
+    key = (kind, w, l)
     if key in _SHAPES:
         return _SHAPES[key]
     probe = layout.create_cell(f"{kind}_probe")
@@ -165,17 +165,16 @@ def strip_track(cell, finger, side, y_track):
 
 
 def tie_off(cell, finger):
-    """A dummy: one Metal1 block over both strips and the gate contact."""
+    """A dummy: one Metal1 block over both strips and the gate contact; returns the block."""
     _top, bottom = gate_contact(cell, finger)
-    x1 = finger.strip(0)[0]
-    x2 = finger.strip(1)[2]
-    draw.box(cell, "Metal1", x1, snap(bottom - tech.rule("M1_c1")), x2, finger.strip(0)[3])
-    return (x1, snap(bottom - tech.rule("M1_c1")), x2, finger.strip(0)[3])
+    block = (finger.strip(0)[0], snap(bottom - tech.rule("M1_c1")), finger.strip(1)[2], finger.strip(0)[3])
+    draw.box(cell, "Metal1", *block)
+    return block
 
 
-def track(cell, y, x1, x2, metal="Metal2"):
+def track(cell, y, x1, x2):
     half = TRACK_WIDTH / 2
-    draw.box(cell, metal, x1 - half, y - half, x2 + half, y + half)
+    draw.box(cell, "Metal2", x1 - half, y - half, x2 + half, y + half)
 
 
 def column(cell, x, y1, y2):
@@ -183,19 +182,10 @@ def column(cell, x, y1, y2):
     draw.box(cell, "Metal3", x - half, y1 - half, x + half, y2 + half)
 
 
-def via2(cell, x, y):
-    """One Via2 cut centred at (x, y) with its Metal2 and Metal3 pads."""
-    size = tech.rule("Vn_a")
-    pad = size / 2 + tech.rule("Vn_c1")
-    half = size / 2
-    draw.box(cell, "Via2", x - half, y - half, x + half, y + half)
-    draw.box(cell, "Metal2", x - pad, y - pad, x + pad, y + pad)
-    draw.box(cell, "Metal3", x - pad, y - pad, x + pad, y + pad)
-
-
-def ring_around(cell, fingers, dummies, ties, name):
+def ring_around(cell, fingers, dummies, ties, name, labels=True):
     """A guard ring round the devices and wiring drawn so far, PMOS in an n-well ring and NMOS in a substrate
-    ring, with each end dummy's tie reaching its side of the ring; returns the ring."""
+    ring, with each end dummy's tie reaching its side of the ring and the port b on its bottom side; returns
+    the ring."""
     devices_box = db.Box()
     for finger in fingers + dummies:
         devices_box += db.Box(tech.to_dbu(finger.left), tech.to_dbu(finger.y),
@@ -213,4 +203,6 @@ def ring_around(cell, fingers, dummies, ties, name):
             draw.box(cell, "Metal1", inner[0], dummy.y, x2, dummy.top)
         else:
             draw.box(cell, "Metal1", x1, dummy.y, inner[2], dummy.top)
+    outer = ring.outer
+    draw.pin(cell, "Metal1", "b", outer[0], outer[1], outer[2], inner[1], labels)
     return ring

@@ -123,25 +123,22 @@ def draw_rows(kind, w, l, letters, name, layout=None, labels=True):
             spans[net] = [min(spans[net][0], x), max(spans[net][1], x)]
             mosrow.column(cell, x, min(track_y[net]), max(track_y[net]))
             for y_track in track_y[net]:
-                mosrow.via2(cell, x, y_track)
+                draw.via2(cell, x, y_track)
     for net, ys in track_y.items():
         for y_track in ys:
             mosrow.track(cell, y_track, *spans[net])
 
-    ring = mosrow.ring_around(cell, fingers, dummies, ties, name)
-    inner = ring.inner
+    ring = mosrow.ring_around(cell, fingers, dummies, ties, name, labels)
 
-    # ports at the right end of the first row's tracks, and on the ring's bottom side
+    # ports at the right end of the first row's tracks
     for net in gate_tracks + diffusion_tracks:
         y_track = track_y[net][0]
         end = spans[net][1] + mosrow.TRACK_WIDTH / 2
         half = mosrow.TRACK_WIDTH / 2
         draw.pin(cell, "Metal2", net, end - PIN_LENGTH, y_track - half, end, y_track + half, labels)
-    outer = ring.outer
-    draw.pin(cell, "Metal1", "b", outer[0], outer[1], outer[2], inner[1], labels)
 
     lines = [finger.spice for finger in dummies + fingers]
     layout_text = " over ".join(reversed(letters))
     spice = subcircuit(name, PORTS, lines, title=f"{kind} common-centroid pair {layout_text}, "
                        f"w={w} um l={l} um a finger")
-    return Pair(cell, spice, list(PORTS), tuple(letters), fingers, inner, layout)
+    return Pair(cell, spice, list(PORTS), tuple(letters), fingers, ring.inner, layout)

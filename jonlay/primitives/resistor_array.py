@@ -23,6 +23,8 @@ class Array:
     pitch: float
     tap_ends: dict
     vss_bar: tuple
+    # the layout that holds the cell, kept alive with it
+    layout: object = None
 
 
 def strip_geometry(layout, width, length):
@@ -160,4 +162,4 @@ def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout
     ports = [f"t{junction}" for junction in range(units + 1)] + ["vss"]
     spice = subcircuit(name, ports, lines, title=f"{units}-unit rppd array, w={width} um, l={length} um, pitch {pitch} um")
     vss_bar = (rails[0][0], bar_bottom, rails[1][1], bar_top)
-    return Array(cell, spice, ports, units, width, length, pitch, tap_ends, vss_bar)
+    return Array(cell, spice, ports, units, width, length, pitch, tap_ends, vss_bar, layout)

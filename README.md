@@ -78,7 +78,7 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 | jonlay/netlist.py | jinja2 subcircuits |
 | jonlay/sizing/ | gm/ID sweeps, the buffer sizing and its report, ngspice runs of the benches |
 | jonlay/primitives/ | resistor array, guard rings, common-centroid pair, mirror array, and the MOS row placement that the last two share |
-| jonlay/checks/ | the ring-closure and centroid checks, each with a command line |
+| jonlay/checks/ | the ring-closure and centroid checks, each with a command line, and the GDS reader that both use |
 | jonlay/sweep.py | the wide sweep of `make sweep` |
 | jonlay/blocks/ | the ladder, the guard-ring test cell and the buffer's schematic |
 | benches/ | ngspice decks for signoff, and studies/ for runs outside it |
