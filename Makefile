@@ -34,7 +34,8 @@ centroid: build/.built
 rings: build/.built
 	$(PYTHON) -m jonlay.checks.rings $$($(PYTHON) -m jonlay.build --list ringed | sed 's|.*|build/gds/&.gds|')
 
-# the wide sweep outside CI: every variant through the own checks, then drc and lvs
+# the wide sweep outside CI: every variant through the own checks, then drc and lvs; and the random channels
+# through drc and lvs
 sweep: $(PYTHON)
 	$(PYTHON) -m jonlay.sweep --out build/sweep
 	-$(PYTHON) -m jonlay.checks.centroid $$(cat build/sweep/matched.txt) > build/sweep/centroid.txt
@@ -42,7 +43,8 @@ sweep: $(PYTHON)
 	@for check in centroid rings; do \
 		echo "$$check: $$(grep -c passed build/sweep/$$check.txt) passed, $$(grep -c failed build/sweep/$$check.txt) failed"; \
 	done
-	signoff run build/sweep/gatebias.toml --only drc,lvs
+	-signoff run build/sweep/gatebias.toml --only drc,lvs
+	signoff run build/sweep/routes.toml --only drc,lvs
 
 tables: build/gmid/.done
 

@@ -3,6 +3,7 @@
 from jonlay.blocks.buffer import buffer
 from jonlay.blocks.ladder import ladder
 from jonlay.blocks.ring_test import ring_test
+from jonlay.blocks.route_test import route_test
 from jonlay.primitives.mirror import mirror, mirror_name
 from jonlay.primitives.pair import pair, pair_name
 from jonlay.primitives.resistor_array import resistor_array
@@ -52,6 +53,23 @@ MIRROR_SWEEP = (
 )
 
 
+M1, M2, M3 = "Metal1", "Metal2", "Metal3"
+
+# router sweep: name, then (net, metal) of each rppd strip above the channel, the (net, metal) or None (tied to b)
+# of each NMOS finger's left and right diffusion below it, and the x of the NMOS row. No two nets take the facing
+# strips of neighbouring fingers, whose distance follows the row's Activ gap: the spacing_cut copy, with that gap
+# under the rule, must still build and reach drc.
+ROUTE_SWEEP = (
+    # three nets that overlap along the channel, no column shared: three tracks and no constraint
+    ("route_three", [("n1", M1), ("n2", M3), ("n3", M2)], [(("n1", M1), ("n2", M2)), (None, ("n3", M3))], 2.4),
+    # n3 over n1 over n2, each above the other's pin in one column; the left-edge order alone would put n2 on top
+    ("route_vc", [("n2", M2), ("n1", M2), ("n3", M2)], [(("n2", M3), None), (("n1", M3), ("n3", M1))], 0.96),
+    # the DAC's shape: 16 ladder-pitch pins on Metal2 above (two on n0), 15 nets to tree switches below
+    ("route_dac", [("n0", M2), ("n0", M2)] + [(f"n{k}", M2) for k in range(1, 15)],
+     [((f"n{k}", M1), None) for k in range(15)], -0.59),
+)
+
+
 def array_name(units, width, length, pitch):
     return f"rarray_n{units}_w{width:g}_l{length:g}_p{pitch:g}".replace(".", "p")
 
@@ -84,6 +102,9 @@ def catalogue():
         name = mirror_name(kind, legs, w, l)
         builders[name] = (lambda layout, args=(kind, w, l, legs), name=name:
                           mirror(*args, name=name, layout=layout))
+    for name, top, bottom, bottom_x in ROUTE_SWEEP:
+        builders[name] = (lambda layout, args=(top, bottom), name=name, bottom_x=bottom_x:
+                          route_test(*args, name=name, bottom_x=bottom_x, layout=layout))
     return builders
 
 

@@ -26,14 +26,15 @@ def box(cell, name, x1, y1, x2, y2, purpose="drawing"):
 
 
 def pin(cell, metal, text, x1, y1, x2, y2, label=True):
-    """A port: the metal, its pin shape and the label, all on one box. A subcell drawn for a
-    larger cell leaves its labels out, so that the top cell alone names the nets."""
+    """A port as the kit's standard cells draw one: the metal, a pin-purpose shape of the same box, and the
+    label text on the metal's text purpose at its centre. A subcell drawn for a larger cell leaves pin and
+    label out, so that the top cell alone names the nets."""
     box(cell, metal, x1, y1, x2, y2)
     if not label:
         return
     box(cell, metal, x1, y1, x2, y2, purpose="pin")
     centre = db.Trans(tech.to_dbu((x1 + x2) / 2), tech.to_dbu((y1 + y2) / 2))
-    cell.shapes(layer_index(cell.layout(), metal, "pin")).insert(db.Text(text, centre))
+    cell.shapes(layer_index(cell.layout(), metal, "text")).insert(db.Text(text, centre))
 
 
 def via1(cell, x, y):

@@ -1,14 +1,22 @@
-"""The wide sweep of primitives outside CI: draw every variant, list it for signoff and the own checks."""
+"""The wide sweep of primitives outside CI: draw every variant, list it for signoff and the own checks, and
+route channels drawn at random from a fixed seed."""
 
 import argparse
+import random
+import re
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
+from jonlay import tech
 from jonlay.blocks.ring_test import ring_test
+from jonlay.blocks.route_test import route_test
 from jonlay.build import write
+from jonlay.cells import catalogue
 from jonlay.primitives.mirror import mirror, mirror_name
 from jonlay.primitives.pair import PATTERNS, pair, pair_name, rows
+from jonlay.primitives.router import RouteError
 
 KINDS = ("nmos", "pmos")
 FINGERS = (2, 4, 6, 8, 12, 16)
@@ -19,9 +27,14 @@ MIRROR_SIZES = ((0.15, 10.0), (0.5, 2.0), (1.0, 1.0), (4.0, 4.0))
 # guarded box width and height, ring width (um), for each well
 RINGS = ((6.0, 6.0, 1.0), (10.0, 10.0, 1.0), (60.0, 8.0, 1.2), (8.0, 40.0, 2.0))
 
+# random channels: how many, and the seed that draws them
+CHANNELS = 100
+SEED = 20261220
+METALS = ("Metal1", "Metal2", "Metal3")
+
 CONFIG = """# written by python -m jonlay.sweep; make sweep writes it again
 include = "signoff/gatebias.limits.toml"
-name = "gatebias-sweep"
+name = "gatebias-{variant}"
 
 [library]
 layout = "{folder}/gds/{{cell}}.gds"
@@ -64,11 +77,69 @@ def variants():
     return found
 
 
+def channel(rng, index):
+    """Name, strips, fingers and row x of one random router test cell: 2 to 12 strips above, 1 to 8 fingers below, a quarter of the diffusions
+    tied off, the pins dealt at random into nets of two to four on random metals."""
+    strips = rng.randint(2, 12)
+    fingers = rng.randint(1, 8)
+    sides = [(finger, side) for finger in range(fingers) for side in (0, 1) if rng.random() >= 0.25]
+    slots = [("top", strip) for strip in range(strips)] + [("bottom", side) for side in sides]
+    rng.shuffle(slots)
+    nets = {}
+    count = 0
+    while slots:
+        size = rng.choice((2, 3))
+        if len(slots) - size < 2:
+            size = len(slots)
+        for slot in slots[:size]:
+            nets[slot] = (f"n{count}", rng.choice(METALS))
+        slots = slots[size:]
+        count += 1
+    top = [nets[("top", strip)] for strip in range(strips)]
+    bottom = [tuple(nets.get(("bottom", (finger, side))) for side in (0, 1)) for finger in range(fingers)]
+    step = tech.grid_um()
+    bottom_x = round(rng.uniform(-3.0, 3.0) / step) * step
+    return f"sweep_route_random_{index:02d}", top, bottom, round(bottom_x, 3)
+
+
+def config(folder, names, variant):
+    cells = "".join(f'    "{name}",\n' for name in names)
+    return CONFIG.format(folder=folder, cells=cells, variant=variant)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default=Path("build/sweep"), type=Path)
     args = parser.parse_args(argv)
     args.out.mkdir(parents=True, exist_ok=True)
+
+    # the DAC-shaped channel of the fixed sweep, with its two rows of devices and its ring, five times after
+    # one run that loads the kit's PCells
+    times = []
+    for _ in range(6):
+        start = time.monotonic()
+        catalogue()["route_dac"](tech.new_layout())
+        times.append(time.monotonic() - start)
+    print(f"route_dac: drawn and routed in {min(times[1:]):.2f} to {max(times[1:]):.2f} s (5 runs)")
+
+    start = time.monotonic()
+    rng = random.Random(SEED)
+    routed, refusals = [], Counter()
+    for index in range(CHANNELS):
+        name, top, bottom, bottom_x = channel(rng, index)
+        try:
+            write(name, lambda layout, args=(top, bottom, name): route_test(*args, bottom_x=bottom_x, layout=layout),
+                  args.out)
+        except RouteError as error:
+            # the same refusal with other nets counts once
+            refusals[re.sub(r"\bn\d+\b", "n*", str(error))] += 1
+            continue
+        routed.append(name)
+    (args.out / "routes.toml").write_text(config(args.out, routed, "routes"))
+    print(f"random channels (seed {SEED}): {CHANNELS} drawn, {len(routed)} routed, {sum(refusals.values())} refused "
+          f"with an error, in {time.monotonic() - start:.1f} s; the routed ones are in {args.out / 'routes.toml'}")
+    for reason, times in sorted(refusals.items()):
+        print(f"    refused {times}: {reason}")
 
     start = time.monotonic()
     lists = {"matched": [], "ringed": []}
@@ -80,8 +151,7 @@ def main(argv=None):
             lists[check].append(str(args.out / "gds" / f"{name}.gds"))
     elapsed = time.monotonic() - start
 
-    cells = "".join(f'    "{name}",\n' for name in names)
-    (args.out / "gatebias.toml").write_text(CONFIG.format(folder=args.out, cells=cells))
+    (args.out / "gatebias.toml").write_text(config(args.out, names, "sweep"))
     for check, paths in lists.items():
         (args.out / f"{check}.txt").write_text("".join(f"{path}\n" for path in paths))
     print(f"sweep: {len(names)} cells drawn in {elapsed:.1f} s into {args.out}")

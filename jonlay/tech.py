@@ -3,7 +3,9 @@
 import json
 import os
 import re
+import shutil
 import sys
+import tempfile
 import xml.etree.ElementTree as ElementTree
 from functools import lru_cache
 from pathlib import Path
@@ -132,7 +134,17 @@ def pcell_library(kit=None):
     os.environ.setdefault("KLAYOUT_PATH", str(klayout_folder(kit)))
 
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's library writes each preprocessed PCell module under one fixed name in the temp folder and
+    # deletes it after loading, so two processes that load it at once can delete each other's file (seen in a
+    # signoff fault build next to a pytest run). Each load here gets a folder of its own.
+    private = tempfile.mkdtemp(prefix="jonlay-pcells-")
+    saved, tempfile.tempdir = tempfile.tempdir, private
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        tempfile.tempdir = saved
+        shutil.rmtree(private, ignore_errors=True)
 
     library = db.Library.library_by_name(PCELL_LIBRARY)
     if library is None:

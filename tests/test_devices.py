@@ -136,3 +136,19 @@ def test_rules_and_layers_come_from_the_kit():
         tech.rule("M1_nosuchrule")
     with pytest.raises(tech.KitError):
         tech.layer("Metal1", "nosuchpurpose")
+
+
+def test_pcell_library_loads_in_parallel_processes_sharing_one_temp_folder(tmp_path):
+    """The kit's library writes its preprocessed modules under fixed names in the temp folder; eight processes
+    that load it at once through tech must all succeed (without the private folder, 3 of 8 failed in a probe)."""
+    import os
+    import subprocess
+    import sys
+
+    environment = dict(os.environ, TMPDIR=str(tmp_path))
+    code = "from jonlay import tech; tech.new_layout(); print('loaded')"
+    runs = [subprocess.Popen([sys.executable, "-c", code], env=environment, stdout=subprocess.PIPE,
+                             stderr=subprocess.STDOUT, text=True) for _ in range(8)]
+    outputs = [run.communicate(timeout=120)[0] for run in runs]
+    assert [run.returncode for run in runs] == [0] * 8, "\n".join(outputs)
+    assert list(tmp_path.iterdir()) == []

@@ -114,7 +114,7 @@ def test_n_ring_test_cell_ports_and_netlist(layout):
 
     block = ring_test(10.0, 10.0, 1.0, "nring_test", layout=layout, well="n")
     assert block.ports == ["d", "g", "s", "vdd"]
-    index = draw.layer_index(layout, "Metal1", "pin")
+    index = draw.layer_index(layout, "Metal1", "text")
     labels = sorted(shape.text_string for shape in block.cell.shapes(index).each() if shape.is_text())
     assert labels == ["d", "g", "s", "vdd"]
     assert ".subckt nring_test d g s vdd" in block.spice

@@ -23,7 +23,7 @@ def test_ports_labelled_on_metal_in_the_top_cell(layout):
     block = ladder_block.ladder(layout=layout)
     found = {}
     for metal in ("Metal1", "Metal2"):
-        index = draw.layer_index(layout, metal, "pin")
+        index = draw.layer_index(layout, metal, "text")
         for shape in block.cell.shapes(index).each():
             if shape.is_text():
                 found[shape.text_string] = metal
@@ -33,7 +33,7 @@ def test_ports_labelled_on_metal_in_the_top_cell(layout):
     for child in block.cell.each_child_cell():
         sub = layout.cell(child)
         for metal in ("Metal1", "Metal2"):
-            index = draw.layer_index(layout, metal, "pin")
+            index = draw.layer_index(layout, metal, "text")
             assert not any(shape.is_text() for shape in sub.shapes(index).each())
 
 

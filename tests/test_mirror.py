@@ -43,7 +43,7 @@ def test_ports_labelled_in_the_top_cell(layout):
     result = mirror("pmos", 1.0, 4.0, 4, layout=layout)
     found = set()
     for metal in ("Metal1", "Metal2"):
-        index = draw.layer_index(layout, metal, "pin")
+        index = draw.layer_index(layout, metal, "text")
         found |= {shape.text_string for shape in result.cell.shapes(index).each() if shape.is_text()}
     assert found == set(result.ports)
 

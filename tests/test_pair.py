@@ -84,7 +84,7 @@ def test_ports_labelled_in_the_top_cell_only(layout):
     result = pair("pmos", 1.0, 0.5, 4, "abba_baab", layout=layout)
     found = {}
     for metal in ("Metal1", "Metal2", "Metal3"):
-        index = draw.layer_index(layout, metal, "pin")
+        index = draw.layer_index(layout, metal, "text")
         for shape in result.cell.shapes(index).each():
             if shape.is_text():
                 found[shape.text_string] = metal

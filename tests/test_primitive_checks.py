@@ -80,3 +80,27 @@ def test_spacing_cut_puts_fingers_under_the_activ_space(tmp_path):
     assert gaps_under_rule(clean / "gds" / f"{name}.gds") == 0
     copy = patched_copy(tmp_path, "spacing_cut")
     assert gaps_under_rule(build_in(copy, name)) > 0
+
+
+def test_router_via_removed_takes_out_one_stack_of_one_route(tmp_path):
+    """The patched router draws every cut of the clean one but those of one stack at one place (signoff's lvs
+    judges the open)."""
+    name = "route_three"
+
+    def cuts(path):
+        layout = db.Layout()
+        layout.read(str(path))
+        found = []
+        for cut in ("Via1", "Via2"):
+            region = draw.merged_region(layout.top_cell(), cut)
+            found += [(cut, box.center().x, box.center().y) for box in (polygon.bbox() for polygon in region.each())]
+        return found
+
+    clean = tmp_path / "clean"
+    build.write(name, catalogue()[name], clean)
+    before = cuts(clean / "gds" / f"{name}.gds")
+    after = cuts(build_in(patched_copy(tmp_path, "router_via_removed"), name))
+    missing = sorted(set(before) - set(after))
+    assert set(after) < set(before)
+    assert [cut for cut, _x, _y in missing] == ["Via1", "Via2"]
+    assert len({(x, y) for _cut, x, y in missing}) == 1

@@ -15,7 +15,7 @@ def rppd_instances(cell):
 
 
 def labels(cell, metal):
-    index = draw.layer_index(cell.layout(), metal, "pin")
+    index = draw.layer_index(cell.layout(), metal, "text")
     return {shape.text_string: shape.text for shape in cell.shapes(index).each() if shape.is_text()}
 
 

@@ -144,11 +144,12 @@ def gate_contact(cell, finger):
 
 
 def gate_to(cell, finger, y_end):
-    """Gate contact and a Metal1 stub down to y_end."""
+    """Gate contact and a Metal1 stub down to y_end; returns the top of the stub."""
     top, _bottom = gate_contact(cell, finger)
     half = tech.rule("Cnt_a") / 2
     centre = finger.gate_centre
     draw.box(cell, "Metal1", centre - half, y_end, centre + half, top)
+    return top
 
 
 def gate_track(cell, finger, y_track):

@@ -34,17 +34,17 @@ The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes f
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells, twelve pairs and four mirror arrays) and the buffer's schematic. The benches are loop, offset and step. The faults spacing_cut, pair_aabb and guard_ring_opened are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid` or `make rings` fail there.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells, twelve pairs, four mirror arrays and three router test cells) and the buffer's schematic. The benches are loop, offset and step. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there.
 
 ## Primitives and own checks
 
-doc/primitives.md describes the pair, the mirror array, the guard rings and the two checks, with the sweep figures.
+doc/primitives.md describes the pair, the mirror array, the guard rings, the channel router, the port label convention and the two checks, with the sweep figures.
 
 | Command | What it does |
 |---|---|
 | `make centroid` | the centroid check on every pair of the fixed sweep |
 | `make rings` | the ring-closure check on every drawn cell with a guard ring |
-| `make sweep` | draws the wide sweep (248 cells) into build/sweep, runs both checks on it and then `signoff run build/sweep/gatebias.toml --only drc,lvs`; outside CI |
+| `make sweep` | draws the wide sweep (248 cells) into build/sweep, runs both checks on it and then `signoff run build/sweep/gatebias.toml --only drc,lvs`; routes 100 channels drawn at random from a fixed seed (printed), prints how many were routed and how many refused, and runs `signoff run build/sweep/routes.toml --only drc,lvs` on the routed ones; outside CI |
 
 ## The ladder
 
@@ -77,10 +77,10 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 | jonlay/draw.py | boxes, pins and vias on the grid |
 | jonlay/netlist.py | jinja2 subcircuits |
 | jonlay/sizing/ | gm/ID sweeps, the buffer sizing and its report, ngspice runs of the benches |
-| jonlay/primitives/ | resistor array, guard rings, common-centroid pair, mirror array, and the MOS row placement that the last two share |
+| jonlay/primitives/ | resistor array, guard rings, common-centroid pair, mirror array, the MOS row placement that the last two share, and the channel router |
 | jonlay/checks/ | the ring-closure and centroid checks, each with a command line, and the GDS reader that both use |
 | jonlay/sweep.py | the wide sweep of `make sweep` |
-| jonlay/blocks/ | the ladder, the guard-ring test cell and the buffer's schematic |
+| jonlay/blocks/ | the ladder, the guard-ring and router test cells, and the buffer's schematic |
 | benches/ | ngspice decks for signoff, and studies/ for runs outside it |
 | tests/faults/ | the planted faults, one patch each |
 | jonlay/cells.py | every cell that the build draws and signoff judges |

@@ -39,6 +39,47 @@ Each finger's gate is contacted below its Activ and taken down on Metal1 to a Me
 
 `guard_ring(..., well="p")` draws a ptap ring on the substrate and `well="n"` an ntap ring with one NWell box over the ring and the whole inside. Both are contacted to a closed Metal1 ring all round. The kit's own ntap1 also draws nBuLay, and our ring does not, because the deck's NBL rules then judge only the buried layer that it derives from the solid well.
 
+## Channel router
+
+`route(cell, x1, x2, y, top, bottom, height=None)` in jonlay/primitives/router.py routes a channel that runs from x1 to x2 with its bottom edge at y. Each pin is (net, x, metal) on Metal1, Metal2 or Metal3, and its shape must end on the channel's edge. Trunks run along the channel on Metal3. A branch runs across it on the pin's metal, or on Metal2 for a Metal3 pin, and a via stack is drawn wherever a route changes layer: at the junction of a branch with its trunk (from the branch's metal up to Metal3), and at a Metal3 pin (down to its Metal2 branch). The router returns the height that it used, the y of the top edge on which the block above is placed, each net's track, and one record for each stack that it drew.
+
+| Figure | Value | From the kit's rules |
+|---|---|---|
+| wire and pad width | 0.29 um | Via1 and Via2 cut 0.19 um (V1.a, Vn.a) with 0.05 um of end-cap enclosure on every side (V1.c1, Vn.c1) |
+| track and column pitch | 0.5 um | the width plus the Metal2 and Metal3 spacing 0.21 um (Mn.b), which also covers Metal1's 0.18 um |
+| outer track from the edge | 0.645 um | a pin stack's pad, the spacing, half a trunk |
+| channel height for n tracks | 1.29 + (n - 1) x 0.5 um | |
+| middle pad of a Metal1-to-Metal3 stack | 0.29 x 0.5 um, grown along its own branch | Metal2 minimum area 0.144 um2 (Mn.d) |
+
+Tracks are assigned by the left-edge method, top track first, under vertical constraints. A top pin of one net and a bottom pin of another closer than a pitch in x share a column, so the top pin's net must run above. Each track takes, in order of left end, the nets whose upper nets already have a track and whose extents keep the spacing from the net before. A cycle of constraints is refused with an error that names its nets in order. The router draws no dogleg, so a cycle is never routed.
+
+Pins of one net closer than a pitch in x, on either edge, form one column. Their branches are joined on their own metals at the net's track and reach the trunk through one stack. A net of one column needs no trunk. If no other net shares its columns it takes no track and is joined in the middle of the channel; otherwise it takes a track like any other. A net whose pins all lie at one x on one metal is a straight wire with no stack. No stack is redundant. In tests/test_router.py every route of a mixed channel joins its pins, and deleting the cuts of any one stack opens its net, with KLayout's own connectivity extraction doing the judging.
+
+Refused with a RouteError before anything is drawn:
+
+- a pin or a channel edge off the 5 nm grid;
+- two pins on one edge closer than the pitch, of two nets or of one;
+- a net with a single pin;
+- a channel too short for its pins' routes, or lower than the given height needs;
+- a missing or garbled pin list (not (net, x, metal), a net without a name, x not a finite number, a metal other than Metal1 to Metal3);
+- a cycle of vertical constraints.
+
+### Router test cells
+
+`route_test(top, bottom, name, bottom_x)` in jonlay/blocks/route_test.py draws a row of NMOS fingers of the tree switch's size (1/0.13 um) with its Activ at y = 0, a channel above it, and a row of rppd strips (0.5 x 4 um at the ladder's 0.86 um pitch) on the channel's top edge, all in one substrate ring. The lower heads of the strips and chosen diffusion strips of the fingers are the pins. Each pin reaches the channel on its metal through a stub 1 um long, with a stack at the device where the pin is on Metal2 or Metal3. Gates and the diffusions that are not pins are tied to the ring (port b) through a Metal1 rail under the row, and the upper heads of the strips are joined as port a. Every routed net is a port too, labelled on one of its stubs, so that lvs compares each route by name.
+
+| Cell | Channel | Tracks, height |
+|---|---|---|
+| route_three | 3 nets that overlap along the channel with no column shared; pins on all three metals | 3 tracks, 2.29 um |
+| route_vc | n3 above n1 above n2, each pair sharing a column, where the left-edge order alone would put n2 on top; Metal3 pins below | 3 tracks in that order, 2.29 um |
+| route_dac | 16 pins on Metal2 at the ladder's 0.86 um pitch above (two of them on n0), 15 nets to the left diffusion of 15 switch fingers at their 1.02 um pitch below | 8 tracks, 4.79 um; n8 to n11 run almost straight and take none; 25 stacks |
+
+A cycle in a test cell is refused with its nets named (tests/test_route_test.py). The test cells never give two nets the facing diffusions of neighbouring fingers, whose distance follows the row's Activ gap. The spacing_cut copy, with that gap under the rule, then still builds, and drc judges it.
+
+## Ports
+
+Every port follows the kit's label convention as its standard cells draw it: the metal, a pin-purpose shape of the same box (Metal1 8/2, Metal2 10/2, Metal3 30/2) and the label text on the metal's text purpose (8/25, 10/25, 30/25) at its centre. `draw.pin` draws all three. A subcell drawn for a larger cell draws the metal alone, so that only the top cell names its nets. tests/test_labels.py reads each cell of the fixed sweep back from its GDS and finds every port of its subcircuit as a text on the text purpose over a pin shape, and no text on a pin purpose.
+
 ## Own checks
 
 Both checks read a GDS file, judge its one top cell flattened, and print one line per file. A file that is missing, empty, not GDS or without exactly one top cell fails.
@@ -49,7 +90,7 @@ The centroid check (`python -m jonlay.checks.centroid`) extracts the nets from t
 
 ## Sweeps
 
-The fixed sweep in jonlay/cells.py is signed off on every CI run. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), and the n-well and substrate ring test cells.
+The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on every CI run. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), the n-well and substrate ring test cells, and the three router test cells.
 
 `make sweep` draws a wider sweep of 248 cells into build/sweep (every pattern at 2 to 16 fingers a side with six sizes, mirror arrays of 1 to 16 legs with four sizes, and rings of both kinds at four sizes), runs both checks on it and then signoff's drc and lvs.
 
@@ -58,3 +99,11 @@ The fixed sweep in jonlay/cells.py is signed off on every CI run. It holds the p
 | `make all` after removing the built cells, two runs | 25 cells of the fixed sweep and the buffer's schematic in 3.7 to 3.8 s |
 | fresh-clone CI, `signoff run signoff/gatebias.toml` | the 25 cells pass drc (21 s), lvs (6 s) and pex (9 s); the three faults are caught in 29 s |
 | `make sweep` | 248 cells drawn in 46.1 s; centroid check 192 of 192 pairs passed, ring-closure check 248 of 248 cells passed; drc 248 of 248 (99 s), lvs 248 of 248 (39 s); 153 s in all |
+
+`make sweep` also routes 100 channels drawn at random from the seed 20261220 (jonlay/sweep.py): 2 to 12 rppd strips above, 1 to 8 switch fingers below with a quarter of their diffusions tied off, and the pins dealt into nets of two to four on random metals. It prints how many were routed and how many refused, and signoff's drc and lvs judge the routed ones from build/sweep/routes.toml. It is a score outside CI.
+
+| Run (8-core development machine, 2026-12-20, working tree after commit fb66d4b with the router) | Result |
+|---|---|
+| scratch copy, `make all` and `signoff run signoff/gatebias.toml --only drc,lvs,pex` | the 28 cells of the fixed sweep, the three router test cells among them, pass drc, lvs and pex with the labels on the text purpose |
+| scratch copy, `signoff run signoff/gatebias.toml --only faults` | 4 of 4 faults caught; router_via_removed by lvs on route_dac (an rppd end cut off from port n0), spacing_cut by drc (Act.b) |
+| `make sweep` | route_dac (8 tracks, 25 stacks) drawn and routed with its rows and ring in 0.19 to 0.20 s (5 runs). 100 random channels: 90 routed, 10 refused (8 cycles of two nets, 2 of three) in 10.9 s; drc 90 of 90 (20 s), lvs 90 of 90 (13 s). The 248 primitive cells: drawn in 46.4 s, centroid 192 of 192, rings 248 of 248, drc 248 of 248 (108 s), lvs 248 of 248 (39 s). 197 s in all |
