@@ -29,6 +29,7 @@ def write(name, builder, folder):
     (folder / "spice").mkdir(parents=True, exist_ok=True)
     layout.write(str(folder / "gds" / f"{name}.gds"), options)
     (folder / "spice" / f"{name}.spice").write_text(result.spice)
+    return result
 
 
 def main(argv=None):

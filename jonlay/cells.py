@@ -64,6 +64,9 @@ ROUTE_SWEEP = (
     ("route_three", [("n1", M1), ("n2", M3), ("n3", M2)], [(("n1", M1), ("n2", M2)), (None, ("n3", M3))], 2.4),
     # n3 over n1 over n2, each above the other's pin in one column; the left-edge order alone would put n2 on top
     ("route_vc", [("n2", M2), ("n1", M2), ("n3", M2)], [(("n2", M3), None), (("n1", M3), ("n3", M1))], 0.96),
+    # n1 above n2 at the left column and n2 above n1 at the right one: a cycle, broken by a dogleg in the gap of
+    # the upper row
+    ("route_dogleg", [("n1", M1), None, ("n2", M2)], [(("n2", M1), None), (None, ("n1", M3))], 0.1),
     # the DAC's shape: 16 ladder-pitch pins on Metal2 above (two on n0), 15 nets to tree switches below
     ("route_dac", [("n0", M2), ("n0", M2)] + [(f"n{k}", M2) for k in range(1, 15)],
      [((f"n{k}", M1), None) for k in range(15)], -0.59),

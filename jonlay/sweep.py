@@ -78,12 +78,15 @@ def variants():
 
 
 def channel(rng, index):
-    """Name, strips, fingers and row x of one random router test cell: 2 to 12 strips above, 1 to 8 fingers below, a quarter of the diffusions
-    tied off, the pins dealt at random into nets of two to four on random metals."""
+    """Name, strip slots, fingers and row x of one random router test cell: 2 to 12 strip slots above with a
+    fifth of the inner ones empty, 1 to 8 fingers below with a quarter of their diffusions tied off, and the pins
+    dealt at random into nets of two to four on random metals."""
     strips = rng.randint(2, 12)
     fingers = rng.randint(1, 8)
     sides = [(finger, side) for finger in range(fingers) for side in (0, 1) if rng.random() >= 0.25]
-    slots = [("top", strip) for strip in range(strips)] + [("bottom", side) for side in sides]
+    # a fifth of the inner strips are left out, which opens columns for doglegs
+    present = [strip for strip in range(strips) if strip in (0, strips - 1) or rng.random() >= 0.2]
+    slots = [("top", strip) for strip in present] + [("bottom", side) for side in sides]
     rng.shuffle(slots)
     nets = {}
     count = 0
@@ -95,7 +98,7 @@ def channel(rng, index):
             nets[slot] = (f"n{count}", rng.choice(METALS))
         slots = slots[size:]
         count += 1
-    top = [nets[("top", strip)] for strip in range(strips)]
+    top = [nets.get(("top", strip)) for strip in range(strips)]
     bottom = [tuple(nets.get(("bottom", (finger, side))) for side in (0, 1)) for finger in range(fingers)]
     step = tech.grid_um()
     bottom_x = round(rng.uniform(-3.0, 3.0) / step) * step
@@ -124,20 +127,22 @@ def main(argv=None):
 
     start = time.monotonic()
     rng = random.Random(SEED)
-    routed, refusals = [], Counter()
+    routed, refusals, doglegs = [], Counter(), 0
     for index in range(CHANNELS):
         name, top, bottom, bottom_x = channel(rng, index)
         try:
-            write(name, lambda layout, args=(top, bottom, name): route_test(*args, bottom_x=bottom_x, layout=layout),
-                  args.out)
+            result = write(name, lambda layout, args=(top, bottom, name): route_test(*args, bottom_x=bottom_x,
+                                                                                       layout=layout), args.out)
         except RouteError as error:
             # the same refusal with other nets counts once
             refusals[re.sub(r"\bn\d+\b", "n*", str(error))] += 1
             continue
         routed.append(name)
+        doglegs += any("~" in segment for segment in result.routing.tracks)
     (args.out / "routes.toml").write_text(config(args.out, routed, "routes"))
-    print(f"random channels (seed {SEED}): {CHANNELS} drawn, {len(routed)} routed, {sum(refusals.values())} refused "
-          f"with an error, in {time.monotonic() - start:.1f} s; the routed ones are in {args.out / 'routes.toml'}")
+    print(f"random channels (seed {SEED}): {CHANNELS} drawn, {len(routed)} routed ({doglegs} of them with a dogleg), "
+          f"{sum(refusals.values())} refused with an error, in {time.monotonic() - start:.1f} s; the routed ones are "
+          f"in {args.out / 'routes.toml'}")
     for reason, times in sorted(refusals.items()):
         print(f"    refused {times}: {reason}")
 

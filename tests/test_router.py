@@ -73,22 +73,84 @@ def test_trunks_share_a_track_at_the_spacing_and_not_one_grid_step_closer():
     assert closer.count == 2
 
 
-# cycles are refused with their nets named
+# cycles are broken with a dogleg where a column is free, and refused with their nets named where none is
 
-def test_cycle_of_two_nets_is_refused_and_named():
+def assert_constraints_hold(routes):
+    """Every top pin's segment runs above every other net's bottom pin's segment in its column, and segments on
+    one track keep the spacing."""
+    for upper, pins in routes.groups.items():
+        for edge, pin in (item for column in pins for item in column):
+            if edge != "top":
+                continue
+            for lower, others in routes.groups.items():
+                for other_edge, other in (item for column in others for item in column):
+                    if (other_edge == "bottom" and routes.owner[lower] != routes.owner[upper]
+                            and abs(other.x - pin.x) < PITCH - 1e-9):
+                        assert routes.tracks[upper] < routes.tracks[lower], (upper, lower)
+    for first, track in routes.tracks.items():
+        for second, other in routes.tracks.items():
+            if first < second and track == other:
+                (a1, a2), (b1, b2) = sorted((routes.spans[first], routes.spans[second]))
+                assert b1 - a2 >= 0.21 - 1e-9, (first, second)
+
+
+TWO_CYCLE = ([("a", 0.0, M1), ("b", 2.0, M1)], [("b", 0.0, M1), ("a", 2.0, M1)])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_cycle_of_two_nets_is_broken_with_one_dogleg_at_the_free_column(order):
+    top, bottom = (edge[::order] for edge in TWO_CYCLE)
+    routes = router.plan(-2.0, 5.0, top, bottom)
+    # a is split at x = 1, a pitch from both its columns: its top part runs above b, its bottom part below
+    assert routes.doglegs == [("a", 1.0, "a~1", "a~2")]
+    assert routes.tracks == {"a~1": 0, "b": 1, "a~2": 2}
+    assert_constraints_hold(routes)
+
+
+def test_cycle_of_three_nets_is_broken_with_a_dogleg():
+    top = [("c", 0.0, M2), ("a", 2.0, M2), ("b", 4.0, M2)]
+    bottom = [("a", 0.0, M2), ("b", 2.0, M2), ("c", 4.0, M2)]
+    routes = router.plan(-2.0, 6.0, top, bottom)
+    assert routes.doglegs == [("a", 1.0, "a~1", "a~2")]
+    assert routes.count == 4
+    assert_constraints_hold(routes)
+
+
+def test_cycle_without_a_free_column_is_refused_and_named():
+    # a's two columns are one pitch apart, so no dogleg fits between them, and the channel ends at the pins
     layout = tech.new_layout()
     cell = layout.create_cell("cycle")
-    with pytest.raises(RouteError, match=r"cycle through nets a, b"):
-        router.route(cell, -2.0, 5.0, 0.0, [("a", 0.0, M1), ("b", 2.0, M1)], [("b", 0.0, M1), ("a", 2.0, M1)])
+    with pytest.raises(RouteError, match=r"cycle through nets a, b, and no column is free for a dogleg"):
+        router.route(cell, -0.145, 0.645, 0.0, [("a", 0.0, M1), ("b", 0.5, M1)], [("b", 0.0, M1), ("a", 0.5, M1)])
     assert cell.is_empty()
 
 
-def test_cycle_of_three_nets_is_refused_and_named_whatever_the_order():
-    top = [("c", 0.0, M2), ("a", 2.0, M2), ("b", 4.0, M2)]
-    bottom = [("a", 0.0, M2), ("b", 2.0, M2), ("c", 4.0, M2)]
+def test_dogleg_beside_the_columns_needs_the_channel_to_reach_a_pitch_past_them():
+    top, bottom = [("a", 0.0, M1), ("b", 0.5, M1)], [("b", 0.0, M1), ("a", 0.5, M1)]
+    # the dogleg's pad at x = 1.0 ends at 1.145 um
+    with pytest.raises(RouteError, match="no column is free"):
+        router.plan(-0.145, 1.14, top, bottom)
+    routes = router.plan(-0.145, 1.145, top, bottom)
+    assert routes.doglegs == [("a", 1.0, "a~1", "a~2")]
+    assert_constraints_hold(routes)
+
+
+def test_cycle_of_three_nets_without_room_is_refused_and_named_whatever_the_order():
+    top = [("c", 0.0, M2), ("a", 0.5, M2), ("b", 1.0, M2)]
+    bottom = [("a", 0.0, M2), ("b", 0.5, M2), ("c", 1.0, M2)]
     for order in (1, -1):
-        with pytest.raises(RouteError, match=r"cycle through nets a, c, b"):
-            router.plan(-2.0, 6.0, top[::order], bottom[::order])
+        with pytest.raises(RouteError, match=r"cycle through nets a, c, b, and no column"):
+            router.plan(-0.145, 1.145, top[::order], bottom[::order])
+
+
+def test_dogleg_keeps_a_pitch_from_other_pins():
+    # between a's columns at 0 and 3 the dogleg may stand from 0.5 to 2.5 um; c's pins at 1.0 and 1.5 leave 0.5
+    # and 2.0 to 2.5, and of those 2.0 lies nearest the middle (1.5)
+    top = [("a", 0.0, M1), ("b", 3.0, M1), ("c", 1.0, M2)]
+    bottom = [("b", 0.0, M1), ("a", 3.0, M1), ("c", 1.5, M2)]
+    routes = router.plan(-2.0, 6.0, top, bottom)
+    assert routes.doglegs == [("a", 2.0, "a~1", "a~2")]
+    assert_constraints_hold(routes)
 
 
 # refusals: off grid, too close, single pin, channel too short or too low
@@ -220,8 +282,30 @@ def test_each_junction_has_one_stack_record():
     assert sorted(stack.net for stack in routing.stacks) == ["a"] * 3 + ["b"] * 3 + ["c"] * 3 + ["d"] * 3
 
 
-def test_every_route_joins_its_pins_and_removing_any_one_stack_opens_its_net():
-    layout, cell, routing, stubs = routed(*MIXED)
+# a cycle of a and b broken by a dogleg in a, beside c, whose Metal3 pin has a stack of its own
+DOGLEGGED = ([("a", 0.0, M1), ("b", 2.0, M2), ("c", 4.0, M3)], [("b", 0.0, M3), ("a", 2.0, M1), ("c", 5.0, M1)])
+
+
+# two cycles through a, broken by two doglegs, the second in the part that the first one made
+TWICE = ([("a", 0.0, M1), ("b", 2.0, M2), ("a", 4.0, M1), ("c", 6.0, M2)],
+         [("b", 0.0, M2), ("a", 2.0, M1), ("c", 4.0, M2), ("a", 6.0, M1)])
+
+
+def test_second_dogleg_in_a_part_keeps_both_joins():
+    routes = router.plan(-2.0, 10.0, *TWICE)
+    assert routes.doglegs == [("a", 1.0, "a~1", "a~3"), ("a", 5.0, "a~3", "a~4")]
+    assert set(routes.tracks) == {"a~1", "a~3", "a~4", "b", "c"}
+    assert_constraints_hold(routes)
+
+
+# a cycle with no room between the columns, broken by a dogleg beside them
+BESIDE = ([("a", 0.0, M1), ("b", 0.5, M2)], [("b", 0.0, M2), ("a", 0.5, M1)])
+
+
+@pytest.mark.parametrize("pins", [MIXED, DOGLEGGED, BESIDE, TWICE], ids=["mixed", "dogleg", "dogleg beside",
+                                                                      "two doglegs"])
+def test_every_route_joins_its_pins_and_removing_any_one_stack_opens_its_net(pins):
+    layout, cell, routing, stubs = routed(*pins)
     clusters = {}
     for net, cluster in nets_of_stubs(layout, cell, stubs):
         clusters.setdefault(net, set()).add(cluster)

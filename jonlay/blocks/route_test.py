@@ -52,14 +52,13 @@ def _term(entry, where):
 
 
 def route_test(top, bottom, name, bottom_x=0.0, layout=None, labels=True):
-    """top: (net, metal) of each rppd strip's lower head, strips from x = 0 at the strip pitch. bottom: for each
-    NMOS finger from bottom_x, the (net, metal) or None of its left and right diffusion; None ties it to b with
-    the gate. Ports a (the upper heads), b (the ring) and every routed net, each labelled on one pin's stub."""
-    if not top or not bottom:
-        raise ValueError("a router test cell needs strips above and fingers below")
+    """top: for each slot of the strip pitch from x = 0, the (net, metal) of an rppd strip's lower head, or None
+    for no strip. bottom: for each NMOS finger from bottom_x, the (net, metal) or None of its left and right
+    diffusion; None ties it to b with the gate. Ports a (the upper heads), b (the ring) and every routed net, each
+    labelled on one pin's stub."""
     top = [_term(entry, f"strip {index}") for index, entry in enumerate(top)]
-    if None in top:
-        raise ValueError("every strip's lower head is a pin")
+    if top[:1] == [None] or top[-1:] == [None] or not bottom:
+        raise ValueError("a router test cell needs a strip at each end of the upper row and fingers below")
     bottom = [tuple(_term(entry, f"finger {index} side {side}") for side, entry in enumerate(pair))
               for index, pair in enumerate(bottom)]
     layout = layout or tech.new_layout()
@@ -94,10 +93,12 @@ def route_test(top, bottom, name, bottom_x=0.0, layout=None, labels=True):
 
     # upper row: strip positions, known before the channel height
     extents, heads, _bbox = strip_geometry(layout, STRIP_WIDTH, STRIP_LENGTH)
-    check_pitch(extents, STRIP_PITCH)
+    slots = [index for index, term in enumerate(top) if term is not None]
+    for step in {later - earlier for earlier, later in zip(slots, slots[1:])}:
+        check_pitch(extents, step * STRIP_PITCH)
     lower_head, upper_head = heads
     head_centre = draw.um(lower_head.left + lower_head.right) / 2
-    top_pins = [(net, mosrow.snap(index * STRIP_PITCH + head_centre), metal) for index, (net, metal) in enumerate(top)]
+    top_pins = [(top[index][0], mosrow.snap(index * STRIP_PITCH + head_centre), top[index][1]) for index in slots]
 
     pins_x = [x for _net, x, _metal in top_pins] + [x for _net, x, _metal, _strip in bottom_pins]
     x1 = mosrow.snap(min(pins_x) - CHANNEL_END)
@@ -122,7 +123,7 @@ def route_test(top, bottom, name, bottom_x=0.0, layout=None, labels=True):
     # upper row on the channel's top edge
     head_bottom = routing.top + REACH
     y0 = mosrow.snap(head_bottom - draw.um(lower_head.bottom))
-    for index, (net, x, metal) in enumerate(top_pins):
+    for index, (net, x, metal) in zip(slots, top_pins):
         placed = devices.place(cell, "rppd", f"R{index}", (net, "a", "b"), x=index * STRIP_PITCH, y=y0,
                                w=devices.um_text(STRIP_WIDTH), l=devices.um_text(STRIP_LENGTH))
         lines.append(placed.spice)
@@ -157,7 +158,8 @@ def route_test(top, bottom, name, bottom_x=0.0, layout=None, labels=True):
         if net not in nets:
             nets.append(net)
     ports = ["a", "b"] + nets
-    title = (f"router test: {len(top)} rppd strips over {len(bottom)} NMOS fingers, {len(nets)} nets on "
-             f"{len(routing.tracks)} tracked routes, channel {routing.height:g} um high")
+    tracks = max(routing.tracks.values()) + 1 if routing.tracks else 0
+    title = (f"router test: {len(slots)} rppd strips over {len(bottom)} NMOS fingers, {len(nets)} nets on {tracks} "
+             f"tracks, channel {routing.height:g} um high")
     spice = subcircuit(name, ports, lines, title=title)
     return RouteCell(cell, spice, ports, routing, layout)

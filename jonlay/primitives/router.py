@@ -4,7 +4,9 @@ each junction where a route changes layer.
 The channel runs from x1 to x2 with its bottom edge at y. Pins sit on the bottom edge and on the top edge, whose
 height the router chooses; the block above is placed on the height that it returns. Tracks are assigned by the
 left-edge method under the vertical constraints between pins of two nets in one column. A cycle of constraints is
-refused with an error that names its nets; the router draws no dogleg.
+broken with a dogleg: one net of the cycle is split between two of its columns, and a Metal2 jog at a free column
+joins the trunks of its two parts. Where the channel has no free column, the cycle is refused with an error that
+names its nets.
 
 Every shape is a box of one width: the via pad (Via1 or Via2 cut with its end-cap enclosure on every side). The
 pitch of tracks and of columns is that width plus the Metal2 and Metal3 spacing, so pads and wires of two nets
@@ -18,10 +20,20 @@ from jonlay import draw, tech
 
 METALS = ("Metal1", "Metal2", "Metal3")
 TRUNK_METAL = "Metal3"
+# the metal of a dogleg's jog across the tracks between the two parts of its net
+DOGLEG_METAL = "Metal2"
 
 
 class RouteError(ValueError):
     """A pin list that the router refuses; nothing has been drawn."""
+
+
+class _Cycle(Exception):
+    """A cycle of vertical constraints, as segment names in order, each below the next."""
+
+    def __init__(self, names):
+        super().__init__(", ".join(names))
+        self.names = names
 
 
 @dataclass(frozen=True)
@@ -43,8 +55,10 @@ class Stack:
 
 @dataclass
 class Plan:
-    """The routes before drawing: each net's track (0 is the top track), its extent along the channel, its pins
-    in columns, and the nets of one column that take no track."""
+    """The routes before drawing, by segment: a net is one segment, or two or more where doglegs split it
+    (named net~1, net~2, ...). Each segment's track (0 is the top track), extent along the channel and pins in
+    columns, the segments of one column that take no track, the net that owns each segment, and each dogleg as
+    (net, x, the segments that it joins)."""
     pitch: float
     tracks: dict
     spans: dict
@@ -52,6 +66,8 @@ class Plan:
     groups: dict
     count: int
     above: dict
+    owner: dict
+    doglegs: list
 
 
 @dataclass
@@ -166,38 +182,117 @@ def plan(x1, x2, top, bottom, height=None):
         which = f"net {single[0]} has" if len(single) == 1 else f"nets {', '.join(single)} have"
         raise RouteError(f"{which} a single pin; a route joins two or more")
 
-    # pins of one net closer than a pitch form one column, joined at one stack
-    groups = {net: _columns(pins, step) for net, pins in nets.items()}
-
-    # the room each route needs along the channel: its pins' branches, jogs and trunk
+    # the room the pins' branches and jogs need along the channel
     half = width() / 2
-    spans = {}
-    for net, pins in nets.items():
-        xs = [pin.x for _edge, pin in pins]
-        spans[net] = (round(min(xs) - half, 6), round(max(xs) + half, 6))
-    low = min(left for left, _right in spans.values())
-    high = max(right for _left, right in spans.values())
+    xs = [pin.x for pin in top + bottom]
+    low, high = round(min(xs) - half, 6), round(max(xs) + half, 6)
     if low < x1 - tol or high > x2 + tol:
         raise RouteError(f"channel from x = {x1:g} to {x2:g} um is too short for its pins, whose routes reach "
                          f"from {low:g} to {high:g} um")
 
-    # vertical constraints: the net of a top pin runs above the net of a bottom pin in the same column
-    above = {net: set() for net in nets}
-    for upper in top:
-        for lower in bottom:
-            if upper.net != lower.net and abs(upper.x - lower.x) < step - tol:
-                above[lower.net].add(upper.net)
+    # Each net is one segment until a dogleg splits it. A cycle of vertical constraints is broken by splitting
+    # one of its nets between two of its columns at a free column, where a Metal2 jog joins the two parts'
+    # trunks. Each dogleg takes a column a pitch from every pin and every other dogleg, so the loop ends.
+    segments = {net: list(pins) for net, pins in nets.items()}
+    owner = {net: net for net in nets}
+    doglegs = []
+    while True:
+        groups = {name: _columns(pins, step) for name, pins in segments.items()}
+        spans = {name: (round(min(pin.x for _edge, pin in pins) - half, 6),
+                        round(max(pin.x for _edge, pin in pins) + half, 6)) for name, pins in segments.items()}
+        above = _constraints(segments, owner, step)
+        # a segment of one column needs no trunk; it takes a track only where another net shares its columns
+        bound = {name for name, upper in above.items() if upper} | {name for upper in above.values() for name in upper}
+        free = sorted(name for name, columns in groups.items() if len(columns) == 1 and name not in bound)
+        try:
+            tracks = _left_edge(spans, {name: upper for name, upper in above.items() if name not in free})
+            break
+        except _Cycle as cycle:
+            split = _dogleg(cycle.names, segments, groups, x1, x2, step)
+            names = ", ".join(dict.fromkeys(owner[name] for name in cycle.names))
+            if split is None:
+                raise RouteError(f"vertical constraints form a cycle through nets {names}, and no column is free "
+                                 f"for a dogleg that would break it") from None
+            name, x, left, right = split
+            net = owner.pop(name)
+            del segments[name]
+            parts = [f"{net}~{len(doglegs) * 2 + index + 1}" for index in (0, 1)]
+            for part, pins in zip(parts, (left, right)):
+                segments[part] = pins + [("dogleg", Pin(net, x, DOGLEG_METAL))]
+                owner[part] = net
+            doglegs.append((net, x))
 
-    # a net of one column needs no trunk; it takes a track only where another net shares its columns
-    bound = {net for net, upper in above.items() if upper} | {net for upper in above.values() for net in upper}
-    free = sorted(net for net, columns in groups.items() if len(columns) == 1 and net not in bound)
-    tracks = _left_edge(spans, {net: upper for net, upper in above.items() if net not in free})
+    # each dogleg joins the two segments that hold its column, which later splits may have renamed
+    doglegs = [(net, x) + tuple(sorted(name for name, pins in segments.items()
+                                       if ("dogleg", Pin(net, x, DOGLEG_METAL)) in pins)) for net, x in doglegs]
     count = max(tracks.values()) + 1 if tracks else 0
-    result = Plan(step, tracks, spans, free, groups, count, above)
+    result = Plan(step, tracks, spans, free, groups, count, above, owner, doglegs)
     if height is not None and channel_height(count) > height + tol:
         raise RouteError(f"channel height {height:g} um is too low for {count} tracks, which need "
                          f"{channel_height(count):g} um")
     return result
+
+
+def _constraints(segments, owner, step):
+    """Vertical constraints: the segment of a top pin runs above the segment of another net's bottom pin in the
+    same column. Returns each segment's set of segments above it."""
+    above = {name: set() for name in segments}
+    tops = [(name, pin) for name, pins in segments.items() for edge, pin in pins if edge == "top"]
+    bottoms = [(name, pin) for name, pins in segments.items() for edge, pin in pins if edge == "bottom"]
+    for upper, high in tops:
+        for lower, low in bottoms:
+            if owner[upper] != owner[lower] and abs(high.x - low.x) < step - 1e-9:
+                above[lower].add(upper)
+    return above
+
+
+def _dogleg(cycle, segments, groups, x1, x2, step):
+    """A split that breaks the cycle: a segment, the free x of its dogleg, and its pins left and right of the
+    split. The segment must lie below the next one in the cycle at one column and above the one before at
+    another, and the split goes between those columns. None when the channel has no free column."""
+    taken = [pin.x for pins in segments.values() for _edge, pin in pins]
+    options = []
+    for index, name in enumerate(cycle):
+        upper, lower = cycle[(index + 1) % len(cycle)], cycle[index - 1]
+        columns = groups[name]
+        below_upper = [k for k, column in enumerate(columns) if _facing(column, "bottom", segments[upper], step)]
+        above_lower = [k for k, column in enumerate(columns) if _facing(column, "top", segments[lower], step)]
+        for a in below_upper:
+            for b in above_lower:
+                for gap in range(min(a, b), max(a, b)):
+                    found = _free_column(columns[gap], columns[gap + 1], taken, x1, x2, step)
+                    if found is not None:
+                        x, distance = found
+                        left = [item for column in columns[:gap + 1] for item in column]
+                        right = [item for column in columns[gap + 1:] for item in column]
+                        options.append((distance, len(options), (name, x, left, right)))
+    # the dogleg nearest the middle of its gap, so one that stands inside a gap where any does
+    return min(options)[2] if options else None
+
+
+def _facing(column, edge, others, step):
+    """Whether a pin of the column on this edge shares its column with another segment's pin on the other edge."""
+    other_edge = "top" if edge == "bottom" else "bottom"
+    return any(pin_edge == edge and other == other_edge and abs(pin.x - facing.x) < step - 1e-9
+               for pin_edge, pin in column for other, facing in others)
+
+
+def _free_column(left, right, taken, x1, x2, step):
+    """The x nearest the middle between two columns that lies a pitch from every pin and inside the channel,
+    with its distance from that middle: between the two columns where there is room, else beside them, where
+    both parts' trunks reach out to it. None when the channel has no such place."""
+    half = width() / 2
+    middle = (max(pin.x for _edge, pin in left) + min(pin.x for _edge, pin in right)) / 2
+    low, high = x1 + half, x2 - half
+    grid = tech.grid_um()
+    candidates = {round(low, 6), round(high, 6), round(round(middle / grid) * grid, 6)}
+    candidates |= {round(x + sign * step, 6) for x in taken for sign in (-1, 1)}
+    fits = [x for x in candidates
+            if low - 1e-9 <= x <= high + 1e-9 and all(abs(x - other) >= step - 1e-9 for other in taken)]
+    if not fits:
+        return None
+    x = min(fits, key=lambda x: (abs(x - middle), x))
+    return x, abs(x - middle)
 
 
 def _columns(pins, step):
@@ -212,8 +307,8 @@ def _columns(pins, step):
 
 
 def _left_edge(spans, above):
-    """Tracks from the top down, each filled in order of left ends with the nets whose upper nets already have a
-    track; a cycle of constraints is refused."""
+    """Tracks from the top down, each filled in order of left ends with the segments whose upper segments already
+    have a track; raises _Cycle on a cycle of constraints."""
     waiting = set(above)
     tracks = {}
     track = 0
@@ -221,8 +316,7 @@ def _left_edge(spans, above):
     while waiting:
         ready = sorted((net for net in waiting if not (above[net] & waiting)), key=lambda net: (spans[net][0], net))
         if not ready:
-            raise RouteError(f"vertical constraints form a cycle through nets {', '.join(_cycle(above, waiting))}; "
-                             f"the router draws no dogleg")
+            raise _Cycle(_cycle(above, waiting))
         edge = None
         for net in ready:
             left, right = spans[net]
@@ -271,7 +365,8 @@ def density(top, bottom):
 
 def route(cell, x1, x2, y, top, bottom, height=None):
     """Route the channel from x1 to x2 (um) with its bottom edge at y into cell. top and bottom are lists of
-    (net, x, metal) or Pin. Returns the height used and the via stacks drawn, one record a junction."""
+    (net, x, metal) or Pin. Returns the height used, the top edge, each segment's track and the via stacks
+    drawn, one record a junction."""
     _on_grid("y", y)
     routes = plan(x1, x2, top, bottom, height)
     used = channel_height(routes.count) if height is None else height
@@ -281,19 +376,23 @@ def route(cell, x1, x2, y, top, bottom, height=None):
     half = width() / 2
     stacks = []
 
-    for net in sorted(routes.groups):
-        columns = routes.groups[net]
-        y_net = middle if net in routes.free else round(top_track - routes.tracks[net] * pitch(), 6)
-        for edge, pin in (item for column in columns for item in column):
+    for name in sorted(routes.groups):
+        columns, net = routes.groups[name], routes.owner[name]
+        y_net = middle if name in routes.free else round(top_track - routes.tracks[name] * pitch(), 6)
+        for edge, pin in (item for column in columns for item in column if item[0] != "dogleg"):
             stacks += _pin_stack(cell, net, edge, pin, y, y_top)
             edge_y = y_top if edge == "top" else y
             draw.box(cell, branch_metal(pin.metal), pin.x - half, min(edge_y, y_net), pin.x + half,
                      max(edge_y, y_net))
-        # a net of one column joins its branches with no trunk, and its stack spans only its branch metals
+        # a segment of one column joins its branches with no trunk, and its stack spans only its branch metals
         trunk = len(columns) > 1
         centres = [_join(cell, net, column, y_net, trunk, stacks) for column in columns]
         if trunk:
             draw.box(cell, TRUNK_METAL, min(centres) - half, y_net - half, max(centres) + half, y_net + half)
+    # each dogleg's jog between the tracks of the two segments that it joins, whose stacks end it
+    for _net, x, first, second in routes.doglegs:
+        ends = [round(top_track - routes.tracks[part] * pitch(), 6) for part in (first, second)]
+        draw.box(cell, DOGLEG_METAL, x - half, min(ends), x + half, max(ends))
     return Routing(used, y_top, dict(routes.tracks), stacks, routes.pitch)
 
 

@@ -51,7 +51,9 @@ Each finger's gate is contacted below its Activ and taken down on Metal1 to a Me
 | channel height for n tracks | 1.29 + (n - 1) x 0.5 um | |
 | middle pad of a Metal1-to-Metal3 stack | 0.29 x 0.5 um, grown along its own branch | Metal2 minimum area 0.144 um2 (Mn.d) |
 
-Tracks are assigned by the left-edge method, top track first, under vertical constraints. A top pin of one net and a bottom pin of another closer than a pitch in x share a column, so the top pin's net must run above. Each track takes, in order of left end, the nets whose upper nets already have a track and whose extents keep the spacing from the net before. A cycle of constraints is refused with an error that names its nets in order. The router draws no dogleg, so a cycle is never routed.
+Tracks are assigned by the left-edge method, top track first, under vertical constraints. A top pin of one net and a bottom pin of another closer than a pitch in x share a column, so the top pin's net must run above. Each track takes, in order of left end, the routes whose upper routes already have a track and whose extents keep the spacing from the route before.
+
+A cycle of constraints is broken with a dogleg. One net of the cycle lies below the next net at one of its columns and above the previous net at another, and it is split between those two columns into two routes, named net~k in the returned tracks with k counting the parts that doglegs have made in the channel. Each part gets its own trunk, and a Metal2 jog joins the two trunks at a free column, one that lies a pitch from every pin and from every other dogleg, with a stack at each end. Of all the splits that would break the cycle, the one whose free column lies nearest the middle between its two columns is taken. That is a column between them where there is room, and otherwise one beside them, to which both parts' trunks reach out. The loop repeats until no cycle is left. Where the channel has no free column at all, the cycle is refused with an error that names its nets in order.
 
 Pins of one net closer than a pitch in x, on either edge, form one column. Their branches are joined on their own metals at the net's track and reach the trunk through one stack. A net of one column needs no trunk. If no other net shares its columns it takes no track and is joined in the middle of the channel; otherwise it takes a track like any other. A net whose pins all lie at one x on one metal is a straight wire with no stack. No stack is redundant. In tests/test_router.py every route of a mixed channel joins its pins, and deleting the cuts of any one stack opens its net, with KLayout's own connectivity extraction doing the judging.
 
@@ -62,19 +64,20 @@ Refused with a RouteError before anything is drawn:
 - a net with a single pin;
 - a channel too short for its pins' routes, or lower than the given height needs;
 - a missing or garbled pin list (not (net, x, metal), a net without a name, x not a finite number, a metal other than Metal1 to Metal3);
-- a cycle of vertical constraints.
+- a cycle of vertical constraints in a channel with no free column for a dogleg.
 
 ### Router test cells
 
-`route_test(top, bottom, name, bottom_x)` in jonlay/blocks/route_test.py draws a row of NMOS fingers of the tree switch's size (1/0.13 um) with its Activ at y = 0, a channel above it, and a row of rppd strips (0.5 x 4 um at the ladder's 0.86 um pitch) on the channel's top edge, all in one substrate ring. The lower heads of the strips and chosen diffusion strips of the fingers are the pins. Each pin reaches the channel on its metal through a stub 1 um long, with a stack at the device where the pin is on Metal2 or Metal3. Gates and the diffusions that are not pins are tied to the ring (port b) through a Metal1 rail under the row, and the upper heads of the strips are joined as port a. Every routed net is a port too, labelled on one of its stubs, so that lvs compares each route by name.
+`route_test(top, bottom, name, bottom_x)` in jonlay/blocks/route_test.py draws a row of NMOS fingers of the tree switch's size (1/0.13 um) with its Activ at y = 0, a channel above it, and a row of rppd strips (0.5 x 4 um on slots of the ladder's 0.86 um pitch, where a slot may stay empty) on the channel's top edge, all in one substrate ring. The lower heads of the strips and chosen diffusion strips of the fingers are the pins. Each pin reaches the channel on its metal through a stub 1 um long, with a stack at the device where the pin is on Metal2 or Metal3. Gates and the diffusions that are not pins are tied to the ring (port b) through a Metal1 rail under the row, and the upper heads of the strips are joined as port a. Every routed net is a port too, labelled on one of its stubs, so that lvs compares each route by name.
 
 | Cell | Channel | Tracks, height |
 |---|---|---|
 | route_three | 3 nets that overlap along the channel with no column shared; pins on all three metals | 3 tracks, 2.29 um |
 | route_vc | n3 above n1 above n2, each pair sharing a column, where the left-edge order alone would put n2 on top; Metal3 pins below | 3 tracks in that order, 2.29 um |
+| route_dogleg | n1 above n2 at the left column and n2 above n1 at the right one, with a strip left out of the upper row between them | n1 split by a dogleg: n1~1, n2, n1~2 on 3 tracks, 2.29 um |
 | route_dac | 16 pins on Metal2 at the ladder's 0.86 um pitch above (two of them on n0), 15 nets to the left diffusion of 15 switch fingers at their 1.02 um pitch below | 8 tracks, 4.79 um; n8 to n11 run almost straight and take none; 25 stacks |
 
-A cycle in a test cell is refused with its nets named (tests/test_route_test.py). The test cells never give two nets the facing diffusions of neighbouring fingers, whose distance follows the row's Activ gap. The spacing_cut copy, with that gap under the rule, then still builds, and drc judges it.
+A test cell leaves 1 um of channel beyond its outermost pins, where a column a pitch past the last pin is always free; tests/test_route_test.py holds a cycle with no room between its columns that takes its dogleg there. The test cells never give two nets the facing diffusions of neighbouring fingers, whose distance follows the row's Activ gap. The spacing_cut copy, with that gap under the rule, then still builds, and drc judges it.
 
 ## Ports
 
@@ -90,7 +93,7 @@ The centroid check (`python -m jonlay.checks.centroid`) extracts the nets from t
 
 ## Sweeps
 
-The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on every CI run. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), the n-well and substrate ring test cells, and the three router test cells.
+The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on every CI run. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), the n-well and substrate ring test cells, and the four router test cells.
 
 `make sweep` draws a wider sweep of 248 cells into build/sweep (every pattern at 2 to 16 fingers a side with six sizes, mirror arrays of 1 to 16 legs with four sizes, and rings of both kinds at four sizes), runs both checks on it and then signoff's drc and lvs.
 
@@ -100,7 +103,7 @@ The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on ev
 | fresh-clone CI, `signoff run signoff/gatebias.toml` | the 25 cells pass drc (21 s), lvs (6 s) and pex (9 s); the three faults are caught in 29 s |
 | `make sweep` | 248 cells drawn in 46.1 s; centroid check 192 of 192 pairs passed, ring-closure check 248 of 248 cells passed; drc 248 of 248 (99 s), lvs 248 of 248 (39 s); 153 s in all |
 
-`make sweep` also routes 100 channels drawn at random from the seed 20261220 (jonlay/sweep.py): 2 to 12 rppd strips above, 1 to 8 switch fingers below with a quarter of their diffusions tied off, and the pins dealt into nets of two to four on random metals. It prints how many were routed and how many refused, and signoff's drc and lvs judge the routed ones from build/sweep/routes.toml. It is a score outside CI.
+`make sweep` also routes 100 channels drawn at random from the seed 20261220 (jonlay/sweep.py): 2 to 12 strip slots above with a fifth of the inner ones left empty, 1 to 8 switch fingers below with a quarter of their diffusions tied off, and the pins dealt into nets of two to four on random metals. It prints how many were routed and how many refused, and signoff's drc and lvs judge the routed ones from build/sweep/routes.toml. It is a score outside CI.
 
 | Run (8-core development machine, 2026-12-20, working tree after commit fb66d4b with the router) | Result |
 |---|---|
