@@ -55,13 +55,13 @@ Tracks are assigned by the left-edge method, top track first, under vertical con
 
 A cycle of constraints is broken with a dogleg. One net of the cycle lies below the next net at one of its columns and above the previous net at another, and it is split between those two columns into two routes, named net~k in the returned tracks with k counting the parts that doglegs have made in the channel. Each part gets its own trunk, and a Metal2 jog joins the two trunks at a free column, one that lies a pitch from every pin and from every other dogleg, with a stack at each end. Of all the splits that would break the cycle, the one whose free column lies nearest the middle between its two columns is taken. That is a column between them where there is room, and otherwise one beside them, to which both parts' trunks reach out. The loop repeats until no cycle is left. Where the channel has no free column at all, the cycle is refused with an error that names its nets in order.
 
-Pins of one net closer than a pitch in x, on either edge, form one column. Their branches are joined on their own metals at the net's track and reach the trunk through one stack. A net of one column needs no trunk. If no other net shares its columns it takes no track and is joined in the middle of the channel; otherwise it takes a track like any other. A net whose pins all lie at one x on one metal is a straight wire with no stack. No stack is redundant. In tests/test_router.py every route of a mixed channel joins its pins, and deleting the cuts of any one stack opens its net, with KLayout's own connectivity extraction doing the judging.
+Pins of one net closer than a pitch in x, on either edge, form one column. Their branches are joined on their own metals at the net's track and reach the trunk through one stack. A net of one column needs no trunk. If no other net shares its columns it takes no track and is joined in the middle of the channel; otherwise it takes a track like any other. A net whose pins all lie at one x on one metal is a straight wire with no stack. No stack is redundant. In tests/test_router.py every route of four channels (pins on mixed metals, a dogleg between two columns, one beside them, two doglegs in one net) joins its pins, and deleting the cuts of any one stack opens its net, with KLayout's own connectivity extraction doing the judging.
 
 Refused with a RouteError before anything is drawn:
 
 - a pin or a channel edge off the 5 nm grid;
 - two pins on one edge closer than the pitch, of two nets or of one;
-- a net with a single pin;
+- a net with a single pin, or no pin on either edge;
 - a channel too short for its pins' routes, or lower than the given height needs;
 - a missing or garbled pin list (not (net, x, metal), a net without a name, x not a finite number, a metal other than Metal1 to Metal3);
 - a cycle of vertical constraints in a channel with no free column for a dogleg.
@@ -105,8 +105,9 @@ The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on ev
 
 `make sweep` also routes 100 channels drawn at random from the seed 20261220 (jonlay/sweep.py): 2 to 12 strip slots above with a fifth of the inner ones left empty, 1 to 8 switch fingers below with a quarter of their diffusions tied off, and the pins dealt into nets of two to four on random metals. It prints how many were routed and how many refused, and signoff's drc and lvs judge the routed ones from build/sweep/routes.toml. It is a score outside CI.
 
-| Run (8-core development machine, 2026-12-20, working tree after commit fb66d4b with the router) | Result |
+| Run (8-core development machine, 2026-12-20, fresh clone of commit e33ae84) | Result |
 |---|---|
-| scratch copy, `make all` and `signoff run signoff/gatebias.toml --only drc,lvs,pex` | the 28 cells of the fixed sweep, the three router test cells among them, pass drc, lvs and pex with the labels on the text purpose |
-| scratch copy, `signoff run signoff/gatebias.toml --only faults` | 4 of 4 faults caught; router_via_removed by lvs on route_dac (an rppd end cut off from port n0), spacing_cut by drc (Act.b) |
-| `make sweep` | route_dac (8 tracks, 25 stacks) drawn and routed with its rows and ring in 0.19 to 0.20 s (5 runs). 100 random channels: 90 routed, 10 refused (8 cycles of two nets, 2 of three) in 10.9 s; drc 90 of 90 (20 s), lvs 90 of 90 (13 s). The 248 primitive cells: drawn in 46.4 s, centroid 192 of 192, rings 248 of 248, drc 248 of 248 (108 s), lvs 248 of 248 (39 s). 197 s in all |
+| `bash .ci/run` with an empty HOME | exit 0 in 200 s; 439 tests passed; the 29 cells of the fixed sweep, the four router test cells among them, pass drc (22 s), lvs (9 s) and pex (11 s) with the labels on the text purpose; 4 of 4 faults caught (24 s) |
+| `make sweep` after it | route_dac (8 tracks, 25 stacks) drawn and routed with its rows and ring in 0.17 to 0.18 s (5 runs). 100 random channels: 100 routed, 14 of them with a dogleg, none refused, in 9.0 s; drc 100 of 100 (23 s), lvs 100 of 100 (14 s). The 248 primitive cells: drawn in 38.8 s, centroid 192 of 192, rings 248 of 248, drc 248 of 248 (94 s), lvs 248 of 248 (37 s). 174 s in all |
+
+In a scratch copy of the working tree just before commit e33ae84, whose router differed from it only in where one helper function stands, `signoff run --only faults,drc,lvs,pex -v` caught router_via_removed by lvs on every router test cell, as the fault run's own log lists (route_dac: an rppd end cut off from port n0; route_three, route_vc and route_dogleg: a net split in two), and spacing_cut by drc (Act.b).
