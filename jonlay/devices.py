@@ -105,9 +105,8 @@ def count(kind, name, value):
 
 
 def on_grid(kind, name, value_um, step_um=None):
-    step = tech.to_dbu(step_um if step_um is not None else tech.grid_um())
-    dbu = value_um * tech.DBU_PER_UM
-    if abs(dbu - round(dbu)) > 1e-6 or round(dbu) % step:
+    if not tech.on_grid(value_um, step_um):
+        step = tech.to_dbu(step_um if step_um is not None else tech.grid_um())
         raise DeviceError(f"{kind}: parameter {name} = {value_um:g} um is off the {step} nm grid")
 
 

@@ -12,11 +12,10 @@ def layer_index(layout, name, purpose="drawing"):
 
 def box(cell, name, x1, y1, x2, y2, purpose="drawing"):
     """Draw a box; its corners must lie on the grid."""
-    corners = [tech.to_dbu(value) for value in (x1, y1, x2, y2)]
-    step = tech.to_dbu(tech.grid_um())
-    for value, dbu in zip((x1, y1, x2, y2), corners):
-        if abs(value * tech.DBU_PER_UM - dbu) > 1e-6 or dbu % step:
+    for value in (x1, y1, x2, y2):
+        if not tech.on_grid(value):
             raise ValueError(f"{name} box corner {value:g} um is off the grid")
+    corners = [tech.to_dbu(value) for value in (x1, y1, x2, y2)]
     left, bottom, right, top = corners
     if right <= left or top <= bottom:
         raise ValueError(f"{name} box ({x1:g}, {y1:g}; {x2:g}, {y2:g}) is empty")

@@ -143,8 +143,8 @@ def main(argv=None):
     print(f"random channels (seed {SEED}): {CHANNELS} drawn, {len(routed)} routed ({doglegs} of them with a dogleg), "
           f"{sum(refusals.values())} refused with an error, in {time.monotonic() - start:.1f} s; the routed ones are "
           f"in {args.out / 'routes.toml'}")
-    for reason, times in sorted(refusals.items()):
-        print(f"    refused {times}: {reason}")
+    for reason, count in sorted(refusals.items()):
+        print(f"    refused {count}: {reason}")
 
     start = time.monotonic()
     lists = {"matched": [], "ringed": []}

@@ -124,6 +124,19 @@ def snap(value_um, kit=None):
     return (to_dbu(value_um) // step) * step
 
 
+def snap_up(value_um, kit=None):
+    """Round a length in um up to the manufacturing grid, in database units."""
+    step = to_dbu(grid_um(kit))
+    return -((-to_dbu(value_um)) // step) * step
+
+
+def on_grid(value_um, step_um=None, kit=None):
+    """Whether a length in um is a whole number of grid steps (or of step_um)."""
+    step = to_dbu(step_um if step_um is not None else grid_um(kit))
+    dbu = value_um * DBU_PER_UM
+    return abs(dbu - round(dbu)) <= 1e-6 and round(dbu) % step == 0
+
+
 @lru_cache(maxsize=None)
 def pcell_library(kit=None):
     """Load the kit's SG13_dev PCells into the klayout module and return the library."""

@@ -3,12 +3,9 @@ above, whose terminals are the channel's pins, all inside one substrate ring."""
 
 from dataclasses import dataclass
 
-import klayout.db as db
-
 from jonlay import devices, draw, tech
 from jonlay.netlist import subcircuit
 from jonlay.primitives import mosrow, router
-from jonlay.primitives.guard_ring import guard_ring
 from jonlay.primitives.resistor_array import check_pitch, strip_geometry
 
 # upper row: rppd strips of the ladder's width and pitch, short
@@ -23,8 +20,6 @@ REACH = 1.0
 # the Metal1 rail under the lower row that ties gates and unused diffusions to b
 RAIL_DROP = 0.8
 RAIL_WIDTH = 0.5
-RING_WIDTH = 0.6
-RING_CLEARANCE = 1.0
 # channel length beyond the outermost pins
 CHANNEL_END = 1.0
 
@@ -106,19 +101,10 @@ def route_test(top, bottom, name, bottom_x=0.0, layout=None, labels=True):
     routing = router.route(cell, x1, x2, channel_y, top_pins,
                            [(net, x, metal) for net, x, metal, _strip in bottom_pins])
 
-    # stubs of the lower row: the strip itself on Metal1, or a stack at its top end and a stub above it
+    # stubs of the lower row, on Metal1 the strip's own width
     labelled = set()
     for net, x, metal, (sx1, _sy1, sx2, sy2) in bottom_pins:
-        if metal == "Metal1":
-            stub = (sx1, sy2 - 2 * tech.grid_um(), sx2, channel_y)
-        else:
-            centre = sy2 - half
-            router.stack(cell, net, x, centre, "Metal1", metal, {"Metal1", metal}, -1)
-            stub = (x - half, centre - half, x + half, channel_y)
-        draw.box(cell, metal, *stub)
-        if net not in labelled:
-            draw.pin(cell, metal, net, *stub, labels)
-            labelled.add(net)
+        _stub(cell, net, x, metal, sy2, channel_y, (sx1, sx2), labelled, labels)
 
     # upper row on the channel's top edge
     head_bottom = routing.top + REACH
@@ -127,31 +113,16 @@ def route_test(top, bottom, name, bottom_x=0.0, layout=None, labels=True):
         placed = devices.place(cell, "rppd", f"R{index}", (net, "a", "b"), x=index * STRIP_PITCH, y=y0,
                                w=devices.um_text(STRIP_WIDTH), l=devices.um_text(STRIP_LENGTH))
         lines.append(placed.spice)
-        head_y = mosrow.snap(y0 + draw.um(lower_head.bottom + lower_head.top) / 2)
-        if metal == "Metal1":
-            stub = (x - half, routing.top, x + half, y0 + draw.um(lower_head.bottom) + 2 * tech.grid_um())
-        else:
-            router.stack(cell, net, x, head_y, "Metal1", metal, {"Metal1", metal}, 1)
-            stub = (x - half, routing.top, x + half, head_y + half)
-        draw.box(cell, metal, *stub)
-        if net not in labelled:
-            draw.pin(cell, metal, net, *stub, labels)
-            labelled.add(net)
+        _stub(cell, net, x, metal, y0 + draw.um(lower_head.bottom), routing.top, (x - half, x + half), labelled,
+              labels)
     rail_a = (draw.um(upper_head.left), y0 + draw.um(upper_head.bottom),
               (len(top) - 1) * STRIP_PITCH + draw.um(upper_head.right), y0 + draw.um(upper_head.top))
     draw.pin(cell, "Metal1", "a", *rail_a, labels)
 
-    # b rail under the fingers, out to a substrate ring round everything
-    row_left, row_right = fingers[0].left, fingers[-1].right
-    draw.box(cell, "Metal1", row_left, rail_top - RAIL_WIDTH, row_right, rail_top)
-    box = cell.bbox().enlarged(tech.to_dbu(RING_CLEARANCE), tech.to_dbu(RING_CLEARANCE))
-    inner = (tech.snap(draw.um(box.left)) / tech.DBU_PER_UM, tech.snap(draw.um(box.bottom)) / tech.DBU_PER_UM,
-             -tech.snap(-draw.um(box.right)) / tech.DBU_PER_UM, -tech.snap(-draw.um(box.top)) / tech.DBU_PER_UM)
-    ring = guard_ring(*inner, width=RING_WIDTH, net="b", name=f"{name}_ring", layout=layout, labels=False)
-    cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
-    draw.box(cell, "Metal1", inner[0], rail_top - RAIL_WIDTH, inner[2], rail_top)
-    outer = ring.outer
-    draw.pin(cell, "Metal1", "b", outer[0], outer[1], outer[2], inner[1], labels)
+    # b rail under the fingers, out to the substrate ring round everything, which carries the port b
+    draw.box(cell, "Metal1", fingers[0].left, rail_top - RAIL_WIDTH, fingers[-1].right, rail_top)
+    ring = mosrow.ring_around(cell, fingers, [], [], name, labels)
+    draw.box(cell, "Metal1", ring.inner[0], rail_top - RAIL_WIDTH, ring.inner[2], rail_top)
 
     nets = []
     for net, _x, _metal in top_pins + [(net, x, metal) for net, x, metal, _strip in bottom_pins]:
@@ -163,3 +134,26 @@ def route_test(top, bottom, name, bottom_x=0.0, layout=None, labels=True):
              f"tracks, channel {routing.height:g} um high")
     spice = subcircuit(name, ports, lines, title=title)
     return RouteCell(cell, spice, ports, routing, layout)
+
+
+def _stub(cell, net, x, metal, end, edge, span, labelled, labels):
+    """A pin's stub from its Metal1 terminal, whose end facing the channel lies at y = end, to the channel edge.
+    On Metal1 the stub spans span = (x1, x2) and overlaps the terminal; on Metal2 or Metal3 a stack sits just
+    inside the terminal's end, with a stub of the router's width. The first stub of each net carries its label."""
+    half = router.width() / 2
+    # +1 when the channel lies above the terminal
+    away = 1 if edge > end else -1
+    if metal == "Metal1":
+        inner = end - away * 2 * tech.grid_um()
+        x1, x2 = span
+    else:
+        centre = end - away * half
+        # a middle pad grows into the terminal, away from the channel
+        router.stack(cell, net, x, centre, "Metal1", metal, {"Metal1", metal}, -away)
+        inner = centre - away * half
+        x1, x2 = x - half, x + half
+    stub = (x1, min(inner, edge), x2, max(inner, edge))
+    draw.box(cell, metal, *stub)
+    if net not in labelled:
+        draw.pin(cell, metal, net, *stub, labels)
+        labelled.add(net)

@@ -59,7 +59,6 @@ class Plan:
     (named net~1, net~2, ...). Each segment's track (0 is the top track), extent along the channel and pins in
     columns, the segments of one column that take no track, the net that owns each segment, and each dogleg as
     (net, x, the segments that it joins)."""
-    pitch: float
     tracks: dict
     spans: dict
     free: list
@@ -76,7 +75,6 @@ class Routing:
     top: float
     tracks: dict
     stacks: list
-    pitch: float
 
 
 def width():
@@ -106,8 +104,7 @@ def pad_length():
 
 def _up(value):
     """value rounded up to the grid, in um."""
-    step = tech.to_dbu(tech.grid_um())
-    return math.ceil(round(value * tech.DBU_PER_UM, 6) / step) * step / tech.DBU_PER_UM
+    return tech.snap_up(value) / tech.DBU_PER_UM
 
 
 def _pins(pins, edge):
@@ -130,20 +127,16 @@ def _pins(pins, edge):
             raise RouteError(f"{edge} pin {index} of net {net} has x = {x!r}, not a length in um")
         if metal not in METALS:
             raise RouteError(f"{edge} pin {index} of net {net} is on {metal!r}; pins are on {', '.join(METALS)}")
-        if _off_grid(x):
+        if not tech.on_grid(x):
             raise RouteError(f"{edge} pin of net {net} at x = {x:g} um is off the {tech.grid_um():g} um grid")
         found.append(Pin(net, float(x), metal))
     return found
 
 
-def _off_grid(value):
-    return abs(value * tech.DBU_PER_UM - tech.to_dbu(value)) > 1e-6 or tech.to_dbu(value) % tech.to_dbu(tech.grid_um())
-
-
 def _on_grid(label, value):
     if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
         raise RouteError(f"channel {label} = {value!r} is not a length in um")
-    if _off_grid(value):
+    if not tech.on_grid(value):
         raise RouteError(f"channel {label} = {value:g} um is off the {tech.grid_um():g} um grid")
 
 
@@ -226,7 +219,7 @@ def plan(x1, x2, top, bottom, height=None):
     doglegs = [(net, x) + tuple(sorted(name for name, pins in segments.items()
                                        if ("dogleg", Pin(net, x, DOGLEG_METAL)) in pins)) for net, x in doglegs]
     count = max(tracks.values()) + 1 if tracks else 0
-    result = Plan(step, tracks, spans, free, groups, count, above, owner, doglegs)
+    result = Plan(tracks, spans, free, groups, count, above, owner, doglegs)
     if height is not None and channel_height(count) > height + tol:
         raise RouteError(f"channel height {height:g} um is too low for {count} tracks, which need "
                          f"{channel_height(count):g} um")
@@ -371,14 +364,16 @@ def route(cell, x1, x2, y, top, bottom, height=None):
     routes = plan(x1, x2, top, bottom, height)
     used = channel_height(routes.count) if height is None else height
     y_top = round(y + used, 6)
-    top_track = round(y_top - margin(), 6)
     middle = tech.snap((y + y_top) / 2) / tech.DBU_PER_UM
     half = width() / 2
     stacks = []
 
+    def track_y(name):
+        return round(y_top - margin() - routes.tracks[name] * pitch(), 6)
+
     for name in sorted(routes.groups):
         columns, net = routes.groups[name], routes.owner[name]
-        y_net = middle if name in routes.free else round(top_track - routes.tracks[name] * pitch(), 6)
+        y_net = middle if name in routes.free else track_y(name)
         for edge, pin in (item for column in columns for item in column if item[0] != "dogleg"):
             stacks += _pin_stack(cell, net, edge, pin, y, y_top)
             edge_y = y_top if edge == "top" else y
@@ -391,9 +386,9 @@ def route(cell, x1, x2, y, top, bottom, height=None):
             draw.box(cell, TRUNK_METAL, min(centres) - half, y_net - half, max(centres) + half, y_net + half)
     # each dogleg's jog between the tracks of the two segments that it joins, whose stacks end it
     for _net, x, first, second in routes.doglegs:
-        ends = [round(top_track - routes.tracks[part] * pitch(), 6) for part in (first, second)]
+        ends = [track_y(part) for part in (first, second)]
         draw.box(cell, DOGLEG_METAL, x - half, min(ends), x + half, max(ends))
-    return Routing(used, y_top, dict(routes.tracks), stacks, routes.pitch)
+    return Routing(used, y_top, dict(routes.tracks), stacks)
 
 
 def _join(cell, net, column, y_net, trunk, stacks):

@@ -111,3 +111,5 @@ The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on ev
 | `make sweep` after it | route_dac (8 tracks, 25 stacks) drawn and routed with its rows and ring in 0.17 to 0.18 s (5 runs). 100 random channels: 100 routed, 14 of them with a dogleg, none refused, in 9.0 s; drc 100 of 100 (23 s), lvs 100 of 100 (14 s). The 248 primitive cells: drawn in 38.8 s, centroid 192 of 192, rings 248 of 248, drc 248 of 248 (94 s), lvs 248 of 248 (37 s). 174 s in all |
 
 In a scratch copy of the working tree just before commit e33ae84, whose router differed from it only in where one helper function stands, `signoff run --only faults,drc,lvs,pex -v` caught router_via_removed by lvs on every router test cell, as the fault run's own log lists (route_dac: an rppd end cut off from port n0; route_three, route_vc and route_dogleg: a net split in two), and spacing_cut by drc (Act.b).
+
+The commit after e33ae84 draws the test cells' ring with mosrow.ring_around (1 um wide) and moves each upper stack to the lower end of its head. On a scratch copy of that tree, `signoff run --only faults,drc,lvs,pex` again passed the 29 cells and caught 4 of 4 faults (router_via_removed by lvs on all four router test cells). `make sweep` again routed 100 of 100 random channels, 14 with a dogleg, and drc and lvs passed all 100 and all 248 primitive cells. A `make test` ran beside that sweep, so its times are not comparable with the table above.
