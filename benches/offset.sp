@@ -1,19 +1,16 @@
-* offset of the buffer follower at codes 1, 8 and 15, driven by an ideal DAC source
-Xdut vdd 0 inp out out d0 d1 d2 d3 ib0 ib1 en ibias buffer
+* offset of the gate-bias generator's follower, out against the buffer input dac, at codes 1, 8 and 15
+Xdut vdd 0 vref d0 d1 d2 d3 ib0 ib1 en out gatebias
 Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
 Ven en 0 {vdd}
 Vib0 ib0 0 {vdd*(ib-2*floor(ib/2))}
 Vib1 ib1 0 {vdd*floor(ib/2)}
-
-* ideal DAC, set to each code below
-Vin inp 0 {vref/16}
-Vd0 d0 0 {vdd}
+Vd0 d0 0 0
 Vd1 d1 0 0
 Vd2 d2 0 0
 Vd3 d3 0 0
 
 .csparam vdd_level={vdd}
-.csparam lsb={vref/16}
 
 .control
 set num_threads=1
@@ -21,7 +18,6 @@ let measured = 0
 let vos_greatest = 0
 
 foreach code 1 8 15
-  alter vin dc = $code * lsb
   alter vd0 dc = ($code % 2) * vdd_level
   alter vd1 dc = (floor($code / 2) % 2) * vdd_level
   alter vd2 dc = (floor($code / 4) % 2) * vdd_level
@@ -29,7 +25,7 @@ foreach code 1 8 15
   op
 
 * An operating point that did not converge leaves no v(out), so the let fails and the code is not counted.
-  let vos_code = 1e3*(v(out) - v(inp))
+  let vos_code = 1e3*(v(out) - v(xdut.dac))
   let found = 0
   let found = 1 + 0*vos_code
   if found

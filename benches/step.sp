@@ -1,18 +1,17 @@
-* code steps 0 to 15 and 15 to 0 on the buffer, driven by an ideal DAC source
-Xdut vdd 0 inp out out d0 d1 d2 d3 ib0 ib1 en ibias buffer
+* code steps 0 to 15 and 15 to 0 of the gate-bias generator
+Xdut vdd 0 vref d0 d1 d2 d3 ib0 ib1 en out gatebias
 Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
 Ven en 0 {vdd}
 Vib0 ib0 0 {vdd*(ib-2*floor(ib/2))}
 Vib1 ib1 0 {vdd*floor(ib/2)}
 Cload out 0 {cload}
 
-* ideal DAC: code 0 until 20 us, 15 until 40 us, then 0
-Vcode code 0 pwl(0 0 20u 0 20.001u 1 40u 1 40.001u 0)
-Bin inp 0 v={15*vref/16}*v(code)
-Bd0 d0 0 v={vdd}*v(code)
-Bd1 d1 0 v={vdd}*v(code)
-Bd2 d2 0 v={vdd}*v(code)
-Bd3 d3 0 v={vdd}*v(code)
+* code 0 until 20 us, 15 until 40 us, then 0
+Vd0 d0 0 pwl(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
+Vd1 d1 0 pwl(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
+Vd2 d2 0 pwl(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
+Vd3 d3 0 pwl(0 0 20u 0 20.001u {vdd} 40u {vdd} 40.001u 0)
 
 .csparam lsb={vref/16}
 .csparam top={15*vref/16}

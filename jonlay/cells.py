@@ -1,6 +1,7 @@
 """Every cell that the build draws and signoff judges, by name."""
 
 from jonlay.blocks.buffer import buffer
+from jonlay.blocks.gatebias import gatebias, ladder_dac
 from jonlay.blocks.ladder import ladder
 from jonlay.blocks.ring_test import ring_test
 from jonlay.blocks.route_test import route_test
@@ -123,4 +124,5 @@ def ringed():
 
 def schematics():
     """Name to builder of the cells that have a schematic and no layout yet; a builder returns SPICE text."""
-    return {"buffer": lambda: buffer().spice}
+    return {"buffer": lambda: buffer().spice, "ladder_dac": lambda: ladder_dac().spice,
+            "gatebias": lambda: gatebias().spice}

@@ -43,13 +43,18 @@ def _device(name, entry, where):
     return SimpleNamespace(**entry)
 
 
+def sized_devices(sizes, path=SIZES):
+    return {name: _device(name, entry, path) for name, entry in sizes["device"].items()}
+
+
+def mos(name, drain, gate, source, bulk, device):
+    values = devices.check(device.kind, {"w": device.w, "l": device.l, "ng": device.ng})
+    return devices.spice_line(device.kind, name, (drain, gate, source, bulk), values)
+
+
 def buffer(path=SIZES):
     sizes = read_sizes(path)
-    sized = {name: _device(name, entry, path) for name, entry in sizes["device"].items()}
-
-    def mos(name, drain, gate, source, bulk, device):
-        values = devices.check(device.kind, {"w": device.w, "l": device.l, "ng": device.ng})
-        return devices.spice_line(device.kind, name, (drain, gate, source, bulk), values)
+    sized = sized_devices(sizes, path)
 
     def resistors(name, top, bottom):
         entry = sizes["resistor"].get(name)
