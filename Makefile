@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find jonlay -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all test signoff tables sizing edges centroid rings sweep clean
+.PHONY: all test signoff tables sizing edges mc noise centroid rings sweep clean
 
 all: build/.built
 
@@ -58,6 +58,15 @@ OFFSET_SIGMA_MV ?= 1.0
 edges: build/.built
 	$(PYTHON) -m jonlay.sizing.edges --sigma-mv $(OFFSET_SIGMA_MV) --netlist build/spice/buffer.spice \
 		--out build/edges --report doc/sizing_edges.md
+
+# 500 mismatch samples of the dc and offset benches at tt, and doc/mc.md from them (committed)
+mc: build/.built
+	$(PYTHON) -m jonlay.analysis.mc --netlist build/spice/gatebias.spice --samples 500 --out build/mc \
+		--report doc/mc.md
+
+# the noise hand estimate at 100 kHz against the noise bench at tt
+noise: build/.built
+	$(PYTHON) -m jonlay.analysis.noise --bench --netlist build/spice/gatebias.spice --out build/noise
 
 # sizes and doc/sizing.md from the tables; both are committed
 sizing: build/gmid/.done
