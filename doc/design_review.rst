@@ -3,7 +3,7 @@ Design review
 
 Every finding of the plan's first review (DR1 to DR19) is entered below with the fix that the design carries and the test or run that covers it now. The cases of the second review (SR1, SR2) and the faults that the sizing step found in its own probe runs (SZ1 to SZ5) follow. A finding whose test does not exist yet says so, and its key stays in signoff/pending as a jonlay:review row until the test lands.
 
-The schematic benches named here run on the ``buffer`` schematic, driven by an ideal DAC source, because the ladder and switch tree are not in a schematic yet. The sizing bounds are those of doc/sizing.md, which ``make sizing`` computes from the gm/ID tables, and the sizing tests compare them with ngspice at one point each.
+The schematic benches named here run on the ``gatebias`` schematic, the ladder DAC with its switch tree driving the buffer, at the five corners (doc/benches.md). Only the loop bench runs on the ``buffer`` schematic, driven by an ideal DAC source, because it opens the loop at the buffer's inn port. The sizing bounds are those of doc/sizing.md, which ``make sizing`` computes from the gm/ID tables, and the sizing tests compare them with ngspice at one point each.
 
 First review
 ------------
@@ -21,7 +21,7 @@ First review
      - serious
      - A five-transistor first stage cannot lift the output gate above the pair's common source, so an output device that sinks I2 at ss_cold leaks most of I2 at ff_hot and the follower misses by tens of mV.
      - Symmetrical first stage, pair n-well on vdd, and the sizing bounds on output-device leakage (at most 0.1 I2 at ff_hot) and on every mirror's drain voltage (4 UT).
-     - Rows offset and offset_mc on the buffer schematic at five corners (codes 1, 8 and 15); sizing bounds "output-device leakage over I2" and "mirror drain voltage". The dnl row waits for the ladder (gatebias:spec:dnl).
+     - Rows offset and offset_mc on the gatebias schematic at five corners (codes 1, 8 and 15), and row dnl at five corners (codes 0 to 15); sizing bounds "output-device leakage over I2" and "mirror drain voltage".
    * - DR2
      - serious
      - Weak-inversion load diodes at ff_hot leave 37 dB of open-loop gain and 6 to 8 mV of gain error at code 15.
@@ -36,17 +36,17 @@ First review
      - serious
      - Long tree switches leak more in this kit, 0.33 LSB at code 8 for a 2/1 um switch.
      - Tree switches of 1/0.13 um, in the sizes file.
-     - Sizing bound "tree switch leakage" at codes 1, 2, 4 and 8. No test yet: the tree is not in a schematic, so no bench measures it (jonlay:review:DR4).
+     - Row dnl on the gatebias schematic at ff_hot, where the leakage is greatest (0.027 LSB), and the dc bench's dnl_dac_max at the buffer input; sizing bound "tree switch leakage" at codes 1, 2, 4 and 8.
    * - DR5
      - major
      - Offset sized as 3.1 sigma plus 1.3 mV fails make mc in about a third of the draws.
      - Sigma bound of 0.95 mV and the 3.7 sigma plus systematic bound of 6 mV.
-     - Sizing bounds "offset sigma" (from the kit's mismatch, with its confidence bounds for 40 and 500 samples) and "3.7 sigma plus systematic"; row offset_mc (40 samples) on the buffer schematic. The sigma bound is not met (jonlay:sizing:offset_sigma), and make mc waits for its issue (jonlay:study:mc500).
+     - Sizing bounds "offset sigma" (from the kit's mismatch, with its confidence bounds for 40 and 500 samples) and "3.7 sigma plus systematic"; row offset_mc (40 samples) on the gatebias schematic and ``make mc`` (500 samples, doc/mc.md). The sigma bound is not met (jonlay:sizing:offset_sigma).
    * - DR6
      - major
      - With four or eight fingers a side, halving one finger shifts the offset by only 2.4 to 5.3 mV.
      - Input pair of two 10 um fingers a side.
-     - Sizing bound "offset with one pair finger halved", with the predicted shift at every corner. No test yet: the fault pair_finger_halved is not written (jonlay:review:DR6).
+     - Sizing bound "offset with one pair finger halved", with the predicted shift at every corner. The fault pair_finger_halved halves m1a1 in the sizes file and fails the offset row on the gatebias schematic (8.96 to 14.9 mV over the corners). Its second entry against the centroid check waits for the buffer's layout (jonlay:review:DR6).
    * - DR7
      - major
      - A centroid check that groups by gate net passes a mirror drawn AABB and an AABB over BBAA pair fault.
@@ -61,57 +61,57 @@ First review
      - major
      - The DNL cross-check compared the extracted ladder (exactly 0) with the output's DNL.
      - The dc bench prints dnl_dac_max at the buffer input.
-     - No test yet: the dc bench and the cross-check are not written (jonlay:review:DR9).
+     - The dc bench prints dnl_dac_max from v(xdut.dac) beside dnl_max at out. The cross-check against the extracted resistors waits for the layout (jonlay:review:DR9).
    * - DR10
      - minor
      - A delivering source reads negative, so the greatest I(vdd) + I(vref) picks the least draw.
      - The supply bench prints -(I(vdd) + I(vref)).
-     - No test yet: the supply bench is not written (jonlay:review:DR10). The sizing model counts every branch (doc/sizing.md).
+     - Row supply_current through the supply bench, which prints -(I(vdd) + I(vref)) at each of the 16 codes on the gatebias schematic.
    * - DR11
      - minor
      - Halving the unit under vref only scales the output.
      - ladder_unit_half halves a unit below tap 15.
-     - No test yet: the fault is not written (jonlay:review:DR11).
+     - The fault ladder_unit_half draws unit 8, between taps 7 and 8, at half length in the resistor array that both layout and schematic come from, and fails the dnl row on the gatebias schematic (0.48 to 0.51 LSB over the corners).
    * - DR12
      - serious
      - The NMOS mirror that feeds the PMOS mirror sits at 0.8 V against 0.25 V on its diode, -6.5 to -11.7 mV of offset.
      - That mirror is cascoded, and so is the one that feeds o1 (SZ2).
-     - Row offset on the buffer schematic at five corners.
+     - Row offset on the gatebias schematic at five corners.
    * - DR13
      - serious
      - Code 0 and ff_hot conflict for any class-A output device.
      - Code 0 is decoded: the load switch opens, out is held by its own switch and o1 is parked.
-     - Rows settling and settling_end_value on the buffer schematic (the 0 to 15 edge starts from code 0). The dnl row waits for the ladder.
+     - Rows settling and settling_end_value on the gatebias schematic (the 0 to 15 edge starts from code 0), and row dnl, whose code 0 and code 1 test the decode.
    * - DR14
      - serious
      - Cc of 1.6 pF with Rz of 20 kOhm leaves 28 to 42 degrees.
      - Cc of 4 pF and Rz of one 62.5 kOhm ladder strip, above 1/gm of the output device at every corner and setting.
-     - Rows phase_margin and settling on the buffer schematic.
+     - Row phase_margin on the buffer schematic and row settling on the gatebias schematic.
    * - DR15
      - serious
      - With the loop left to hold out at code 0, an offset that asks for out above vss latches out 0.18 V below vss.
      - out is held by its own switch at code 0, and o1 is parked at the gate of a replica of the output device.
-     - ``make edges``: both code-0 edges with plus and minus 3 sigma of offset at the input, at five corners (doc/sizing_edges.md); row settling_end_value on the buffer schematic.
+     - ``make edges``: both code-0 edges with plus and minus 3 sigma of offset at the input, at five corners (doc/sizing_edges.md); rows settling and settling_end_value on the gatebias schematic, whose 15 to 0 edge ends at code 0 and is judged against 0 V.
    * - DR16
      - serious
      - Parking o1 at vdd costs 3.3 us of discharge, 6.2 us of settling at ss_cold.
      - The replica parking of DR15.
-     - Row settling on the buffer schematic at ss_cold; sizing bound "settling from code 0" at ss_cold (4 us).
+     - Row settling on the gatebias schematic at ss_cold; sizing bound "settling from code 0" at ss_cold (4 us).
    * - DR17
      - serious
      - Every branch counted, the default setting draws 7.96 uA at ff_hot with a PTAT reference.
      - The sizing step compares the PTAT beta multiplier with a gate-source-over-rppd reference on supply at ff_hot and settling at ss_cold, and keeps the latter.
-     - Sizing bounds "supply current" (6.5 uA at ff_hot) and "settling from code 0" (4 us at ss_cold), and the reference table of doc/sizing.md. No supply bench yet, so the supply_current row is not measured (jonlay:review:DR17).
+     - Sizing bounds "supply current" (6.5 uA at ff_hot) and "settling from code 0" (4 us at ss_cold), and the reference table of doc/sizing.md; row supply_current on the gatebias schematic (6.55 uA at ss_cold and 4.97 uA at ff_hot).
    * - DR18
      - major
      - A fixed cascode gate cannot serve every corner, and code 1 sits above code 15 in triode.
      - Cascode gate from a stacked replica, and the code-1 offset bounded at 2.5 mV.
-     - Row offset on the buffer schematic at codes 1, 8 and 15 and five corners; sizing bound "systematic offset".
+     - Row offset on the gatebias schematic at codes 1, 8 and 15 and five corners; sizing bound "systematic offset".
    * - DR19
      - serious
      - A phase-margin point at 0 V input can never be printed.
      - The loop bench's lowest input is 31.25 mV (code 1).
-     - The loop bench (inputs at codes 1, 8 and 15).
+     - Row phase_margin through the loop bench, whose inputs are at codes 1, 8 and 15 at every setting; its least figure is 69.6 degrees at ff_hot, ib = 0, on the buffer schematic.
 
 Second review
 -------------
@@ -127,11 +127,11 @@ Second review
    * - SR1
      - Settling and start-up are timed against the output's own final value. A reference stuck at zero current leaves out near 0 V at code 8, which "settles" within 1 us, and the latch 0.18 V below vss after a step to code 0 also counts as settled.
      - The step and startup benches also require the end value within 0.25 LSB of k x vref/16, and print no time otherwise (doc/benches.md).
-     - Row settling_end_value on the buffer schematic through the step bench. Row startup_end_value waits for the startup bench.
+     - Rows settling_end_value and startup_end_value on the gatebias schematic, through the step and startup benches.
    * - SR2
      - The only start-up case is a 1 us vdd ramp with en already high, whose supply edge can start the reference by itself. Raising en with vdd steady at 1.08 V and -40 C may leave the reference off, and nothing checks that en low holds out at vss at a non-zero code.
      - The startup bench adds an enable case with vdd steady and a 10 ms vdd ramp, each timed from its own enabling event, and checks out within 1 mV of vss while en is low (doc/benches.md).
-     - Rows startup_from_en, startup_slow_ramp and en_low_hold, all pending until the startup bench exists.
+     - Rows startup_from_en, startup_slow_ramp and en_low_hold on the gatebias schematic, through the startup bench.
 
 Sizing step
 -----------
@@ -149,11 +149,11 @@ These were found in schematic probe runs of earlier candidate sizes, which are n
    * - SZ1
      - The gate-source-over-rppd reference relaxed with a period of a few us, rb swinging between 0 and 1.1 V, seen as out wandering by 90 mV at code 15.
      - A 4/4 um NMOS capacitor on rb makes that node dominant.
-     - Rows settling and settling_end_value on the buffer schematic.
+     - Rows settling and settling_end_value on the gatebias schematic.
    * - SZ2
      - With only the first NMOS mirror cascoded, o1 moves by 0.2 to 0.3 V between codes 1 and 15, and this kit's NMOS gm/gds of about 45 at L = 8 um gives 2.4 to 3.6 mV at code 1 at ss_hot and 57 dB at ff_hot.
      - The mirror that feeds o1 is cascoded from the same gate, and the output device is of minimum length, where its triode penalty at code 1 is least.
-     - Row offset on the buffer schematic at code 1; sizing bounds "systematic offset" and "open-loop gain".
+     - Row offset on the gatebias schematic at code 1; sizing bounds "systematic offset" and "open-loop gain".
    * - SZ3
      - With I2 at eight bias units and Cc at 3 pF, the loop kept 53 to 55 degrees at ff_hot at ib = 0 and 1.
      - I2 at ten units and Cc of 4 pF.
@@ -165,4 +165,22 @@ These were found in schematic probe runs of earlier candidate sizes, which are n
    * - SZ5
      - With a 2/2 um MOS hold capacitor on the start-up node, the start-up branch drew 23 nA at ff_hot, over the 20 nA budget; 11 nA of it was the capacitor's gate current on its source side alone.
      - A 1/1 um capacitor.
-     - No test yet: the startup bench, which measures the start-up branch, is not written (jonlay:review:SZ5).
+     - tests/test_gatebias.py reads the current of ms1 and ms2 from an operating point of the gatebias schematic at each corner and requires less than 20 nA (8.4 nA at ff_hot).
+
+Whole-generator schematic
+-------------------------
+
+The first runs of the benches on the ``gatebias`` schematic found one fault that the buffer alone, driven by an ideal DAC source, could not show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 30 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - GB1
+     - The psrr bench gives 18.5 dB at 1 MHz at tt and 10.0 dB at ss_cold, against the 30 dB stretch row. A probe of the same schematic at tt put the vdd ripple on dac at -14.4 dB at 1 MHz and on out at -18.5 dB, so out follows a disturbed input. The dac node is the ladder tap (about 250 kOhm at code 8), and the input pair's n-well on vdd and its common source couple vdd into it. With the pair's n-well moved onto its common source the probe gave -27.4 dB at out at tt, but still -12.0 dB at ss_cold, where o1 carries the ripple too (-10.3 dB).
+     - None yet. The stretch row stays a printed figure, and the quiet-bias work on the PMOS bias line comes first.
+     - Stretch row psrr_1m on the gatebias schematic (jonlay:stretch:psrr_1m).

@@ -2,7 +2,7 @@
 
 jonlay is a Python library of analog layout primitives for IHP SG13G2, drawn on klayout.db with the kit's own SG13_dev PCells for the devices. Its first block is the gate-bias generator of a 0.5 V push-pull PA in a 2.4 GHz body-area-network transmitter. A 4-bit rppd ladder DAC feeds a sub-threshold buffer op-amp that drives the 2 pF PA gate, and a resistor-based reference with an enable-programmable mirror biases the buffer. Everything runs on sg13_lv devices at 1.2 V.
 
-So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings, and the 16-unit `ladder` cell. Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The buffer op-amp is sized from gm/ID tables and exists as a schematic, on which the loop, offset and step benches run at every corner. The buffer's layout, the switch tree and the whole `gatebias` block are not drawn yet, and signoff/pending lists every open item.
+So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings, the channel router and the 16-unit `ladder` cell. Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. None of the block is laid out yet, and signoff/pending lists every open item.
 
 ## Set-up and use
 
@@ -26,15 +26,17 @@ The project imports klayout, jinja2, numpy and psutil (the last one because the 
 | `make tables` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at the five corners into build/gmid (gm/ID, ID/W, gm/gds, fT, gate and drain capacitance, flicker density), and of the 0.15 um NMOS finger that the reference uses |
 | `make sizing` | sizes the buffer, its reference and the tree switches from the tables, and writes jonlay/sizing/buffer_sizes.toml and doc/sizing.md, both committed |
 | `make edges` | the code-0 edges with plus and minus 3 sigma of input offset at five corners, into doc/sizing_edges.md |
-| `signoff sim signoff/gatebias.toml BENCH --schematic` | one bench (loop, offset or step) on the buffer schematic at every corner |
+| `signoff sim signoff/gatebias.toml BENCH --schematic` | one bench on the schematic at every corner (loop on the buffer, the others on gatebias) |
+| `make mc` | the dnl_mc and offset_mc benches with 500 mismatch samples at tt, written to doc/mc.md |
+| `make noise` | the noise hand estimate at 100 kHz against the noise bench at tt |
 
-The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes file, and `make` writes it to build/spice/buffer.spice. Every element in it is a kit device. The benches in benches/ drive it from an ideal source where the ladder_dac cell will sit. doc/sizing.md holds the sizes, the supply, noise and offset budgets and every bound of the plan at every corner, and doc/design_review.rst says which test or run covers each finding. `make test` reads the tables and the built schematic, so it runs `make tables` and `make` first. On the 8-core development machine `make tables` took 7 s (runs of 2026-12-20).
+The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes file, and the ladder DAC's from jonlay/templates/ladder_dac.sp.j2 with the `ladder` cell's own netlist and the same sizes file. `make` writes build/spice/buffer.spice, ladder_dac.spice and gatebias.spice. Every element in them is a kit device. The gatebias ports are vdd, vss, vref, d0 to d3, ib0, ib1, en and out in that order, the follower's feedback is closed inside, and benches probe the nets dac and ibias as v(xdut.dac) and v(xdut.ibias). doc/sizing.md holds the sizes, the supply, noise and offset budgets and every bound of the plan at every corner, and doc/design_review.rst says which test or run covers each finding. `make test` reads the tables and the built schematic, so it runs `make tables` and `make` first. On the 8-core development machine `make tables` took 7 s (runs of 2026-12-20).
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells, twelve pairs, four mirror arrays and four router test cells) and the buffer's schematic. The benches are loop, offset and step. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells, twelve pairs, four mirror arrays and four router test cells), and the gatebias, ladder_dac and buffer schematics. The benches are supply, dc, offset, noise, loop, step, startup and psrr (doc/benches.md). The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows.
 
 ## Primitives and own checks
 
@@ -80,8 +82,9 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 | jonlay/primitives/ | resistor array, guard rings, common-centroid pair, mirror array, the MOS row placement that the last two share, and the channel router |
 | jonlay/checks/ | the ring-closure and centroid checks, each with a command line, and the GDS reader that both use |
 | jonlay/sweep.py | the wide sweep of `make sweep` |
-| jonlay/blocks/ | the ladder, the guard-ring and router test cells, and the buffer's schematic |
-| benches/ | ngspice decks for signoff, and studies/ for runs outside it |
+| jonlay/blocks/ | the ladder, the guard-ring and router test cells, and the buffer, ladder_dac and gatebias schematics |
+| jonlay/analysis/ | the noise hand estimate and the Monte Carlo report |
+| benches/ | ngspice decks for signoff, and studies/ for runs outside it (the code-0 edges and the noise estimate's operating point) |
 | tests/faults/ | the planted faults, one patch each |
 | jonlay/cells.py | every cell that the build draws and signoff judges |
 | signoff/ | the configuration, the locked limits and the pending list |

@@ -1,14 +1,19 @@
 # Benches
 
-The specification benches are plain ngspice decks in benches/, one a figure family, which signoff runs on the extracted `gatebias` at every corner. Three are written so far, and they run on the `buffer` schematic, driven by an ideal source in place of the ladder_dac cell, until the block has a schematic of its own.
+The specification benches are plain ngspice decks in benches/, one a figure family. Each instantiates `gatebias` by name as Xdut, takes its supply from {vdd}, its ladder top from {vref} and its bias setting from {ib}, and drives the code and enable inputs at {vdd} levels. signoff runs them on the extracted block at every corner once the block is laid out. Until then it runs them on the `gatebias` schematic, the ladder_dac cell (ladder, switch tree and code inverters) driving the buffer, and judges each row as ROW/schematic. The loop bench is the exception, because it opens the loop at the buffer's inn port and therefore runs on the `buffer` schematic, driven by an ideal DAC source.
 
-| Bench | Prints | How |
-|---|---|---|
-| loop | pm, and a0, ugf and pm at codes 1, 8 and 15 | a 0 V source with an AC stimulus in series between out and inn; the loop gain is -v(out)/v(inn), a0 is read at 10 Hz and pm is 180 degrees plus its phase where it falls through 0 dB |
-| offset | vos_abs, and vos at codes 1, 8 and 15 | operating point of the follower with inn tied to out |
-| step | t_settle, t_up, t_down and end_error | code 0 until 20 us, 15 until 40 us, then 0, with the rule below |
+| Bench | Cell | Prints | How |
+|---|---|---|---|
+| supply | gatebias | idd_total, and idd_code where it is greatest | operating point at each of the 16 codes with en high; the greatest of -(I(vdd) + I(vref)) in uA, because ngspice reports a delivering source as negative |
+| dc | gatebias | dnl_max, inl_max, dnl_dac_max, and dnl_worst, dnl_dac_worst (signed), lsb_mv, v0_mv | operating point at each code; the LSB is (V15 - V0)/15 at out, and for dnl_dac_max the same at v(xdut.dac); INL against the line through codes 0 and 15 |
+| offset | gatebias | vos_abs, and vos at codes 1, 8 and 15 | operating point; v(out) - v(xdut.dac) in mV |
+| noise | gatebias | vn_100k, vn_int | .noise at out, code 8, {cload} on out; the density at 100 kHz from a run at that frequency alone, and onoise_total of a second run that spans exactly 1 kHz to 1 MHz |
+| loop | buffer | pm, and a0, ugf and pm at codes 1, 8 and 15 | a 0 V source with an AC stimulus in series between out and inn; the loop gain is -v(out)/v(inn), a0 is read at 10 Hz and pm is 180 degrees plus its phase where it falls through 0 dB |
+| step | gatebias | t_settle, t_up, t_down, end_error | code 0 until 20 us, 15 until 40 us, then 0, with {cload} on out and the rule below |
+| startup | gatebias | t_ready, t_ready_en, t_ready_slow, vout_en_low, end_error, and each case's own end error | the three cases below at code 8, with {cload} on out |
+| psrr | gatebias | psrr_1m, and psrr_1k, psrr_100k | AC of 1 V on vdd at code 8, {cload} on out; -20 log10 of v(out) |
 
-This page also holds the rules for the step and startup benches that a plain "settled to its own final value" measurement would miss.
+A bench prints no figure when an operating point fails at one of its codes, so the row fails rather than judging fewer codes.
 
 ## End value against the code
 
@@ -21,12 +26,59 @@ A stuck or latched output settles too. If the reference never leaves its zero-cu
 
 ## Start-up cases
 
-A fast vdd ramp couples charge into the mirror gates and can start the reference even when the start-up branch is too weak or only works on a supply edge. The startup bench therefore runs three cases at code 8, each timed from its own enabling event.
+A fast vdd ramp couples charge into the mirror gates and can start the reference even when the start-up branch is too weak or only works on a supply edge. The startup bench therefore runs three transients at code 8, each timed from its own enabling event. The inputs en, ib0, ib1 and d3 follow vdd, and en is gated by a control source in the enable case.
 
-| Case | Stimulus | Timed from | Figure |
-|---|---|---|---|
-| fast ramp | vdd ramps from 0 in 1 us, en high | the start of the ramp | t_ready |
-| enable | vdd steady, en low for 20 us, then en rises | the en edge | t_ready_en |
-| slow ramp | vdd ramps from 0 in 10 ms, en high | the end of the ramp | t_ready_slow |
+| Case | Stimulus | Timed from | Band around | Figure |
+|---|---|---|---|---|
+| fast ramp | vdd ramps from 0 in 1 us, en high | the start of the ramp | the final value at 39.9 us | t_ready |
+| enable | vdd steady, en low for 20 us, then en rises | the en edge | 8 x vref/16 | t_ready_en |
+| slow ramp | vdd ramps from 0 in 10 ms, en high | the end of the ramp | 8 x vref/16 | t_ready_slow |
 
-In the enable case the bench also prints vout_en_low, the largest |v(out)| over the last 5 us before en rises, which must stay within 1 mV of vss. Each time is the instant from which out stays within 0.5 LSB of 8 x vref/16, and every time limit is 20 us.
+Each time is the instant from which out stays within 0.5 LSB of the value named, and every time limit is 20 us. The fast ramp follows the startup row's own words (its final value), and its end value must still be within 0.25 LSB of 8 x vref/16 for a time to be printed. In the slow ramp out is settled before the ramp ends at every corner, so t_ready_slow is printed as 0. The en-low hold is read in the enable case: vout_en_low is the largest |v(out)| over the last 5 us before en rises, in mV, and must stay within 1 mV of vss. The slow ramp runs with a 1 us step limit, and ngspice shortens the step where out moves.
+
+## Figures on the schematic
+
+Run: `signoff run signoff/gatebias.toml` in CI on a fresh clone of this commit's tree, 2026-12-20, all rows on the `gatebias` schematic except phase_margin on the `buffer` schematic. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and over the 40 mismatch samples at tt for the two Monte Carlo rows.
+
+| Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| supply_current | uA | at most 8 | 6.38 | 6.55 | 6.35 | 6.26 | 4.97 |
+| dnl | LSB | at most 0.25 | 1.4e-03 | 7.0e-03 | 4.6e-03 | 5.2e-03 | 0.0275 |
+| dnl_mc | LSB | at most 0.25 | 0.0667 |  |  |  |  |
+| offset | mV | at most 6 | 0.156 | 0.227 | 0.139 | 0.275 | 0.617 |
+| offset_mc | mV | at most 6 | 2.25 |  |  |  |  |
+| noise_100k | nV/rtHz | at most 200 | 116 | 92.8 | 153 | 92.7 | 189 |
+| phase_margin | deg | at least 55 | 76.9 | 84.8 | 79.5 | 71.9 | 69.6 |
+| settling | us | at most 5 | 1.87 | 1.92 | 2.3 | 1.67 | 2.47 |
+| startup | us | at most 20 | 3.4 | 4.29 | 4.1 | 2.83 | 3.12 |
+| noise_integrated (stretch) | uVrms | at most 150 | 151 | 95.3 | 184 | 131 | 287 |
+| psrr_1m (stretch) | dB | at least 30 | 18.5 | 10 | 17.7 | 18.5 | 23.7 |
+| inl (stretch) | LSB | none | 2.3e-03 | 7.0e-03 | 4.6e-03 | 5.2e-03 | 0.0342 |
+| settling_end_value | LSB | at most 0.25 | 4.9e-03 | 4.0e-03 | 1.0e-03 | 8.4e-03 | 0.0192 |
+| startup_end_value | LSB | at most 0.25 | 4.0e-03 | 4.6e-03 | 1.2e-03 | 6.1e-03 | 0.0443 |
+| startup_from_en | us | at most 20 | 1.91 | 2.02 | 2.55 | 1.42 | 1.81 |
+| startup_slow_ramp | us | at most 20 | 0 | 0 | 0 | 0 | 0 |
+| en_low_hold | mV | at most 1 | 1.6e-05 | 1.3e-06 | 2.7e-04 | 4.1e-05 | 1.9e-03 |
+
+Every binding row is met on the schematic. Two stretch rows are missed. noise_integrated is over 150 uVrms at tt, ss_hot and ff_hot, because the reference's noise reaches out through the PMOS bias line, which the quiet-bias work filters. psrr_1m is far below 30 dB at every corner. The ladder tap is a 250 kOhm source at code 8, and the input pair couples vdd into it through its n-well and common source, so out follows a disturbed input (design review, finding GB1).
+
+## Noise cross-check
+
+`python -m jonlay.analysis.noise --bench` estimates the density at out at 100 kHz, code 8, tt, from an operating point of its own (benches/studies/noise_op.sp on the gatebias schematic). The terms are 4kTR of the ladder tap and of the four closed switches, 2qI of every first-stage device referred to the input by its current gain and the stage's transconductance, the output stage and Rz divided by the loop gain at 100 kHz, and the model's own flicker density. The reference and the bias line are left out. The test in tests/test_noise_estimate.py requires the estimate within 30% of the noise bench's vn_100k.
+
+| Source | nV/rtHz |
+|---|---|
+| ladder tap | 63.2 |
+| four tree switches | 8.8 |
+| input pair | 43.3 |
+| NMOS load diodes | 43.3 |
+| NMOS mirrors | 43.2 |
+| PMOS mirror | 43.2 |
+| output stage | 5.6 |
+| nulling resistor | 5.8 |
+| first-stage flicker | 18.8 |
+| output-stage flicker | 21.0 |
+| total of the estimate | 111.4 |
+| noise bench, vn_100k | 115.8 |
+
+The estimate is 0.963 of the bench figure (`make noise`, 2026-12-20, on the schematic of this commit's tree). The two agree in total partly by cancellation. A device-by-device split of the bench's noise in a probe run gave the first stage about 81 nV/rtHz against the estimate's 87, with 2qI reading high for the loads and low for the pair, and the reference and bias line about 44 nV/rtHz, or 14% of the power, which the estimate leaves out. The same comparison at the other corners, which no test makes, gave 1.03 at ss_cold, 0.92 at ss_hot, 0.99 at ff_cold and 0.76 at ff_hot, where the reference's share through the bias line is largest.
