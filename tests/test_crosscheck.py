@@ -6,6 +6,7 @@ from pathlib import Path
 import pytest
 
 from jonlay.blocks import buffer as schematic
+from jonlay.blocks import gatebias
 from jonlay.sizing import benchrun, buffer, kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -24,6 +25,12 @@ def sizes():
 @pytest.fixture(scope="module")
 def netlist():
     return schematic.buffer().spice
+
+
+# the step and offset benches drive the whole generator, whose ladder DAC feeds the buffer
+@pytest.fixture(scope="module")
+def block():
+    return gatebias.gatebias().spice
 
 
 def model(sizes, corner, code=8, setting=buffer.DEFAULT_SETTING):
@@ -64,15 +71,15 @@ def test_systematic_offset_against_ngspice(tmp_path, sizes, netlist):
     assert 0.5 < point["offset"] / found["offset"] < 2
 
 
-def test_settling_against_the_step_bench(tmp_path, sizes, netlist):
+def test_settling_against_the_step_bench(tmp_path, sizes, block):
     _tables, point = model(sizes, "ss_cold", code=15)
-    bench = benchrun.run_bench(BENCHES / "step.sp", netlist, "ss_cold", {"cload": "2p"}, tmp_path)
+    bench = benchrun.run_bench(BENCHES / "step.sp", block, "ss_cold", {"cload": "2p"}, tmp_path)
     assert buffer.settling_us(point) == pytest.approx(bench["t_settle"], rel=0.25)
 
 
-def test_offset_sigma_against_forty_samples(tmp_path, sizes, netlist):
+def test_offset_sigma_against_forty_samples(tmp_path, sizes, block):
     _tables, point = model(sizes, "tt")
-    samples = benchrun.run_samples(BENCHES / "offset.sp", netlist, "tt", {}, tmp_path, 40)
+    samples = benchrun.run_samples(BENCHES / "offset.sp", block, "tt", {}, tmp_path, 40)
     values = [sample["vos_8"] for sample in samples]
     mean = sum(values) / len(values)
     sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
