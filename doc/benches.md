@@ -38,7 +38,7 @@ Each time is the instant from which out stays within 0.5 LSB of the value named,
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/gatebias.toml` in CI on a fresh clone of this commit's tree, 2026-12-20, all rows on the `gatebias` schematic except phase_margin on the `buffer` schematic. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and over the 40 mismatch samples at tt for the two Monte Carlo rows.
+Run: `bash .ci/run` on a fresh clone of commit 29721d3 with an empty HOME, 2026-12-20, on 8 cores, which runs `signoff run signoff/gatebias.toml`. All rows on the `gatebias` schematic except phase_margin on the `buffer` schematic. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and over the 40 mismatch samples at tt for the two Monte Carlo rows.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
@@ -81,4 +81,4 @@ Every binding row is met on the schematic. Two stretch rows are missed. noise_in
 | total of the estimate | 111.4 |
 | noise bench, vn_100k | 115.8 |
 
-The estimate is 0.963 of the bench figure (`make noise`, 2026-12-20, on the schematic of this commit's tree). The two agree in total partly by cancellation. A device-by-device split of the bench's noise in a probe run gave the first stage about 81 nV/rtHz against the estimate's 87, with 2qI reading high for the loads and low for the pair, and the reference and bias line about 44 nV/rtHz, or 14% of the power, which the estimate leaves out. The same comparison at the other corners, which no test makes, gave 1.03 at ss_cold, 0.92 at ss_hot, 0.99 at ff_cold and 0.76 at ff_hot, where the reference's share through the bias line is largest.
+The estimate is 0.963 of the bench figure (`make noise` on commit 29721d3, 2026-12-20). The two agree in total partly by cancellation. A device-by-device split of the bench's noise in a probe run gave the first stage about 81 nV/rtHz against the estimate's 87, with 2qI reading high for the loads and low for the pair, and the reference and bias line about 44 nV/rtHz, or 14% of the power, which the estimate leaves out. The same comparison at the other corners, which no test makes, gave 1.03 at ss_cold, 0.92 at ss_hot, 0.99 at ff_cold and 0.76 at ff_hot, where the reference's share through the bias line is largest.
