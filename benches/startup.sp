@@ -23,7 +23,6 @@ Bd3 d3 0 v=v(vdd)
 set num_threads=1
 let band = 0.5*lsb
 let end_error = 0
-let failed = 0
 
 * fast ramp, timed from the start of the ramp against the final value
 tran 10n 40u

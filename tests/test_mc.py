@@ -72,7 +72,7 @@ def test_spreads_cover_every_code_and_dnl():
 # Chi-square quantile
 
 def quadrature_quantile(probability, dof):
-    """The quantile by trapezoid integration of the chi-square density, apart from the gamma series of mc."""
+    """The quantile by trapezoid integration of the chi-square density, apart from the gamma series of kit."""
     x = np.linspace(0, 2 * dof, 2_000_001)
     with np.errstate(divide="ignore"):
         density = np.exp((dof / 2 - 1) * np.log(x) - x / 2 - dof / 2 * math.log(2) - math.lgamma(dof / 2))
@@ -84,23 +84,22 @@ def quadrature_quantile(probability, dof):
 def test_chi_square_quantile_against_the_table():
     # 25.695 is the lower-tail 0.05 value for 39 degrees of freedom in the NIST/SEMATECH e-Handbook of
     # Statistical Methods, section 1.3.6.7.4.
-    assert mc.chi2_quantile(0.05, 39) == pytest.approx(25.695, abs=5e-4)
+    assert kit.chi2_quantile(0.05, 39) == pytest.approx(25.695, abs=5e-4)
 
 
 def test_chi_square_quantile_against_quadrature():
-    # Quadrature gives 448.199 at 499 degrees of freedom, and so does the Wilson-Hilferty form in kit.
+    # Quadrature gives 448.199 at 499 degrees of freedom.
     for dof in (39, 499):
-        assert mc.chi2_quantile(0.05, dof) == pytest.approx(quadrature_quantile(0.05, dof), rel=1e-6)
-    assert mc.chi2_quantile(0.05, 499) == pytest.approx(448.199, abs=5e-4)
-    assert mc.chi2_quantile(0.05, 499) == pytest.approx(kit.chi2_quantile(0.05, 499), rel=1e-4)
+        assert kit.chi2_quantile(0.05, dof) == pytest.approx(quadrature_quantile(0.05, dof), rel=1e-6)
+    assert kit.chi2_quantile(0.05, 499) == pytest.approx(448.199, abs=5e-4)
 
 
 def test_chi_square_quantile_against_closed_forms():
-    assert mc.chi2_quantile(0.05, 2) == pytest.approx(-2 * math.log(0.95), rel=1e-12)
-    x = mc.chi2_quantile(0.05, 3)
+    assert kit.chi2_quantile(0.05, 2) == pytest.approx(-2 * math.log(0.95), rel=1e-12)
+    x = kit.chi2_quantile(0.05, 3)
     assert math.erf(math.sqrt(x / 2)) - math.sqrt(2 * x / math.pi) * math.exp(-x / 2) == pytest.approx(0.05,
                                                                                                       rel=1e-10)
-    assert mc.chi2_quantile(0.95, 1) == pytest.approx(1.959963984540054 ** 2, rel=1e-10)
+    assert kit.chi2_quantile(0.95, 1) == pytest.approx(1.959963984540054 ** 2, rel=1e-10)
 
 
 # Missing and garbled figures

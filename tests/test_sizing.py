@@ -99,8 +99,9 @@ def test_garbled_table_fails(tmp_path, tables):
 def test_chi_square_quantile_against_the_printed_table():
     assert kit.chi2_quantile(0.05, 39) == pytest.approx(25.695, abs=0.01)
     assert kit.chi2_quantile(0.95, 39) == pytest.approx(54.572, abs=0.03)
+    assert kit.chi2_quantile(0.05, 10) == pytest.approx(3.940, abs=0.001)
     with pytest.raises(ValueError):
-        kit.chi2_quantile(0.05, 10)
+        kit.chi2_quantile(0.05, 0)
 
 
 def test_cmim_against_its_area_and_perimeter():

@@ -129,73 +129,6 @@ def run_study(netlist_text, samples, out, jobs=JOBS):
 
 # statistics
 
-def gamma_lower(a, x):
-    """Regularized lower incomplete gamma P(a, x), by its series below a + 1 and its continued fraction above."""
-    if a <= 0:
-        raise ValueError(f"gamma_lower needs a above 0, not {a}")
-    if x <= 0:
-        return 0.0
-    front = math.exp(a * math.log(x) - x - math.lgamma(a))
-
-    if x < a + 1:
-        term = total = 1 / a
-        denominator = a
-        for _ in range(10000):
-            denominator += 1
-            term *= x / denominator
-            total += term
-            if abs(term) < abs(total) * 1e-16:
-                return total * front
-        raise ArithmeticError(f"gamma series did not converge at a = {a}, x = {x}")
-
-    tiny = 1e-300
-    b = x + 1 - a
-    c = 1 / tiny
-    d = 1 / b
-    fraction = d
-    for i in range(1, 10000):
-        an = -i * (i - a)
-        b += 2
-        d = an * d + b
-        d = d if abs(d) > tiny else tiny
-        c = b + an / c
-        c = c if abs(c) > tiny else tiny
-        d = 1 / d
-        fraction *= d * c
-        if abs(d * c - 1) < 1e-16:
-            return 1 - front * fraction
-    raise ArithmeticError(f"gamma continued fraction did not converge at a = {a}, x = {x}")
-
-
-def chi2_quantile(probability, dof):
-    """Chi-square value below which the given probability lies, by bisection on the regularized gamma."""
-    if not 0 < probability < 1:
-        raise ValueError(f"probability {probability} is outside 0 to 1")
-    if dof < 1:
-        raise ValueError(f"{dof} degrees of freedom")
-
-    def cdf(x):
-        return gamma_lower(dof / 2, x / 2)
-
-    low, high = 0.0, max(1.0, 2.0 * dof)
-    while cdf(high) < probability:
-        low, high = high, 2 * high
-    for _ in range(200):
-        middle = (low + high) / 2
-        if middle in (low, high):
-            break
-        if cdf(middle) < probability:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
-
-
-def sigma_upper_bound(sigma, count, confidence=CONFIDENCE):
-    dof = count - 1
-    return sigma * math.sqrt(dof / chi2_quantile(1 - confidence, dof))
-
-
 def spread(values, confidence=CONFIDENCE):
     """Mean, sample sigma (n - 1) and the upper confidence bound of that sigma."""
     values = [float(value) for value in values]
@@ -204,7 +137,7 @@ def spread(values, confidence=CONFIDENCE):
         raise StudyError(f"{count} sample(s) give no sigma")
     mean = math.fsum(values) / count
     sigma = math.sqrt(math.fsum((value - mean) ** 2 for value in values) / (count - 1))
-    return Spread(count, mean, sigma, sigma_upper_bound(sigma, count, confidence))
+    return Spread(count, mean, sigma, kit.sigma_upper_bound(sigma, count, confidence))
 
 
 def greatest_dnl(samples):
@@ -331,7 +264,7 @@ def markdown(samples, run, limits):
         f"Sigma is the sample standard deviation (n - 1). Its upper bound is the one-sided "
         f"{CONFIDENCE:.0%} confidence bound sigma x sqrt((n - 1) / chi2), with chi2 the lower "
         f"{1 - CONFIDENCE:.0%} quantile of chi-square on n - 1 = {count - 1} degrees of freedom, "
-        f"{chi2_quantile(1 - CONFIDENCE, count - 1):.3f}. The vos figures are signed, out minus the buffer "
+        f"{kit.chi2_quantile(1 - CONFIDENCE, count - 1):.3f}. The vos figures are signed, out minus the buffer "
         "input dac.",
         "",
         _table(["Figure", "Unit", "Mean", "Sigma", f"Sigma, {CONFIDENCE:.0%} upper bound"],

@@ -14,12 +14,6 @@ LADDER_DAC_PORTS = ["vss", "vdd", "vref", "d0", "d1", "d2", "d3", "dac"]
 BITS = 4
 
 
-@dataclass
-class Schematic:
-    spice: str
-    ports: list
-
-
 @dataclass(frozen=True)
 class Switch:
     name: str
@@ -53,9 +47,9 @@ def ladder_dac(path=buffer_block.SIZES):
     body = render("ladder_dac.sp.j2", d=SimpleNamespace(**sized), mos=buffer_block.mos, tree=tree(),
                   ladder=drawn.cell.name, ladder_ports=drawn.ports,
                   source=Path(path).name)
-    return Schematic(unique_subcircuits([drawn.spice, body]), list(LADDER_DAC_PORTS))
+    return buffer_block.Schematic(unique_subcircuits([drawn.spice, body]), list(LADDER_DAC_PORTS))
 
 
 def gatebias(path=buffer_block.SIZES):
     parts = [ladder_dac(path).spice, buffer_block.buffer(path).spice, render("gatebias.sp.j2", ports=PORTS)]
-    return Schematic(unique_subcircuits(parts), list(PORTS))
+    return buffer_block.Schematic(unique_subcircuits(parts), list(PORTS))

@@ -201,21 +201,62 @@ def sigma_beta(device, width_um, length_um):
 
 # statistics
 
+def gamma_lower(a, x):
+    """Regularized lower incomplete gamma P(a, x), by its series below a + 1 and its continued fraction above."""
+    if a <= 0:
+        raise ValueError(f"gamma_lower needs a above 0, not {a}")
+    if x <= 0:
+        return 0.0
+    front = math.exp(a * math.log(x) - x - math.lgamma(a))
+
+    if x < a + 1:
+        term = total = 1 / a
+        denominator = a
+        for _ in range(10000):
+            denominator += 1
+            term *= x / denominator
+            total += term
+            if abs(term) < abs(total) * 1e-16:
+                return total * front
+        raise ArithmeticError(f"gamma series did not converge at a = {a}, x = {x}")
+
+    tiny = 1e-300
+    b = x + 1 - a
+    c = 1 / tiny
+    d = 1 / b
+    fraction = d
+    for i in range(1, 10000):
+        an = -i * (i - a)
+        b += 2
+        d = an * d + b
+        d = d if abs(d) > tiny else tiny
+        c = b + an / c
+        c = c if abs(c) > tiny else tiny
+        d = 1 / d
+        fraction *= d * c
+        if abs(d * c - 1) < 1e-16:
+            return 1 - front * fraction
+    raise ArithmeticError(f"gamma continued fraction did not converge at a = {a}, x = {x}")
+
+
 def chi2_quantile(probability, dof):
-    """Wilson and Hilferty's cube-root form, within 0.1 % for 30 or more degrees of freedom."""
-    if dof < 30:
-        raise ValueError(f"{dof} degrees of freedom: the cube-root form is used from 30 up")
-    z = normal_quantile(probability)
-    return dof * (1 - 2 / (9 * dof) + z * math.sqrt(2 / (9 * dof))) ** 3
-
-
-def normal_quantile(probability):
+    """Chi-square value below which the given probability lies, by bisection on the regularized gamma."""
     if not 0 < probability < 1:
         raise ValueError(f"probability {probability} is outside 0 to 1")
-    low, high = -10.0, 10.0
-    for _ in range(100):
+    if dof < 1:
+        raise ValueError(f"{dof} degrees of freedom")
+
+    def cdf(x):
+        return gamma_lower(dof / 2, x / 2)
+
+    low, high = 0.0, max(1.0, 2.0 * dof)
+    while cdf(high) < probability:
+        low, high = high, 2 * high
+    for _ in range(200):
         middle = (low + high) / 2
-        if 0.5 * math.erfc(-middle / math.sqrt(2)) < probability:
+        if middle in (low, high):
+            break
+        if cdf(middle) < probability:
             low = middle
         else:
             high = middle
