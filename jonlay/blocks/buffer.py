@@ -43,7 +43,10 @@ def _device(name, entry, where):
     return SimpleNamespace(**entry)
 
 
-def sized_devices(sizes, path=SIZES):
+def sized_devices(sizes, path=SIZES, required=()):
+    missing = sorted(set(required) - set(sizes["device"]))
+    if missing:
+        raise SizesError(f"{path}: no sizes for {', '.join(missing)}")
     return {name: _device(name, entry, path) for name, entry in sizes["device"].items()}
 
 
@@ -54,7 +57,7 @@ def mos(name, drain, gate, source, bulk, device):
 
 def buffer(path=SIZES):
     sizes = read_sizes(path)
-    sized = sized_devices(sizes, path)
+    sized = sized_devices(sizes, path, TEMPLATE_DEVICES)
 
     def resistors(name, top, bottom):
         entry = sizes["resistor"].get(name)
@@ -70,9 +73,6 @@ def buffer(path=SIZES):
         values = devices.check("cmim", {"w": entry.w, "l": entry.l})
         return devices.spice_line("cmim", name, (top, bottom), values)
 
-    missing = sorted(set(TEMPLATE_DEVICES) - set(sized))
-    if missing:
-        raise SizesError(f"{path}: no sizes for {', '.join(missing)}")
     capacitors = {name: SimpleNamespace(**entry) for name, entry in sizes["capacitor"].items()}
     text = render("buffer.sp.j2", d=SimpleNamespace(**sized), c=SimpleNamespace(**capacitors), mos=mos,
                   resistors=resistors, cap=cap, source=Path(path).name)

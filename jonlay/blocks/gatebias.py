@@ -38,10 +38,7 @@ def tree():
 
 def ladder_dac(path=buffer_block.SIZES):
     sizes = buffer_block.read_sizes(path)
-    sized = buffer_block.sized_devices(sizes, path)
-    missing = sorted({"tree", "logic_n", "logic_p"} - set(sized))
-    if missing:
-        raise buffer_block.SizesError(f"{path}: no sizes for {', '.join(missing)}")
+    sized = buffer_block.sized_devices(sizes, path, ("tree", "logic_n", "logic_p"))
     layout = tech.new_layout()
     drawn = ladder(layout=layout)
     body = render("ladder_dac.sp.j2", d=SimpleNamespace(**sized), mos=buffer_block.mos, tree=tree(),
