@@ -70,7 +70,7 @@ noise: build/.built
 
 # sizes and doc/sizing.md from the tables; both are committed
 sizing: build/gmid/.done
-	$(PYTHON) -m jonlay.sizing.buffer --tables build/gmid
+	$(PYTHON) -m jonlay.sizing.report --tables build/gmid
 
 clean:
 	rm -rf build spec

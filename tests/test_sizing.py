@@ -1,3 +1,4 @@
+import ast
 import math
 import shutil
 from pathlib import Path
@@ -78,6 +79,14 @@ def test_reference_with_the_larger_worse_margin_is_chosen(order):
 def test_missing_tables_fail(tmp_path):
     with pytest.raises(gmid.TableError, match="no such table"):
         buffer.size(tmp_path)
+
+
+def test_report_without_tables_fails(tmp_path):
+    sizes, written = tmp_path / "buffer_sizes.toml", tmp_path / "sizing.md"
+    with pytest.raises(gmid.TableError, match="no such table"):
+        report.main(["--tables", str(tmp_path / "gmid"), "--sizes", str(sizes), "--report", str(written)])
+    assert not sizes.exists()
+    assert not written.exists()
 
 
 def test_garbled_table_fails(tmp_path, tables):
@@ -194,3 +203,22 @@ def test_committed_sizes_and_report_follow_from_the_tables(tables):
     assert buffer.toml_text(sized) == buffer.SIZES.read_text()
     found = buffer.bounds(sized, tables)
     assert report.markdown(sized, found, results, chosen, "build/gmid") == buffer.REPORT.read_text()
+
+
+def test_model_imports_no_report():
+    """The report reads the model, never the other way round."""
+    tree = ast.parse(Path(buffer.__file__).read_text())
+    found = []
+    for node in ast.walk(tree):
+        if isinstance(node, ast.Import):
+            found += [alias.name for alias in node.names if alias.name == "jonlay.sizing.report"]
+        elif isinstance(node, ast.ImportFrom):
+            module = node.module or ""
+            if node.level:
+                package = "jonlay.sizing".rsplit(".", node.level - 1)[0]
+                module = ".".join(filter(None, [package, module]))
+            if module == "jonlay.sizing.report":
+                found.append(module)
+            elif module == "jonlay.sizing":
+                found += [f"{module}.{alias.name}" for alias in node.names if alias.name == "report"]
+    assert not found

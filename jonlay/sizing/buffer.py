@@ -1,16 +1,14 @@
 """Sizes of the buffer, its reference and the tree switches from the gm/ID tables, with the plan's bounds."""
 
-import argparse
 import cmath
 import math
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from jonlay import tech
 from jonlay.sizing import gmid, kit
 
-GENERATOR = "python -m jonlay.sizing.buffer"
+GENERATOR = "python -m jonlay.sizing.report"
 ROOT = Path(__file__).resolve().parents[2]
 SIZES = Path(__file__).with_name("buffer_sizes.toml")
 REPORT = ROOT / "doc" / "sizing.md"
@@ -769,30 +767,3 @@ def toml_text(sizes):
     for name, capacitor in sizes.capacitors.items():
         lines += [f"[capacitor.{name}]"] + [f"{key} = {value:g}" for key, value in capacitor.items()] + [""]
     return "\n".join(lines)
-
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--tables", default="build/gmid", type=Path)
-    parser.add_argument("--sizes", default=SIZES, type=Path)
-    parser.add_argument("--report", default=REPORT, type=Path)
-    args = parser.parse_args(argv)
-
-    from jonlay.sizing import report
-
-    results = compare_references(args.tables)
-    chosen = choose_reference(results)
-    sizes = results[chosen]["sizes"]
-    found = bounds(sizes, args.tables)
-    args.sizes.write_text(toml_text(sizes))
-    args.report.write_text(report.markdown(sizes, found, results, chosen, args.tables))
-    unmet = [bound for bound in found if not bound.met]
-    for bound in unmet:
-        print(f"unmet: {bound.name} at {bound.corner} {bound.where}: {bound.value:.3g} {bound.unit} "
-              f"against {bound.limit:g}")
-    print(f"{args.sizes}: {len(sizes.devices)} devices; {args.report}: {len(found)} bounds, {len(unmet)} unmet")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

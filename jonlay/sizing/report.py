@@ -1,6 +1,9 @@
-"""doc/sizing.md from the sizes, the bounds and the reference comparison."""
+"""Sizes the buffer from the gm/ID tables and writes buffer_sizes.toml and doc/sizing.md."""
 
+import argparse
 import math
+import sys
+from pathlib import Path
 
 from jonlay.sizing import buffer, kit
 
@@ -191,3 +194,29 @@ def markdown(sizes, bounds, references, chosen, folder):
         parts.append("None: every bound above is met by the sizing model.")
     parts.append("")
     return "\n".join(parts)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--tables", default="build/gmid", type=Path)
+    parser.add_argument("--sizes", default=buffer.SIZES, type=Path)
+    parser.add_argument("--report", default=buffer.REPORT, type=Path)
+    args = parser.parse_args(argv)
+
+    results = buffer.compare_references(args.tables)
+    chosen = buffer.choose_reference(results)
+    sizes = results[chosen]["sizes"]
+    found = buffer.bounds(sizes, args.tables)
+    args.sizes.write_text(buffer.toml_text(sizes))
+    args.report.write_text(markdown(sizes, found, results, chosen, args.tables))
+
+    unmet = [bound for bound in found if not bound.met]
+    for bound in unmet:
+        print(f"unmet: {bound.name} at {bound.corner} {bound.where}: {bound.value:.3g} {bound.unit} "
+              f"against {bound.limit:g}")
+    print(f"{args.sizes}: {len(sizes.devices)} devices; {args.report}: {len(found)} bounds, {len(unmet)} unmet")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
