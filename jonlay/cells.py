@@ -29,6 +29,16 @@ NRING_SWEEP = (
     (30.0, 8.0, 1.2),
 )
 
+# rings just past twice the latch-up distance (20 um) in x, in y and in both, with the device at the centre: an
+# NMOS in a substrate ring, a PMOS in an n-well ring. The last is the cell of the random draw (seed 20261221)
+# that failed LU.a before the rings placed tie strips.
+LATCHUP_SWEEP = (
+    (40.5, 10.0, 1.0),
+    (10.0, 40.5, 1.0),
+    (40.5, 41.0, 1.0),
+    (76.535, 41.01, 0.66),
+)
+
 # pair sweep: kind, pattern, fingers a side, finger w and l (um); ABBA over BAAB needs a multiple of 4
 PAIR_SWEEP = (
     ("nmos", "abba", 2, 0.5, 0.13),
@@ -78,8 +88,10 @@ def array_name(units, width, length, pitch):
     return f"rarray_n{units}_w{width:g}_l{length:g}_p{pitch:g}".replace(".", "p")
 
 
-def ring_name(width, height, ring, well="p"):
+def ring_name(width, height, ring, well="p", device=None):
     prefix = "ring" if well == "p" else f"{well}ring"
+    if device == "nmos":
+        prefix += "_nmos"
     return f"{prefix}_{width:g}x{height:g}_w{ring:g}".replace(".", "p")
 
 
@@ -98,6 +110,11 @@ def catalogue():
         name = ring_name(width, height, ring, well="n")
         builders[name] = (lambda layout, args=(width, height, ring), name=name:
                           ring_test(*args, name=name, layout=layout, well="n"))
+    for width, height, ring in LATCHUP_SWEEP:
+        for well, device in (("p", "nmos"), ("n", "pmos")):
+            name = ring_name(width, height, ring, well, device)
+            builders[name] = (lambda layout, args=(width, height, ring), name=name, well=well, device=device:
+                              ring_test(*args, name=name, layout=layout, well=well, device=device))
     for kind, pattern, fingers, w, l in PAIR_SWEEP:
         name = pair_name(kind, pattern, fingers, w, l)
         builders[name] = (lambda layout, args=(kind, w, l, fingers, pattern), name=name:

@@ -24,8 +24,11 @@ FINGERS = (2, 4, 6, 8, 12, 16)
 PAIR_SIZES = ((0.15, 0.13), (0.3, 0.5), (1.0, 1.0), (2.0, 4.0), (3.1, 10.0), (10.0, 3.0))
 LEGS = (1, 2, 3, 5, 8, 16)
 MIRROR_SIZES = ((0.15, 10.0), (0.5, 2.0), (1.0, 1.0), (4.0, 4.0))
-# guarded box width and height, ring width (um), for each well
-RINGS = ((6.0, 6.0, 1.0), (10.0, 10.0, 1.0), (60.0, 8.0, 1.2), (8.0, 40.0, 2.0))
+# guarded box width and height, ring width (um), for each well and device; the last four lie past twice the
+# latch-up distance in x, in y or in both, so that a tie strip is placed where the device needs one
+RINGS = ((6.0, 6.0, 1.0), (10.0, 10.0, 1.0), (60.0, 8.0, 1.2), (8.0, 40.0, 2.0),
+         (45.0, 12.0, 1.0), (12.0, 45.0, 0.6), (45.0, 45.0, 0.3), (90.0, 50.0, 2.0))
+RING_DEVICES = (("p", "rppd"), ("p", "nmos"), ("n", "pmos"))
 
 # random channels: how many, and the seed that draws them
 CHANNELS = 100
@@ -69,11 +72,13 @@ def variants():
                 name = f"sweep_{mirror_name(kind, legs, w, l)}"
                 found.append((name, lambda layout, args=(kind, w, l, legs), name=name:
                               mirror(*args, name=name, layout=layout), ("ringed",)))
-    for well in ("p", "n"):
+    for well, device in RING_DEVICES:
         for width, height, ring in RINGS:
             name = f"sweep_{well}ring_{width:g}x{height:g}_w{ring:g}".replace(".", "p")
-            found.append((name, lambda layout, args=(width, height, ring), name=name, well=well:
-                          ring_test(*args, name=name, layout=layout, well=well), ("ringed",)))
+            if device == "nmos":
+                name = name.replace("sweep_pring", "sweep_pring_nmos")
+            found.append((name, lambda layout, args=(width, height, ring), name=name, well=well, device=device:
+                          ring_test(*args, name=name, layout=layout, well=well, device=device), ("ringed",)))
     return found
 
 

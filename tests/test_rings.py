@@ -166,13 +166,64 @@ def test_metal_loop_that_misses_the_content_fails(layout, tmp_path):
     failed(judged(layout, tmp_path), "Metal1", "does not go round")
 
 
-def test_ring_with_two_holes_fails(layout, tmp_path):
-    """A bar across the ring makes two holes; each ring must be its own loop."""
+def test_tie_strip_across_the_ring_passes(layout, tmp_path):
+    """A tie strip across the ring makes two bays, each closed in diffusion and Metal1."""
     top = layout.create_cell("top")
     ring = ringed(layout, top, width=0.6)
     for name in ("Activ", "pSD", "Metal1"):
         draw.box(ring.cell, name, 0.0, 2.0, 10.0, 2.6)
-    failed(judged(layout, tmp_path), "diffusion", "2 holes")
+    result = judged(layout, tmp_path)
+    assert result.passed, result.line
+    assert "2 bays" in result.line
+
+
+def test_tie_strip_without_metal_fails(layout, tmp_path):
+    top = layout.create_cell("top")
+    ring = ringed(layout, top, width=0.6)
+    for name in ("Activ", "pSD"):
+        draw.box(ring.cell, name, 0.0, 2.0, 10.0, 2.6)
+    failed(judged(layout, tmp_path), "Metal1", "1 holes where its diffusion has 2")
+
+
+def test_tie_strip_with_its_metal_cut_fails(layout, tmp_path):
+    top = layout.create_cell("top")
+    ring = ringed(layout, top, width=0.6)
+    for name in ("Activ", "pSD", "Metal1"):
+        draw.box(ring.cell, name, 0.0, 2.0, 10.0, 2.6)
+    cut(ring.cell, "Metal1", 5.0, 1.0, 5.0 + STEP, 3.0)
+    failed(judged(layout, tmp_path), "Metal1", "1 holes where its diffusion has 2")
+
+
+def test_guarded_content_in_either_bay_passes(layout, tmp_path):
+    top = layout.create_cell("top")
+    ring = guard_ring(0.0, 0.0, 10.0, 10.0, width=0.6, layout=layout, name="ring_bays", labels=False, rows=[2.3])
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    shapes = top.shapes(draw.layer_index(layout, "GatPoly"))
+    shapes.insert(db.Box(4000, 500, 5000, 1500))
+    assert rings.check(save(layout, tmp_path / "lower.gds")).passed
+    shapes.clear()
+    shapes.insert(db.Box(4000, 5000, 5000, 6000))
+    assert rings.check(save(layout, tmp_path / "upper.gds")).passed
+
+
+def test_side_opened_into_an_empty_bay_fails(layout, tmp_path):
+    """The content's bay stays closed by the strip, but the ring itself is open."""
+    top = layout.create_cell("top")
+    ring = guard_ring(0.0, 0.0, 10.0, 10.0, width=0.6, layout=layout, name="ring_bays", labels=False, rows=[2.3])
+    top.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
+    draw.box(top, "GatPoly", 4.0, 5.0, 5.0, 6.0)
+    for name in ("Activ", "pSD", "Metal1"):
+        cut(ring.cell, name, -1.0, 1.0, 0.0, 1.0 + STEP)
+    failed(judged(layout, tmp_path), "diffusion", "not one rectangle outside")
+
+
+def test_two_rings_that_touch_fail(layout, tmp_path):
+    """Two rings of one height that abut make one rectangle with two bays, as a tie strip does; two of
+    different heights do not."""
+    top = layout.create_cell("top")
+    ringed(layout, top, x=0.0)
+    ringed(layout, top, x=10.6, size=8.0)
+    failed(judged(layout, tmp_path), "diffusion", "touches another ring")
 
 
 def test_content_outside_the_ring_fails(layout, tmp_path):

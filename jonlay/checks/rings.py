@@ -1,4 +1,4 @@
-"""Ring-closure check: each guard ring in a GDS is one closed loop in diffusion and Metal1 round what it guards."""
+"""Ring-closure check: each guard ring in a GDS is closed in diffusion and Metal1 round what it guards."""
 
 import argparse
 import sys
@@ -27,8 +27,9 @@ def _where(layout, box):
     return f"({box.left * layout.dbu:g}, {box.bottom * layout.dbu:g}) um"
 
 
-def _hole(polygon):
-    return db.Region(db.Polygon(list(polygon.each_point_hole(0))))
+def _holes(polygon):
+    """The inside of a ring as a region: every hole, one for each bay between its tie strips."""
+    return db.Region([db.Polygon(list(polygon.each_point_hole(index))) for index in range(polygon.holes())])
 
 
 def judge(layout, cell):
@@ -57,20 +58,21 @@ def judge(layout, cell):
     if content.is_empty():
         return Result(cell.name, False, "nothing guarded: no GatPoly and no Activ other than taps")
 
-    # diffusion loops
+    # diffusion loops; a tie strip across a ring splits its inside into several holes
     holes = db.Region()
     for kind, polygon in rings:
         where = _where(layout, polygon.bbox())
         if polygon.holes() == 0:
             return Result(cell.name, False, f"diffusion: {kind} ring at {where} is open")
-        # A bar across a ring, or two rings that touch, is refused, because each primitive draws its own ring.
-        if polygon.holes() > 1:
-            return Result(cell.name, False, f"diffusion: {kind} ring at {where} has {polygon.holes()} holes, "
-                                            f"where one closed loop is expected")
-        hole = _hole(polygon)
-        if (content & hole).is_empty():
+        # Every ring is drawn as a rectangle outside, so a notch in its outer edge is a side opened into a bay
+        # that a tie strip closes off, or a second ring that touches it.
+        if not db.Polygon(list(polygon.each_point_hull())).is_box():
+            return Result(cell.name, False, f"diffusion: {kind} ring at {where} is not one rectangle outside; "
+                                            f"it is open into a bay or touches another ring")
+        inside = _holes(polygon)
+        if (content & inside).is_empty():
             return Result(cell.name, False, f"diffusion: {kind} ring at {where} guards nothing")
-        holes += hole
+        holes += inside
 
     outside = content - holes
     if not outside.is_empty():
@@ -90,18 +92,21 @@ def judge(layout, cell):
                                             f"where one closed loop is expected")
         if pieces[0].holes() == 0:
             return Result(cell.name, False, f"Metal1 over the {kind} ring at {where} is open")
-        if pieces[0].holes() > 1:
-            return Result(cell.name, False, f"Metal1 over the {kind} ring at {where} has {pieces[0].holes()} holes")
-        guarded = content & _hole(polygon)
-        if not (guarded - _hole(pieces[0])).is_empty():
+        if pieces[0].holes() != polygon.holes():
+            return Result(cell.name, False, f"Metal1 over the {kind} ring at {where} has {pieces[0].holes()} holes "
+                                            f"where its diffusion has {polygon.holes()}")
+        guarded = content & _holes(polygon)
+        if not (guarded - _holes(pieces[0])).is_empty():
             return Result(cell.name, False, f"Metal1 loop over the {kind} ring at {where} does not go round "
                                             f"the guarded content")
 
     tally = Counter(kind for kind, _polygon in rings)
     kinds = ", ".join(f"{tally[kind]} {kind}" for kind in ("ptap", "ntap") if tally[kind])
     count = content.count()
-    return Result(cell.name, True, f"{len(rings)} ring{'s' if len(rings) > 1 else ''} ({kinds}) closed in diffusion "
-                                   f"and Metal1 around {count} guarded shape{'s' if count > 1 else ''}")
+    bays = sum(polygon.holes() for _kind, polygon in rings)
+    split = f", {bays} bays between tie strips" if bays > len(rings) else ""
+    return Result(cell.name, True, f"{len(rings)} ring{'s' if len(rings) > 1 else ''} ({kinds}{split}) closed in "
+                                   f"diffusion and Metal1 around {count} guarded shape{'s' if count > 1 else ''}")
 
 
 def check(path):

@@ -66,6 +66,10 @@ class Finger:
     def top(self):
         return self.y + self.shape.activ[3]
 
+    @property
+    def activ_box(self):
+        return (self.left, self.y + self.shape.activ[1], self.right, self.top)
+
 
 def snap(value):
     return tech.snap(value + tech.grid_um() / 2) / tech.DBU_PER_UM
@@ -186,7 +190,8 @@ def column(cell, x, y1, y2):
 def ring_around(cell, fingers, dummies, ties, name, labels=True):
     """A guard ring round the devices and wiring drawn so far, PMOS in an n-well ring and NMOS in a substrate
     ring, with each end dummy's tie reaching its side of the ring and the port b on its bottom side; returns
-    the ring."""
+    the ring. The ring refuses the cell if any part of a finger's diffusion lies past the kit's latch-up distance
+    from it."""
     devices_box = db.Box()
     for finger in fingers + dummies:
         devices_box += db.Box(tech.to_dbu(finger.left), tech.to_dbu(finger.y),
@@ -197,7 +202,7 @@ def ring_around(cell, fingers, dummies, ties, name, labels=True):
                                                      inner_box.right, inner_box.top))
     well = "n" if fingers[0].kind == "pmos" else "p"
     ring = guard_ring(*inner, width=RING_WIDTH, net="b", name=f"{name}_ring", layout=cell.layout(), labels=False,
-                      well=well)
+                      well=well, guarded=[finger.activ_box for finger in fingers + dummies])
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     for dummy, (x1, _y1, x2, _y2) in zip(dummies, ties):
         if x2 < fingers[0].left:

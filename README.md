@@ -2,7 +2,7 @@
 
 jonlay is a Python library of analog layout primitives for IHP SG13G2, drawn on klayout.db with the kit's own SG13_dev PCells for the devices. Its first block is the gate-bias generator of a 0.5 V push-pull PA in a 2.4 GHz body-area-network transmitter. A 4-bit rppd ladder DAC feeds a sub-threshold buffer op-amp that drives the 2 pF PA gate, and a resistor-based reference with an enable-programmable mirror biases the buffer. Everything runs on sg13_lv devices at 1.2 V.
 
-So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings, the channel router and the 16-unit `ladder` cell. Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. None of the block is laid out yet, and signoff/pending lists every open item.
+So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings (with tie strips inside where the kit's latch-up distance needs them), the channel router and the 16-unit `ladder` cell. Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. None of the block is laid out yet, and signoff/pending lists every open item.
 
 ## Set-up and use
 
@@ -36,7 +36,7 @@ The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes f
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells, twelve pairs, four mirror arrays and four router test cells), and the gatebias, ladder_dac and buffer schematics. The benches are supply, dc, offset, noise, loop, step, startup and psrr (doc/benches.md). The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias, ladder_dac and buffer schematics. The benches are supply, dc, offset, noise, loop, step, startup and psrr (doc/benches.md). The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows.
 
 ## Primitives and own checks
 

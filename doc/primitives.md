@@ -39,6 +39,33 @@ Each finger's gate is contacted below its Activ and taken down on Metal1 to a Me
 
 `guard_ring(..., well="p")` draws a ptap ring on the substrate and `well="n"` an ntap ring with one NWell box over the ring and the whole inside. Both are contacted to a closed Metal1 ring all round. The kit's own ntap1 also draws nBuLay, and our ring does not, because the deck's NBL rules then judge only the buried layer that it derives from the solid well.
 
+### Latch-up distance
+
+The kit's latch-up rules ask for a tie near every diffusion of a MOS. LU.a allows at most 20 um from any part of a P+ diffusion in an n-well to an n-well tie, and LU.b the same from an N+ diffusion to a substrate tie. The ring reads both distances from the kit's tech file by name (LU_a and LU_b). A caller passes the diffusion boxes that the ring ties (`guarded`), P+ in an n-well ring and N+ in a substrate ring, and the ring refuses to be drawn with a `LatchupError` when any part of one lies past the distance:
+
+```
+LU.a: P+ diffusion at (19, 40, 20.005, 60) um lies up to 20.005 um from the nearest n-well tie, past the kit's 20 um; place a tie strip nearer to it or split the group
+```
+
+Where the ring alone is too far, `rows` and `columns` add tie strips across the box. Each is as wide as the ring, runs the full width or height of the box, joins the ring at both ends in Activ, implant and Metal1, and is contacted along its length. Because every tie then runs the full length of the box, the distance of a point to the nearest tie is the smaller of its horizontal and vertical distances, and the farthest part of a box is found exactly from its corners and the midpoints between strips. The deck's own growth of the ties (square steps for LU.a, octagonal steps for LU.b) gives the same figure for such straight ties. LU.a fails on any part past the distance. The deck's LU.b only fails a diffusion none of which lies within the distance, and we hold N+ to the stricter LU.a form as well.
+
+A bay between a strip and the ring, or between two strips, must be at least as wide as the Activ and Metal1 spaces (0.22 um, M1.e for strips wider than 0.3 um), and in a substrate ring as the pSD space between the two implants (0.37 um). A bay in a corner between a row and a column must also hold the kit's smallest enclosed areas of Activ (Act.e, 0.15 um2) and, in a substrate ring, of pSD (pSD.l, 0.25 um2 inside the implant). The ring refuses strips that break either limit. In a scratch run (2026-12-21), signoff's drc passed rings of 0.3 and 1 um with one column at the narrowest bay and with a corner bay at the smallest area (0.375 x 0.4 um in an n-well ring, 0.8 x 0.4 um in a substrate ring), and failed corner bays of 0.37 x 0.37 um on Act.e and pSD.l before the area limit was added.
+
+The pair and the mirror array pass every finger and dummy to their ring and never place strips. The kit's widest finger is 10 um, and a two-row pair of 10 um fingers has its inner row edges 12 um from the ring, so none of the block's groups comes near the distance: the 10/3 um input quad (AB over BA), the PMOS source row of about 20 units of 1/4 um, the NMOS load group of 3.1/10 um devices, and a logic row all sit within about 12 um of their ring. A strip between the quad's rows would also move them apart and weaken the common centroid, so a group that somehow did reach past the distance is refused rather than split by a strip. Strips are for rings that guard an open area, such as the ring test cells and, later, block cells that hold several rows.
+
+The ring test cell places its device (an rppd strip or an NMOS in a substrate ring, a PMOS in an n-well ring) at the centre of the box, which is the point farthest from the ring. When the device's diffusion would lie past the distance, one strip is drawn beside it, 1.5 um from its shapes, along the shorter side of the box: a column left of the device when the box is at least as wide as it is tall, and a row under it otherwise. The rppd strip has no diffusion, so neither rule applies to it.
+
+| Cell | Box (um) | Ring (um) | Device | Farthest part from the ring alone | Strip |
+|---|---|---|---|---|---|
+| ring_nmos_40p5x10_w1, nring_40p5x10_w1 | 40.5 x 10 | 1 | NMOS, PMOS | 5 um | none |
+| ring_nmos_10x40p5_w1, nring_10x40p5_w1 | 10 x 40.5 | 1 | NMOS, PMOS | 5 um | none |
+| ring_nmos_40p5x41_w1, nring_40p5x41_w1 | 40.5 x 41 | 1 | NMOS, PMOS | 20.25 um | row at y = 17 |
+| ring_nmos_76p535x41p01_w0p66, nring_76p535x41p01_w0p66 | 76.535 x 41.01 | 0.66 | NMOS, PMOS | 20.505 um | column at x = 35.6 (NMOS) and 35.29 (PMOS) |
+
+The last n-well cell is the one that a random draw of primitives (seed 20261221) found failing LU.a before the rings had strips. Its parameters are in tests/cases/latchup/nring_lu_a.toml.
+
+We compared the distance with signoff's drc on ring test cells with the distance lifted in a scratch run, so that no strip was placed (2026-12-21, working tree before the latch-up commit). Boxes of 39.9, 40.0, 40.1, 41 and 42 um square put the farthest part of the device 19.95, 20.0, 20.05, 20.5 and 21.0 um from the ring. drc passed the PMOS cells at 19.95 and 20.0 um and failed the other three on LU.a at the centre of the box. It passed the NMOS cells up to 41 um and failed only the 42 um one on LU.b, whose nearest part lies 20.16 um from the ring.
+
 ## Channel router
 
 `route(cell, x1, x2, y, top, bottom, height=None)` in jonlay/primitives/router.py routes a channel that runs from x1 to x2 with its bottom edge at y. Each pin is (net, x, metal) on Metal1, Metal2 or Metal3, and its shape must end on the channel's edge. Trunks run along the channel on Metal3. A branch runs across it on the pin's metal, or on Metal2 for a Metal3 pin, and a via stack is drawn wherever a route changes layer: at the junction of a branch with its trunk (from the branch's metal up to Metal3), and at a Metal3 pin (down to its Metal2 branch). The router returns the height that it used, the y of the top edge on which the block above is placed, each net's track, and one record for each stack that it drew.
@@ -87,13 +114,13 @@ Every port follows the kit's label convention as its standard cells draw it: the
 
 Both checks read a GDS file, judge its one top cell flattened, and print one line per file. A file that is missing, empty, not GDS or without exactly one top cell fails.
 
-The ring-closure check (`python -m jonlay.checks.rings`) takes as tap diffusion every Activ that no GatPoly touches, as ptap under pSD outside NWell and as ntap inside NWell outside pSD. Every piece of tap diffusion must be one loop with exactly one hole, the Metal1 over it must be one loop as well, and every device (GatPoly and the remaining Activ) must lie inside a ring. A gap of one grid step fails.
+The ring-closure check (`python -m jonlay.checks.rings`) takes as tap diffusion every Activ that no GatPoly touches, as ptap under pSD outside NWell and as ntap inside NWell outside pSD. Every piece of tap diffusion must be a ring with at least one hole, one for each bay between its tie strips, and its outer edge must be one rectangle, so that a side opened into an empty bay fails, as do two rings of different heights that touch. The Metal1 over it must be one piece with as many holes, and every device (GatPoly and the remaining Activ) must lie inside a hole. A gap of one grid step fails. Two rings of one height that abut form one rectangle with two bays and pass, as a ring with one column would.
 
 The centroid check (`python -m jonlay.checks.centroid`) extracts the nets from the GDS and finds each finger, a piece of GatPoly over Activ, with its gate net and the two nets of its diffusion sides. A finger whose gate and both sides are one net is a dummy and is left out. The others are grouped by type, gate net and pair of diffusion nets, which tells a mirror's diode from its leg although both share the gate. The check passes only with exactly two groups whose width-weighted centroids lie within 5 nm of each other in x and in y. AABB over BBAA passes, and AABB in one row fails. The check does not compare the two groups' total widths, so a 1:2 ratioed pair whose centroids coincide would pass it.
 
 ## Sweeps
 
-The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on every CI run. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), the n-well and substrate ring test cells, and the four router test cells.
+The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on every CI run. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), the n-well and substrate ring test cells with the eight latch-up cells above, and the four router test cells.
 
 `make sweep` draws a wider sweep of 248 cells into build/sweep (every pattern at 2 to 16 fingers a side with six sizes, mirror arrays of 1 to 16 legs with four sizes, and rings of both kinds at four sizes), runs both checks on it and then signoff's drc and lvs.
 
