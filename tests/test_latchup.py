@@ -206,6 +206,13 @@ def test_ring_test_refuses_a_device_for_the_other_well(layout):
         ring_test(10.0, 10.0, 1.0, "ring_unknown", layout=layout, well="p", device="nokit")
 
 
+@pytest.mark.parametrize("size", [(None, 41.01, 0.66), ("76.535", 41.01, 0.66), (76.535, 41.01, float("nan")),
+                                  (76.535, True, 0.66)])
+def test_ring_test_missing_or_garbled_size_fails(layout, size):
+    with pytest.raises(ValueError, match="not a length"):
+        ring_test(*size, "ring_garbled", layout=layout, well="n")
+
+
 def test_the_drawn_case_gets_a_strip_and_a_closed_ring(tmp_path):
     case = tomllib.loads((CASES / "nring_lu_a.toml").read_text())
     assert case["call"] == "ring_test"

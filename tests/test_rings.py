@@ -166,30 +166,29 @@ def test_metal_loop_that_misses_the_content_fails(layout, tmp_path):
     failed(judged(layout, tmp_path), "Metal1", "does not go round")
 
 
+def striped(layout, top, layers=("Activ", "pSD", "Metal1")):
+    """A 0.6 um ring with a tie strip across it, drawn by hand on the given layers."""
+    ring = ringed(layout, top, width=0.6)
+    for name in layers:
+        draw.box(ring.cell, name, 0.0, 2.0, 10.0, 2.6)
+    return ring
+
+
 def test_tie_strip_across_the_ring_passes(layout, tmp_path):
     """A tie strip across the ring makes two bays, each closed in diffusion and Metal1."""
-    top = layout.create_cell("top")
-    ring = ringed(layout, top, width=0.6)
-    for name in ("Activ", "pSD", "Metal1"):
-        draw.box(ring.cell, name, 0.0, 2.0, 10.0, 2.6)
+    striped(layout, layout.create_cell("top"))
     result = judged(layout, tmp_path)
     assert result.passed, result.line
     assert "2 bays" in result.line
 
 
 def test_tie_strip_without_metal_fails(layout, tmp_path):
-    top = layout.create_cell("top")
-    ring = ringed(layout, top, width=0.6)
-    for name in ("Activ", "pSD"):
-        draw.box(ring.cell, name, 0.0, 2.0, 10.0, 2.6)
+    striped(layout, layout.create_cell("top"), layers=("Activ", "pSD"))
     failed(judged(layout, tmp_path), "Metal1", "1 holes where its diffusion has 2")
 
 
 def test_tie_strip_with_its_metal_cut_fails(layout, tmp_path):
-    top = layout.create_cell("top")
-    ring = ringed(layout, top, width=0.6)
-    for name in ("Activ", "pSD", "Metal1"):
-        draw.box(ring.cell, name, 0.0, 2.0, 10.0, 2.6)
+    ring = striped(layout, layout.create_cell("top"))
     cut(ring.cell, "Metal1", 5.0, 1.0, 5.0 + STEP, 3.0)
     failed(judged(layout, tmp_path), "Metal1", "1 holes where its diffusion has 2")
 

@@ -1,5 +1,6 @@
 """Guard-ring test cells: a ring around one device, so that LVS has something to match."""
 
+import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -35,6 +36,9 @@ def ring_test(width, height, ring_width, name, layout=None, well="p", device=Non
     crosses the box beside it, along the box's shorter side."""
     if well not in WELLS:
         raise ValueError(f"well {well!r} is not known; the ring test cell takes well='p' or well='n'")
+    for label, value in (("width", width), ("height", height), ("ring_width", ring_width)):
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise ValueError(f"ring test cell: {label} = {value!r} is not a length in um")
     device = device or DEVICES[well][0]
     if device not in DEVICES[well]:
         raise ValueError(f"device {device!r} does not go in a {well} ring; it takes {' or '.join(DEVICES[well])}")

@@ -122,7 +122,7 @@ The centroid check (`python -m jonlay.checks.centroid`) extracts the nets from t
 
 The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on every CI run. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), the n-well and substrate ring test cells with the eight latch-up cells above, and the four router test cells.
 
-`make sweep` draws a wider sweep of 248 cells into build/sweep (every pattern at 2 to 16 fingers a side with six sizes, mirror arrays of 1 to 16 legs with four sizes, and rings of both kinds at four sizes), runs both checks on it and then signoff's drc and lvs.
+`make sweep` draws a wider sweep of 264 cells into build/sweep (every pattern at 2 to 16 fingers a side with six sizes, mirror arrays of 1 to 16 legs with four sizes, and ring test cells with an rppd strip or an NMOS in a substrate ring and a PMOS in an n-well ring at eight sizes, four of them past twice the latch-up distance), runs both checks on it and then signoff's drc and lvs. Of the four large boxes, the two that exceed 40 um in one direction only need no strip, and 45 x 45 um and 90 x 50 um get one column each around the NMOS and the PMOS.
 
 | Run (8-core development machine, 2026-12-20, tree of commit 35a979d) | Result |
 |---|---|
@@ -138,5 +138,12 @@ The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on ev
 | `make sweep` after it | route_dac (8 tracks, 25 stacks) drawn and routed with its rows and ring in 0.17 to 0.18 s (5 runs). 100 random channels: 100 routed, 14 of them with a dogleg, none refused, in 9.0 s; drc 100 of 100 (23 s), lvs 100 of 100 (14 s). The 248 primitive cells: drawn in 38.8 s, centroid 192 of 192, rings 248 of 248, drc 248 of 248 (94 s), lvs 248 of 248 (37 s). 174 s in all |
 
 In a scratch copy of the working tree just before commit e33ae84, whose router differed from it only in where one helper function stands, `signoff run --only faults,drc,lvs,pex -v` caught router_via_removed by lvs on every router test cell, as the fault run's own log lists (route_dac: an rppd end cut off from port n0; route_three, route_vc and route_dogleg: a net split in two), and spacing_cut by drc (Act.b).
+
+| Run (8-core development machine, 2026-12-21, tree of commit 7336016) | Result |
+|---|---|
+| `signoff run signoff/gatebias.toml` | the 37 cells of the fixed sweep, the eight latch-up cells among them, pass drc (22 s), lvs (24 s) and pex (26 s); 6 of 6 faults caught (91 s) |
+| `make sweep` | 100 random channels: 100 routed, 14 with a dogleg, drc and lvs 100 of 100. The 264 primitive cells: centroid 192 of 192, rings 264 of 264 (4 of them with two bays), drc 264 of 264 (164 s), lvs 264 of 264 (80 s); 356 s in all |
+
+The machine ran slower that day than in the runs above. Drawing route_dac, the 10/3 um quad, the eight-leg mirror and an n-well ring test cell three times took 3.99 s (median of 5) at commit 7336016 and 4.69 s at 5a846a5, before the latch-up change, run in turn by farm-bench, so the longer sweep times are the machine's and not the change's.
 
 The commit after e33ae84 draws the test cells' ring with mosrow.ring_around (1 um wide) and moves each upper stack to the lower end of its head. On a scratch copy of that tree, `signoff run --only faults,drc,lvs,pex` again passed the 29 cells and caught 4 of 4 faults (router_via_removed by lvs on all four router test cells). `make sweep` again routed 100 of 100 random channels, 14 with a dogleg, and drc and lvs passed all 100 and all 248 primitive cells. A `make test` ran beside that sweep, so its times are not comparable with the table above.
