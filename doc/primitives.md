@@ -139,11 +139,11 @@ The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on ev
 
 In a scratch copy of the working tree just before commit e33ae84, whose router differed from it only in where one helper function stands, `signoff run --only faults,drc,lvs,pex -v` caught router_via_removed by lvs on every router test cell, as the fault run's own log lists (route_dac: an rppd end cut off from port n0; route_three, route_vc and route_dogleg: a net split in two), and spacing_cut by drc (Act.b).
 
-| Run (8-core development machine, 2026-12-21, tree of commit 7336016) | Result |
+The commit after e33ae84 draws the test cells' ring with mosrow.ring_around (1 um wide) and moves each upper stack to the lower end of its head. On a scratch copy of that tree, `signoff run --only faults,drc,lvs,pex` again passed the 29 cells and caught 4 of 4 faults (router_via_removed by lvs on all four router test cells). `make sweep` again routed 100 of 100 random channels, 14 with a dogleg, and drc and lvs passed all 100 and all 248 primitive cells. A `make test` ran beside that sweep, so its times are not comparable with the table above.
+
+| Run (8-core development machine, 2026-12-21, tree of commit 7336016 with the ring test cell's size check of b8f11e4) | Result |
 |---|---|
 | `signoff run signoff/gatebias.toml` | the 37 cells of the fixed sweep, the eight latch-up cells among them, pass drc (22 s), lvs (24 s) and pex (26 s); 6 of 6 faults caught (91 s) |
 | `make sweep` | 100 random channels: 100 routed, 14 with a dogleg, drc and lvs 100 of 100. The 264 primitive cells: centroid 192 of 192, rings 264 of 264 (4 of them with two bays), drc 264 of 264 (164 s), lvs 264 of 264 (80 s); 356 s in all |
 
-The machine ran slower that day than in the runs above. Drawing route_dac, the 10/3 um quad, the eight-leg mirror and an n-well ring test cell three times took 3.99 s (median of 5) at commit 7336016 and 4.69 s at 5a846a5, before the latch-up change, run in turn by farm-bench, so the longer sweep times are the machine's and not the change's.
-
-The commit after e33ae84 draws the test cells' ring with mosrow.ring_around (1 um wide) and moves each upper stack to the lower end of its head. On a scratch copy of that tree, `signoff run --only faults,drc,lvs,pex` again passed the 29 cells and caught 4 of 4 faults (router_via_removed by lvs on all four router test cells). `make sweep` again routed 100 of 100 random channels, 14 with a dogleg, and drc and lvs passed all 100 and all 248 primitive cells. A `make test` ran beside that sweep, so its times are not comparable with the table above.
+The machine ran slower that day than in the runs above. Drawing route_dac, the 10/3 um quad, the eight-leg mirror and an n-well ring test cell three times took 3.99 s (median of 5) in the working tree just after commit 7336016 and 4.69 s at 5a846a5, before the latch-up change, run in turn by farm-bench, so the longer sweep times are the machine's and not the change's.
