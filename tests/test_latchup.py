@@ -149,6 +149,11 @@ def test_corner_bay_just_inside_and_just_past_the_enclosed_area(layout, well, ot
         guard_ring(*BIG, width=1.0, layout=layout, well=well, rows=[0.9], columns=[other + 0.495])
 
 
+def test_box_narrower_than_a_bay_without_strips_is_drawn(layout):
+    ring = guard_ring(0.0, 0.0, 0.2, 10.0, width=0.6, layout=layout)
+    assert (ring.rows, ring.columns) == ((), ())
+
+
 @pytest.mark.parametrize("box", [(1.0, 2.0, 3.0), (1.0, "2", 3.0, 4.0), (1.0, 2.0, 3.0, float("inf"))])
 def test_garbled_guarded_box_fails(layout, box):
     with pytest.raises(ValueError, match="not a box"):

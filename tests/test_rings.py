@@ -167,7 +167,7 @@ def test_metal_loop_that_misses_the_content_fails(layout, tmp_path):
 
 
 def striped(layout, top, layers=("Activ", "pSD", "Metal1")):
-    """A 0.6 um ring with a tie strip across it, drawn by hand on the given layers."""
+    """A 0.6 um ring with a tie strip across it, drawn here box by box on the given layers, not by guard_ring."""
     ring = ringed(layout, top, width=0.6)
     for name in layers:
         draw.box(ring.cell, name, 0.0, 2.0, 10.0, 2.6)

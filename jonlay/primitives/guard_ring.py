@@ -149,7 +149,7 @@ def _strips(label, centres, low, high, width, room):
             raise ValueError(f"{label}: strip at {centre:g} um leaves less than {room:g} um to the ring or the "
                              f"strip before it")
         edges.append(centre + width / 2)
-    if edges[-1] > high - room + 1e-9:
+    if centres and edges[-1] > high - room + 1e-9:
         raise ValueError(f"{label}: strip at {sorted(centres)[-1]:g} um leaves less than {room:g} um to the ring")
     return tuple(sorted(centres))
 
