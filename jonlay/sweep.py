@@ -10,7 +10,7 @@ from collections import Counter
 from pathlib import Path
 
 from jonlay import tech
-from jonlay.blocks.ring_test import ring_test
+from jonlay.blocks.ring_test import DEVICES, ring_test
 from jonlay.blocks.route_test import route_test
 from jonlay.build import write
 from jonlay.cells import catalogue
@@ -28,7 +28,6 @@ MIRROR_SIZES = ((0.15, 10.0), (0.5, 2.0), (1.0, 1.0), (4.0, 4.0))
 # latch-up distance in x, in y or in both, so that a tie strip is placed where the device needs one
 RINGS = ((6.0, 6.0, 1.0), (10.0, 10.0, 1.0), (60.0, 8.0, 1.2), (8.0, 40.0, 2.0),
          (45.0, 12.0, 1.0), (12.0, 45.0, 0.6), (45.0, 45.0, 0.3), (90.0, 50.0, 2.0))
-RING_DEVICES = (("p", "rppd"), ("p", "nmos"), ("n", "pmos"))
 
 # random channels: how many, and the seed that draws them
 CHANNELS = 100
@@ -72,11 +71,10 @@ def variants():
                 name = f"sweep_{mirror_name(kind, legs, w, l)}"
                 found.append((name, lambda layout, args=(kind, w, l, legs), name=name:
                               mirror(*args, name=name, layout=layout), ("ringed",)))
-    for well, device in RING_DEVICES:
+    for well, device in ((well, device) for well, choices in DEVICES.items() for device in choices):
         for width, height, ring in RINGS:
-            name = f"sweep_{well}ring_{width:g}x{height:g}_w{ring:g}".replace(".", "p")
-            if device == "nmos":
-                name = name.replace("sweep_pring", "sweep_pring_nmos")
+            kind = "_nmos" if device == "nmos" else ""
+            name = f"sweep_{well}ring{kind}_{width:g}x{height:g}_w{ring:g}".replace(".", "p")
             found.append((name, lambda layout, args=(width, height, ring), name=name, well=well, device=device:
                           ring_test(*args, name=name, layout=layout, well=well, device=device), ("ringed",)))
     return found

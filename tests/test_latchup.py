@@ -154,7 +154,8 @@ def test_box_narrower_than_a_bay_without_strips_is_drawn(layout):
     assert (ring.rows, ring.columns) == ((), ())
 
 
-@pytest.mark.parametrize("box", [(1.0, 2.0, 3.0), (1.0, "2", 3.0, 4.0), (1.0, 2.0, 3.0, float("inf"))])
+@pytest.mark.parametrize("box", [(1.0, 2.0, 3.0), (1.0, "2", 3.0, 4.0), (1.0, 2.0, 3.0, float("inf")),
+                                 (1.0, True, 3.0, 4.0)])
 def test_garbled_guarded_box_fails(layout, box):
     with pytest.raises(ValueError, match="not a box"):
         guard_ring(*BIG, width=1.0, layout=layout, guarded=[box])

@@ -183,7 +183,8 @@ def guard_ring(x1, y1, x2, y2, width=0.5, net="vss", name=None, layout=None, lab
 
     # latch-up distance from every guarded diffusion, and no strip through one
     for box in guarded:
-        if len(box) != 4 or not all(isinstance(value, (int, float)) and math.isfinite(value) for value in box):
+        if len(box) != 4 or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                                    and math.isfinite(value) for value in box):
             raise ValueError(f"guarded diffusion {box!r} is not a box (x1, y1, x2, y2) in um")
         half = width / 2
         if any(box[1] < y + half and y - half < box[3] for y in rows) or \
