@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find jonlay -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all test signoff tables sizing edges mc noise centroid rings sweep clean
+.PHONY: all test signoff tables sizing edges mc noise centroid rings antenna sweep clean
 
 all: build/.built
 
@@ -33,6 +33,10 @@ centroid: build/.built
 
 rings: build/.built
 	$(PYTHON) -m jonlay.checks.rings $$($(PYTHON) -m jonlay.build --list ringed | sed 's|.*|build/gds/&.gds|')
+
+# the kit's antenna deck on every cell with a layout in the sign-off configuration, one run folder per cell
+antenna: build/.built
+	$(PYTHON) -m jonlay.checks.antenna signoff/gatebias.toml --out build/antenna
 
 # the wide sweep outside CI: every variant through the own checks, then drc and lvs; and the random channels
 # through drc and lvs
