@@ -61,7 +61,7 @@ First review
      - major
      - The DNL cross-check compared the extracted ladder (exactly 0) with the output's DNL.
      - The dc bench prints dnl_dac_max at the buffer input.
-     - The dc bench prints dnl_dac_max from v(xdut.dac) beside dnl_max at out. The cross-check against the extracted resistors waits for the layout (jonlay:review:DR9).
+     - The dc bench prints dnl_dac_max from v(xdut.dac) beside dnl_max at out. jonlay/analysis/dnl.py computes the DNL at dac from the resistor values of the extracted ladder_dac, and at tt it gives -0.4821 LSB at code 8 on the ladder_unit_half copy against the ladder_dnl bench's -0.4815 on the same netlist, and under 0.001 LSB in both on the clean one (doc/ladder_dac.md).
    * - DR10
      - minor
      - A delivering source reads negative, so the greatest I(vdd) + I(vref) picks the least draw.
@@ -184,3 +184,43 @@ The first runs of the benches on the ``gatebias`` schematic found one fault that
      - The psrr bench gives 18.5 dB at 1 MHz at tt and 10.0 dB at ss_cold, against the 30 dB stretch row. A probe of the same schematic at tt put the vdd ripple on dac at -14.4 dB at 1 MHz and on out at -18.5 dB, so out follows a disturbed input. The dac node is the ladder tap (about 250 kOhm at code 8), and the input pair's n-well on vdd and its common source couple vdd into it. With the pair's n-well moved onto its common source the probe gave -27.4 dB at out at tt, but still -12.0 dB at ss_cold, where o1 carries the ripple too (-10.3 dB).
      - None yet. The stretch row stays a printed figure, and the quiet-bias work on the PMOS bias line comes first.
      - Stretch row psrr_1m on the gatebias schematic (jonlay:stretch:psrr_1m).
+
+Layout review
+-------------
+
+The review of the block layout plan found five faults before any block cell was drawn. LR3 and the antenna half of LR4 are covered now, by the ladder_dac layout and by ``make antenna``. The others wait for the cells that carry them, and each stays in signoff/pending as a jonlay:review row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - LR1
+     - serious
+     - The mirror array draws a diode and legs of its own width behind switches, but the reference has no diode (mr1 has its drain on rb and its gate on ra) and ma2 is two fingers behind one switch. Drawn with the primitive, a 0.15/10 um diode on ra takes about half of mr1's current, every bias current roughly doubles (supply about 12 uA at tt) and LVS fails on the extra device and switch.
+     - The mirror array gains a reference slot whose device keeps its own drain, and legs of k unit fingers behind one switch.
+     - Not yet. LVS of the bias cell and the supply row after extraction, once the bias cell is drawn (jonlay:review:LR1).
+   * - LR2
+     - serious
+     - mpb was listed in both the bias cell and the ota's source row. Drawn twice, two 1/4 um diodes on ibias fail LVS on size and halve the tail and I2.
+     - mpb is drawn once, as the diode of the ota's PMOS source row, and the bias cell exports ibias from its leg switches.
+     - Not yet. LVS of ota and buffer (jonlay:review:LR2).
+   * - LR3
+     - serious
+     - A decode cell drawn as a PMOS row in an n-well ring over an NMOS row has no substrate tie, so every NMOS in it fails LU.b when the cell is checked alone.
+     - Every cell carries its own ties: every PMOS within 20 um of an n-well tie (LU.a) and every NMOS within 20 um of a substrate tie (LU.b). The guard ring refuses a guarded diffusion past the distance.
+     - signoff drc of every laid-out cell, whose deck checks both rules. ladder_dac holds its inverter PMOS in an n-well ring of their own and every NMOS, the tree and the inverters' NMOS, in the substrate ring round the ladder. The latch-up cells of the fixed sweep and tests/test_latchup.py cover the ring's own refusal.
+   * - LR4
+     - major
+     - ib0 and ib1 each drive one 0.065 um2 switch gate, which allows about 13 um2 of metal at the kit's ratio of 200. A trunk in the bias cell and a 60 um Metal4 strap to the block edge give about 20 um2, a ratio near 300.
+     - Every block input whose gates are small gets one of the kit's antenna diodes near its gates, in the schematic too, or keeps its wiring under the ratio.
+     - ``make antenna`` runs the kit's antenna deck on every cell of the sign-off configuration that has a layout, in CI, and fails on any error. In ladder_dac the code lines need no diode. d3 has the least gate of the four, one tree switch and its inverter (0.19 um2), and its wiring inside the cell is about 9 um2 (hand estimate from the drawn lengths), so the block level may add up to about 28 um2 before d3 needs a diode. ib0 and ib1 are in the bias cell, which is not drawn yet (jonlay:review:LR4).
+   * - LR5
+     - minor
+     - The sizing gives m3 to m6 one finger each, and four single fingers cannot share centroids.
+     - Each of m3 to m6 is split into two 1.55/10 um fingers in one common-centroid group (for example 3 5 4 6 6 4 5 3 with dummies).
+     - Not yet. The centroid check on the ota's load group (jonlay:review:LR5).

@@ -1,7 +1,8 @@
 """Every cell that the build draws and signoff judges, by name."""
 
 from jonlay.blocks.buffer import buffer
-from jonlay.blocks.gatebias import gatebias, ladder_dac
+from jonlay.blocks import ladder_dac
+from jonlay.blocks.gatebias import gatebias
 from jonlay.blocks.ladder import ladder
 from jonlay.blocks.ring_test import ring_test
 from jonlay.blocks.route_test import route_test
@@ -97,7 +98,8 @@ def ring_name(width, height, ring, well="p", device=None):
 
 def catalogue():
     """Name to builder; a builder takes a layout and returns an object with cell and spice."""
-    builders = {"ladder": lambda layout: ladder(layout=layout)}
+    builders = {"ladder_dac": lambda layout: ladder_dac.ladder_dac(layout=layout),
+                "ladder": lambda layout: ladder(layout=layout)}
     for units, width, length, pitch in ARRAY_SWEEP:
         name = array_name(units, width, length, pitch)
         builders[name] = (lambda layout, args=(units, width, length, pitch), name=name:
@@ -141,5 +143,4 @@ def ringed():
 
 def schematics():
     """Name to builder of the cells that have a schematic and no layout yet; a builder returns SPICE text."""
-    return {"buffer": lambda: buffer().spice, "ladder_dac": lambda: ladder_dac().spice,
-            "gatebias": lambda: gatebias().spice}
+    return {"buffer": lambda: buffer().spice, "gatebias": lambda: gatebias().spice}

@@ -1,0 +1,7 @@
+* the second resistor's value is garbled
+.subckt chain vss vref t1 t2 t3
+R1 vss t1 10k
+R2 t1 t2 10kk
+R3 t2 t3 10k
+R4 t3 vref 10k
+.ends chain

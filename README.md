@@ -2,7 +2,7 @@
 
 jonlay is a Python library of analog layout primitives for IHP SG13G2, drawn on klayout.db with the kit's own SG13_dev PCells for the devices. Its first block is the gate-bias generator of a 0.5 V push-pull PA in a 2.4 GHz body-area-network transmitter. A 4-bit rppd ladder DAC feeds a sub-threshold buffer op-amp that drives the 2 pF PA gate, and a resistor-based reference with an enable-programmable mirror biases the buffer. Everything runs on sg13_lv devices at 1.2 V.
 
-So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings (with tie strips inside where the kit's latch-up distance needs them), the channel router and the 16-unit `ladder` cell. Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. None of the block is laid out yet, and signoff/pending lists every open item.
+So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings (with tie strips inside where the kit's latch-up distance needs them), the channel router, the 16-unit `ladder` cell and the first block cell, `ladder_dac` (doc/ladder_dac.md). Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. ladder_dac is laid out and its own DNL row runs on its extracted netlist. The buffer and the top cell are not laid out yet, and signoff/pending lists every open item.
 
 ## Set-up and use
 
@@ -36,7 +36,7 @@ The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes f
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias, ladder_dac and buffer schematics. The benches are supply, dc, offset, noise, loop, step, startup and psrr (doc/benches.md). The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias and buffer schematics. The benches are supply, dc, offset, noise, loop, step, startup and psrr on gatebias or buffer, and ladder_dnl on the extracted ladder_dac (doc/benches.md). The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac.
 
 ## Primitives and own checks
 
@@ -47,6 +47,11 @@ doc/primitives.md describes the pair, the mirror array, the guard rings, the cha
 | `make centroid` | the centroid check on every pair of the fixed sweep |
 | `make rings` | the ring-closure check on every drawn cell with a guard ring |
 | `make sweep` | draws the wide sweep (248 cells) into build/sweep, runs both checks on it and then `signoff run build/sweep/gatebias.toml --only drc,lvs`; routes 100 channels drawn at random from a fixed seed (printed), prints how many were routed and how many refused, and runs `signoff run build/sweep/routes.toml --only drc,lvs` on the routed ones; outside CI |
+| `make antenna` | the kit's antenna rules on every cell with a layout, one KLayout run per cell into build/antenna |
+
+### Antenna rules
+
+signoff does not run the kit's antenna rules, so `make antenna` runs them on every cell of signoff/gatebias.toml that has a layout, and CI runs it right after the build. Each cell gets the kit's KLayout DRC runner with the antenna deck alone, on one thread and in a run folder of its own, and as many cells run at once as the machine has cores. A cell passes when its report holds all 31 rule categories of the deck with no error in any of them. A missing GDS, runner or report, a report that cannot be parsed, a crash, an exit status that disagrees with the report, or a run longer than 600 s fails the cell, and any failed cell fails the command. A cell whose layout is "" has none yet and is listed as not run. On the 8-core development machine all 37 drawn cells passed in 20 to 36 s of wall time, 3 to 8 s per cell (five runs on 2026-12-21, with other jobs sharing the machine).
 
 ## The ladder
 
@@ -80,10 +85,10 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 | jonlay/netlist.py | jinja2 subcircuits |
 | jonlay/sizing/ | gm/ID sweeps, the buffer sizing and its report, ngspice runs of the benches |
 | jonlay/primitives/ | resistor array, guard rings, common-centroid pair, mirror array, the MOS row placement that the last two share, and the channel router |
-| jonlay/checks/ | the ring-closure and centroid checks, each with a command line, and the GDS reader that both use |
+| jonlay/checks/ | the ring-closure and centroid checks and the antenna run, each with a command line, and the GDS reader |
 | jonlay/sweep.py | the wide sweep of `make sweep` |
-| jonlay/blocks/ | the ladder, the guard-ring and router test cells, and the buffer, ladder_dac and gatebias schematics |
-| jonlay/analysis/ | the noise hand estimate and the Monte Carlo report |
+| jonlay/blocks/ | the ladder, the ladder_dac layout, the guard-ring and router test cells, and the buffer, ladder_dac and gatebias schematics |
+| jonlay/analysis/ | the noise hand estimate, the Monte Carlo report and the DNL script that reads a netlist's resistors |
 | benches/ | ngspice decks for signoff, and studies/ for runs outside it (the code-0 edges and the noise estimate's operating point) |
 | tests/faults/ | the planted faults, one patch each |
 | jonlay/cells.py | every cell that the build draws and signoff judges |

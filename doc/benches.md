@@ -1,6 +1,6 @@
 # Benches
 
-The specification benches are plain ngspice decks in benches/, one a figure family. Each instantiates `gatebias` by name as Xdut, takes its supply from {vdd}, its ladder top from {vref} and its bias setting from {ib}, and drives the code and enable inputs at {vdd} levels. signoff runs them on the extracted block at every corner once the block is laid out. Until then it runs them on the `gatebias` schematic, the ladder_dac cell (ladder, switch tree and code inverters) driving the buffer, and judges each row as ROW/schematic. The loop bench is the exception, because it opens the loop at the buffer's inn port and therefore runs on the `buffer` schematic, driven by an ideal DAC source.
+The specification benches are plain ngspice decks in benches/, one a figure family. Each instantiates `gatebias` by name as Xdut, takes its supply from {vdd}, its ladder top from {vref} and its bias setting from {ib}, and drives the code and enable inputs at {vdd} levels. signoff runs them on the extracted block at every corner once the block is laid out. Until then it runs them on the `gatebias` schematic, the ladder_dac cell (ladder, switch tree and code inverters) driving the buffer, and judges each row as ROW/schematic. The loop bench is the exception, because it opens the loop at the buffer's inn port and therefore runs on the `buffer` schematic, driven by an ideal DAC source. The ladder_dnl bench instantiates `ladder_dac` alone, which is laid out, so it runs on the extracted ladder_dac.
 
 | Bench | Cell | Prints | How |
 |---|---|---|---|
@@ -12,6 +12,7 @@ The specification benches are plain ngspice decks in benches/, one a figure fami
 | step | gatebias | t_settle, t_up, t_down, end_error | code 0 until 20 us, 15 until 40 us, then 0, with {cload} on out and the rule below |
 | startup | gatebias | t_ready, t_ready_en, t_ready_slow, vout_en_low, end_error, and each case's own end error | the three cases below at code 8, with {cload} on out |
 | psrr | gatebias | psrr_1m, and psrr_1k, psrr_100k | AC of 1 V on vdd at code 8, {cload} on out; -20 log10 of v(out) |
+| ladder_dnl | ladder_dac | dnl_max, and dnl_worst (signed), lsb_mv, v0_mv | operating point at each code with dac unloaded; the LSB is (V15 - V0)/15 at dac |
 
 A bench prints no figure when an operating point fails at one of its codes, so the row fails rather than judging fewer codes.
 
@@ -82,3 +83,26 @@ Every binding row is met on the schematic. Two stretch rows are missed. noise_in
 | noise bench, vn_100k | 115.8 |
 
 The estimate is 0.963 of the bench figure (`make noise` on commit 29721d3, 2026-12-20). The two agree in total partly by cancellation. A device-by-device split of the bench's noise in a probe run gave the first stage about 81 nV/rtHz against the estimate's 87, with 2qI reading high for the loads and low for the pair, and the reference and bias line about 44 nV/rtHz, or 14% of the power, which the estimate leaves out. The same comparison at the other corners, which no test makes, gave 1.03 at ss_cold, 0.92 at ss_hot, 0.99 at ff_cold and 0.76 at ff_hot, where the reference's share through the bias line is largest.
+
+## DNL cross-check
+
+The ladder_dnl bench runs on the `ladder_dac` cell alone, so that the ladder's DNL after extraction can be judged before gatebias is drawn. It takes an operating point at each of the 16 codes with dac unloaded and prints dnl_max, dnl_worst (signed), lsb_mv and v0_mv, with the LSB taken as (V15 - V0)/15 at dac. The row ladder_dnl holds dnl_max to 0.25 LSB. On the schematic (`signoff sim signoff/gatebias.toml ladder_dnl --schematic`, 2026-12-21, working tree over commit 0c6caa6) it gave the following.
+
+| Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| dnl_max (LSB) | 2.7e-04 | 2.2e-05 | 9.9e-04 | 1.2e-03 | 0.0286 |
+
+`python -m jonlay.analysis.dnl NETLIST [--cell ladder_dac]` finds the same DNL without a simulator. It reads the hierarchical schematic or the flat extracted netlist and keeps every rppd and every plain resistor, wire pieces and head resistors included. MOS devices and capacitors are left out, because no DC current flows into the unloaded tree. An rppd's resistance comes from its w and l through the kit's rppd subcircuit and r3_cmc card at res_typ, read from the kit's model files: rsh over the width grown by the subcircuit's 6 nm and the card's xw, plus rc at each head. That gives 62.5 kOhm for a 0.5 x 122.8 um unit, as ngspice does. The network is solved by nodal analysis with vss at 0 and vref at 1, and the taps are the nets named exactly t1 to t15 (in an extracted netlist the piece named t1, never t1__1). The script prints the DNL of every code, dnl_max, dnl_worst and the code of the worst. It stops with an error that names the net or the line on a missing tap, a tap that is not joined to the chain, an element or value it cannot read, an rppd without w or l, or a missing file.
+
+The two were compared at tt on the same netlists. The fault is ladder_unit_half, applied with `patch -p1` to a copy of the project and built there with `python -m jonlay.build --out build`. The extracted `ladder` cell (ports vss, vref and t1 to t15) has no bench of its own, so its simulator figures come from a probe deck that holds vss at 0 and vref at 0.5 V and takes the DNL of the taps in ngspice (res_typ, 27 C, not committed). Each figure is dnl_worst in LSB, with its code.
+
+| Netlist | Simulator | Script |
+|---|---|---|
+| ladder_dac schematic | +2.7e-04 (ladder_dnl bench) | 3.8e-15 |
+| ladder_dac schematic, ladder_unit_half | -0.4818 at code 8 (ladder_dnl bench) | -0.4816 at code 8 |
+| ladder, extracted | +2.88e-04 at code 1 (probe deck) | +2.89e-04 at code 1 |
+| ladder, extracted, ladder_unit_half | -0.4813 at code 8 (probe deck) | -0.4813 at code 8 |
+
+The hand figure for the fault is 0.5/(14.5/15) - 1 = -0.483, and the rppd heads, which the half unit keeps whole, bring it to -0.482. On the clean schematic the bench's taps are bowed by up to 10 uV (a probe of the bench at code 0, tt). The rppd's own voltage dependence moves a unit by only 1.4e-6, so the bow most likely comes from the switch tree, which the script leaves out; that cause was inferred and not measured. On the extracted ladder the wiring of vss lengthens the first step, and both agree on it.
+
+On the extracted ladder_dac the same comparison gave -0.4815 (bench) against -0.4821 LSB (script) at code 8 on the ladder_unit_half copy, and under 0.001 LSB in both on the clean one. doc/ladder_dac.md names those runs.
