@@ -93,11 +93,11 @@ def test_missing_runner_fails(tmp_path, limit):
     assert "runner" in result.reason and "does not exist" in result.reason
 
 
-# reports
+# reports; the cases are kept as .xml, since the repository never holds a .lyrdb
 
 @pytest.mark.parametrize("name, words", [
-    ("garbled.lyrdb", "cannot be parsed"),
-    ("one_category.lyrdb", "lacks the categories Ant.c, Ant.b_Metal1"),
+    ("garbled_report.xml", "cannot be parsed"),
+    ("one_category_report.xml", "lacks the categories Ant.c, Ant.b_Metal1"),
     ("absent.lyrdb", "does not exist"),
 ])
 def test_bad_report_fails(name, words):
