@@ -11,7 +11,7 @@ from jonlay.blocks.gatebias import BITS, LADDER_DAC_PORTS, ladder_dac as ladder_
 from jonlay.blocks.ladder import UNIT_LENGTH, UNIT_PITCH, UNIT_WIDTH, UNITS
 from jonlay.primitives import mosrow, router
 from jonlay.primitives.guard_ring import guard_ring
-from jonlay.primitives.resistor_array import RAIL_WIDTH, resistor_array
+from jonlay.primitives.resistor_array import RAIL_WIDTH, TAP_WIDTH, resistor_array
 
 # tap stubs below the vss bar, and the gap that keeps vref's stub off the channel
 TAP_REACH = 0.5
@@ -98,6 +98,7 @@ def _switch(cell, item, size, gate_x, y, channel_below, drop_lower):
 
 
 def _upper_stub(cell, finger, end):
+    """The left diffusion strip carried on to y = end: a switch's upper node, an inverter's source."""
     x1, _y1, x2, y2 = finger.strip(0)
     draw.box(cell, "Metal1", x1, y2 - 2 * tech.grid_um(), x2, end)
 
@@ -176,8 +177,8 @@ def ladder_dac(name="ladder_dac", layout=None, sizes=buffer_block.SIZES):
     gates = _positions(step, offset)
 
     # code inverter columns: the input on the gate line, the output on the drain line beside it
-    pitch = _up(max(max(mosrow.shape(layout, kind, size.w, size.l).activ[2] for kind, size in
-                        (("nmos", logic_n), ("pmos", logic_p))) + mosrow.spacing(), offset + router.pitch()))
+    widths = [mosrow.shape(layout, kind, size.w, size.l).activ for kind, size in (("nmos", logic_n), ("pmos", logic_p))]
+    pitch = _up(max(max(x2 - x1 for x1, _y1, x2, _y2 in widths) + mosrow.spacing(), offset + router.pitch()))
     column_gates = [_grid(-step + pitch * bit) for bit in range(BITS)]
     column_drains = [_grid(x + offset) for x in column_gates]
 
@@ -195,11 +196,9 @@ def ladder_dac(name="ladder_dac", layout=None, sizes=buffer_block.SIZES):
     flip = nmos_bottom + nmos_height
     nmos_boxes = []
     for bit in range(BITS):
-        finger, _gate_y, _drain_y = _inverter_finger(inverters_n, f"inv_n{bit}", "nmos", logic_n, column_gates[bit], column_drains[bit],
-                                  bit, "vss")
-        _x1, _y1, x2, y2 = finger.strip(0)
-        draw.box(inverters_n, "Metal1", finger.strip(0)[0], y2 - 2 * tech.grid_um(), x2,
-                 finger.top + CLEARANCE)
+        finger, _gate_y, _drain_y = _inverter_finger(inverters_n, f"inv_n{bit}", "nmos", logic_n, column_gates[bit],
+                                                     column_drains[bit], bit, "vss")
+        _upper_stub(inverters_n, finger, _grid(finger.top + CLEARANCE))
         nmos_boxes.append((finger.left, _grid(flip - finger.top), finger.right, _grid(flip - finger.y)))
     cell.insert(db.CellInstArray(inverters_n.cell_index(), db.Trans(db.Trans.M0, 0, tech.to_dbu(flip))))
     inverter_top = draw.um(flip * tech.DBU_PER_UM - inverters_n.bbox().bottom)
@@ -262,7 +261,7 @@ def ladder_dac(name="ladder_dac", layout=None, sizes=buffer_block.SIZES):
     draw.box(cell, "Metal2", x_vss - half, routing.top, x_vss + half, _grid((bar[1] + bar[3]) / 2))
     x16, end16 = array.tap_ends[f"t{UNITS}"]
     x16, end16 = _grid(x16 + dx), _grid(end16 + dy)
-    draw.pin(cell, "Metal2", "vref", x16 - 0.15, end16, x16 + 0.15, end16 + 2 * 0.3)
+    draw.pin(cell, "Metal2", "vref", x16 - TAP_WIDTH / 2, end16, x16 + TAP_WIDTH / 2, end16 + 2 * TAP_WIDTH)
 
     # substrate ring round the ladder, the tree and the inverter NMOS, whose sources reach its bottom side
     drawn = cell.bbox()
@@ -286,10 +285,9 @@ def ladder_dac(name="ladder_dac", layout=None, sizes=buffer_block.SIZES):
     # inverter PMOS in their n-well ring, and the gate and drain lines up to the tree's channels
     pmos_boxes = []
     for bit in range(BITS):
-        finger, gate_y, drain_y = _inverter_finger(cell, f"inv_p{bit}", "pmos", logic_p, column_gates[bit], column_drains[bit], bit,
-                                  "vdd")
-        _x1, _y1, x2, y2 = finger.strip(0)
-        draw.box(cell, "Metal1", finger.strip(0)[0], y2 - 2 * tech.grid_um(), x2, _grid(finger.top + CLEARANCE))
+        finger, gate_y, drain_y = _inverter_finger(cell, f"inv_p{bit}", "pmos", logic_p, column_gates[bit],
+                                                   column_drains[bit], bit, "vdd")
+        _upper_stub(cell, finger, _grid(finger.top + CLEARANCE))
         pmos_boxes.append(finger.activ_box)
     well_inner = (_grid(min(box[0] for box in pmos_boxes) - CLEARANCE), _grid(-CLEARANCE),
                   _grid(max(box[2] for box in pmos_boxes) + CLEARANCE), _grid(pmos_height + CLEARANCE))
