@@ -1,6 +1,7 @@
 """Rules, layers and PCell library of the IHP SG13G2 kit, read from the kit itself."""
 
 import json
+import math
 import os
 import re
 import shutil
@@ -125,9 +126,10 @@ def snap(value_um, kit=None):
 
 
 def snap_up(value_um, kit=None):
-    """Round a length in um up to the manufacturing grid, in database units."""
+    """Round a length in um up to the manufacturing grid, in database units. The value is not rounded to a
+    database unit first, which would take 0.31034 um down to 0.310 um; a float's last bits are ignored."""
     step = to_dbu(grid_um(kit))
-    return -((-to_dbu(value_um)) // step) * step
+    return math.ceil(value_um * DBU_PER_UM / step - 1e-6) * step
 
 
 def on_grid(value_um, step_um=None, kit=None):

@@ -152,3 +152,16 @@ def test_pcell_library_loads_in_parallel_processes_sharing_one_temp_folder(tmp_p
     outputs = [run.communicate(timeout=120)[0] for run in runs]
     assert [run.returncode for run in runs] == [0] * 8, "\n".join(outputs)
     assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("value, expected", [
+    # a length between database units still rounds up to the next grid step
+    (0.31034, 315),
+    (0.31, 310),
+    (0.3101, 315),
+    # float noise on a whole step stays on it
+    (0.29 + 0.21, 500),
+    (0.005, 5),
+])
+def test_snap_up_rounds_up_to_the_grid(value, expected):
+    assert tech.snap_up(value) == expected

@@ -1,6 +1,5 @@
 """The ladder DAC laid out: the rppd ladder over its switch tree, with the code inverters at the lower left."""
 
-import math
 from dataclasses import dataclass
 
 import klayout.db as db
@@ -44,8 +43,7 @@ def _grid(value):
 
 
 def _up(value):
-    grid = tech.grid_um()
-    return round(math.ceil(value / grid - 1e-9) * grid, 6)
+    return tech.snap_up(value) / tech.DBU_PER_UM
 
 
 def _half():
