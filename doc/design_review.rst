@@ -1,7 +1,7 @@
 Design review
 =============
 
-Every finding of the plan's first review (DR1 to DR19) is entered below with the fix that the design carries and the test or run that covers it now. The cases of the second review (SR1, SR2) and the faults that the sizing step found in its own probe runs (SZ1 to SZ5) follow. A finding whose test does not exist yet says so, and its key stays in signoff/pending as a jonlay:review row until the test lands.
+Every finding of the plan's first review (DR1 to DR19) is entered below with the fix that the design carries and the test or run that covers it now. The cases of the second review (SR1, SR2), the faults that the sizing step found in its own probe runs (SZ1 to SZ5), the whole-generator schematic's (GB1), the layout review's (LR1 to LR5) and the bias noise filter review's (BF1, BF2) follow. A finding whose test does not exist yet says so, and its key stays in signoff/pending as a jonlay:review row until the test lands.
 
 The schematic benches named here run on the ``gatebias`` schematic, the ladder DAC with its switch tree driving the buffer, at the five corners (doc/benches.md). Only the loop bench runs on the ``buffer`` schematic, driven by an ideal DAC source, because it opens the loop at the buffer's inn port. The sizing bounds are those of doc/sizing.md, which ``make sizing`` computes from the gm/ID tables, and the sizing tests compare them with ngspice at one point each.
 
@@ -182,7 +182,7 @@ The first runs of the benches on the ``gatebias`` schematic found one fault that
      - Covered by
    * - GB1
      - The psrr bench gives 18.5 dB at 1 MHz at tt and 10.0 dB at ss_cold, against the 30 dB stretch row. A probe of the same schematic at tt put the vdd ripple on dac at -14.4 dB at 1 MHz and on out at -18.5 dB, so out follows a disturbed input. The dac node is the ladder tap (about 250 kOhm at code 8), and the input pair's n-well on vdd and its common source couple vdd into it. With the pair's n-well moved onto its common source the probe gave -27.4 dB at out at tt, but still -12.0 dB at ss_cold, where o1 carries the ripple too (-10.3 dB).
-     - None yet. The stretch row stays a printed figure, and the quiet-bias work on the PMOS bias line comes first.
+     - The bias-line filter with its MIM to vdd (BF1, BF2) raised the rejection at 1 MHz to 18.5 dB at ss_cold and 20.6 dB at tt. The stretch row is still missed and stays a printed figure; the pair's own n-well on its common source comes next.
      - Stretch row psrr_1m on the gatebias schematic (jonlay:stretch:psrr_1m).
 
 Layout review
@@ -224,3 +224,28 @@ The review of the block layout plan found five faults before any block cell was 
      - The sizing gives m3 to m6 one finger each, and four single fingers cannot share centroids.
      - Each of m3 to m6 is split into two 1.55/10 um fingers in one common-centroid group (for example 3 5 4 6 6 4 5 3 with dummies).
      - Not yet. The centroid check on the ota's load group (jonlay:review:LR5).
+
+Bias noise filter review
+------------------------
+
+A second simulation of the sized buffer found the reference's noise, mirrored through the PMOS bias line, at a third of the output noise power at ff_hot (188.6 nV/rtHz at 100 kHz and 287 uVrms from 1 kHz to 1 MHz on the gatebias schematic). The line is now filtered (doc/bias_filter.md), and the review of that change found two faults. The runs named here are ``signoff sim signoff/gatebias.toml BENCH --schematic`` on the working tree of the change over commit 8264c91, 2026-12-21.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - BF1
+     - serious
+     - A large capacitor slows start-up, because the diode's current alone must pull it down by its VSG, and a bypass across the resistor cannot help with that. With 2 MOhm and 5 pF, out took 22.9 us after en at ss_cold.
+     - A small MIM (27.44 um square, 1.13 pF at tt) that the sizing step makes the largest the diode slews within 4 us at the slowest corner, 28 rhigh strips for the noise, and a PMOS bypass across the strips that a settle flag of the line itself opens after at least twice the slew, at every corner and setting.
+     - Rows startup, startup_from_en and startup_slow_ramp on the gatebias schematic: 9.13 us, 5.74 us and 0 us at the slowest corner (ss_cold). Rows startup_ib0 and startup_from_en_ib0 print the lowest setting: 12.25 us and 9.08 us at ss_cold. Sizing bounds "bias-line slew, bypass closed" and "settle flag over bias-line slew"; tests/test_crosscheck.py holds both to benches/studies/bias_flag.sp at tt, and tests/test_gatebias.py requires the flag to leave the bypass open and draw under 5 nA once settled at every corner.
+   * - BF2
+     - major
+     - An rppd string on the substrate puts about 0.4 pF from the filtered gates to vss. In the review's probe that dropped the rejection at 100 kHz at ff_hot to 39 dB, against 58 dB with an ideal filter and 50 dB with none.
+     - The strips' body terminal and the MIM's bottom plate are on vdd in the schematic. In layout the strips need an n-well under them, or a shield, on vdd, and the filtered net must stay short.
+     - Row psrr_1m on the gatebias schematic: 20.6, 18.5, 21.9, 19.7 and 28.2 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 18.5, 10.0, 17.7, 18.5 and 23.7 dB without the filter. The rejection after extraction waits for the ota layout (jonlay:review:BF2).

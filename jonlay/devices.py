@@ -11,6 +11,7 @@ MODELS = {
     "nmos": "sg13_lv_nmos",
     "pmos": "sg13_lv_pmos",
     "rppd": "rppd",
+    "rhigh": "rhigh",
     "cmim": "cap_cmim",
     "ptap1": None,
     "ntap1": None,
@@ -21,6 +22,7 @@ TERMINALS = {
     "nmos": ("d", "g", "s", "b"),
     "pmos": ("d", "g", "s", "b"),
     "rppd": ("p", "m", "b"),
+    "rhigh": ("p", "m", "b"),
     "cmim": ("top", "bottom"),
     "ptap1": ("tap",),
     "ntap1": ("tap",),
@@ -30,6 +32,7 @@ LENGTHS = {
     "nmos": ("w", "l"),
     "pmos": ("w", "l"),
     "rppd": ("w", "l", "ps"),
+    "rhigh": ("w", "l", "ps"),
     "cmim": ("w", "l"),
     "ptap1": ("w", "l"),
     "ntap1": ("w", "l"),
@@ -39,6 +42,7 @@ COUNTS = {
     "nmos": ("ng",),
     "pmos": ("ng",),
     "rppd": ("b",),
+    "rhigh": ("b",),
     "cmim": (),
     "ptap1": (),
     "ntap1": (),
@@ -48,6 +52,7 @@ DEFAULTS = {
     "nmos": {"ng": 1},
     "pmos": {"ng": 1},
     "rppd": {"b": 0, "ps": "0.18u"},
+    "rhigh": {"b": 0, "ps": "0.18u"},
     "cmim": {},
     "ptap1": {},
     "ntap1": {},
@@ -58,6 +63,7 @@ COMPARED = {
     "nmos": ("w", "l", "ng", "m"),
     "pmos": ("w", "l", "ng", "m"),
     "rppd": ("w", "l", "b", "m"),
+    "rhigh": ("w", "l", "b", "m"),
     "cmim": ("w", "l", "m"),
     "ptap1": (),
     "ntap1": (),
@@ -142,19 +148,27 @@ def _check_mos(kind, values):
     on_grid(kind, "w", w)
 
 
-def _check_rppd(values):
+def _check_resistor(kind, values):
     w, l, ps, b = values["w"], values["l"], values["ps"], values["b"]
-    at_least("rppd", "w", w, tech.rule_um("rppd_minW"))
-    at_least("rppd", "l", l, tech.rule_um("rppd_minL"))
-    at_least("rppd", "ps", ps, tech.rule_um("rppd_minPS"))
-    at_most("rppd", "w", w, tech.rule_um("rppd_maxW"))
-    at_most("rppd", "l", l, tech.rule_um("rppd_maxL"))
-    at_most("rppd", "ps", ps, tech.rule_um("rppd_maxPS"))
-    at_most("rppd", "b", b, int(tech.param("rppd_maxB")), unit="bends")
+    at_least(kind, "w", w, tech.rule_um(f"{kind}_minW"))
+    at_least(kind, "l", l, tech.rule_um(f"{kind}_minL"))
+    at_least(kind, "ps", ps, tech.rule_um(f"{kind}_minPS"))
+    at_most(kind, "w", w, tech.rule_um(f"{kind}_maxW"))
+    at_most(kind, "l", l, tech.rule_um(f"{kind}_maxL"))
+    at_most(kind, "ps", ps, tech.rule_um(f"{kind}_maxPS"))
+    at_most(kind, "b", b, int(tech.param(f"{kind}_maxB")), unit="bends")
     for name in ("w", "l", "ps"):
-        on_grid("rppd", name, values[name])
-    # The PCell stops with a NameError halfway through a strip of two or more bends whose pSD
-    # notch it tries to fill, and KLayout keeps the part that was drawn.
+        on_grid(kind, name, values[name])
+
+    # jonlay draws rhigh as straight strips only. Some bent rhigh strips of the kit's PCell (b = 2 at ps = 0.5 um,
+    # b = 3 at ps = 0.665 um) leave pSD and nSD closer than pSD_b, and the others were not drawn here.
+    if kind == "rhigh":
+        if b:
+            raise DeviceError(f"rhigh: parameter b = {b} bends a strip that jonlay draws straight only")
+        return
+
+    # The rppd PCell stops with a NameError halfway through a strip of two or more bends whose pSD notch it
+    # tries to fill, and KLayout keeps the part that was drawn.
     notch = ps - 2 * tech.rule("Rppd_b")
     if b >= 2 and 0 < notch < tech.rule("pSD_b") - 1e-9:
         raise DeviceError(f"rppd: parameter ps = {ps:g} um with b = {b} is where the kit's PCell fails "
@@ -204,8 +218,8 @@ def check(kind, params):
         values[name] = count(kind, name, given[name])
     if kind in ("nmos", "pmos"):
         _check_mos(kind, values)
-    elif kind == "rppd":
-        _check_rppd(values)
+    elif kind in ("rppd", "rhigh"):
+        _check_resistor(kind, values)
     elif kind in ("ptap1", "ntap1"):
         _check_tap(kind, values)
     else:

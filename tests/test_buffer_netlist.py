@@ -5,7 +5,7 @@ import pytest
 from jonlay import devices
 from jonlay.blocks import buffer
 
-MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 
 
 def test_ports_in_their_fixed_order():
@@ -30,6 +30,32 @@ def test_reference_resistor_is_a_string_of_strips():
     strips = [line for line in buffer.buffer().spice.splitlines() if line.startswith("Xrr")]
     assert len(strips) == sizes["resistor"]["rr"]["units"]
     assert strips[0].split()[1] == "ra" and strips[-1].split()[2] == "vss"
+
+
+def elements():
+    return {fields[0]: fields for fields in map(str.split, buffer.buffer().spice.splitlines())
+            if fields and fields[0].startswith("X")}
+
+
+def test_bias_filter_is_a_string_of_rhigh_strips_over_vdd():
+    units = buffer.read_sizes()["resistor"]["rf"]["units"]
+    found = elements()
+    strips = [found[f"Xrf{index}"] for index in range(units)]
+    assert f"Xrf{units}" not in found
+    assert [strip[3:5] for strip in strips] == [["vdd", "rhigh"]] * units
+    assert strips[0][1] == "ibias" and strips[-1][2] == "pbias"
+    assert [strip[2] for strip in strips[:-1]] == [strip[1] for strip in strips[1:]]
+
+
+def test_filter_mim_runs_from_pbias_to_vdd():
+    assert elements()["Xcf"][1:4] == ["pbias", "vdd", "cap_cmim"]
+
+
+def test_sources_take_the_filtered_bias_and_the_diode_stays_on_ibias():
+    found = elements()
+    sources = ("Xmt", "Xml", "Xmcp", "Xmrp")
+    assert {name: found[name][2] for name in sources} == dict.fromkeys(sources, "pbias")
+    assert found["Xmpb"][1:3] == ["ibias", "ibias"]
 
 
 def test_missing_sizes_file_fails(tmp_path):
@@ -60,4 +86,13 @@ def test_size_that_cannot_be_drawn_fails(tmp_path):
     path = tmp_path / "sizes.toml"
     path.write_text(text[:start] + re.sub(r"l = [0-9.]+", "l = 0.1", text[start:], count=1))
     with pytest.raises(devices.DeviceError, match="under the kit's minimum"):
+        buffer.buffer(path)
+
+
+def test_resistor_of_a_kind_outside_the_kit_fails(tmp_path):
+    text = buffer.SIZES.read_text()
+    start = text.index("[resistor.rf]")
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + re.sub(r'kind = "\w+"', 'kind = "rnokit"', text[start:], count=1))
+    with pytest.raises(buffer.SizesError, match="rnokit"):
         buffer.buffer(path)

@@ -1,10 +1,13 @@
 """The sizing model's figures against ngspice runs of the buffer schematic, one point of each kind."""
 
 import math
+import re
+from dataclasses import replace
 from pathlib import Path
 
 import pytest
 
+from jonlay import tech
 from jonlay.blocks import buffer as schematic
 from jonlay.blocks import gatebias
 from jonlay.sizing import benchrun, buffer, kit
@@ -127,3 +130,42 @@ def test_out_at_code_0_against_ngspice(tmp_path, sizes, netlist):
     estimate = buffer.out_code0_mv(sizes, tables)
     assert abs(found["out_mv"]) < buffer.BOUND["out_code0_mv"] / 10
     assert estimate < buffer.BOUND["out_code0_mv"] / 10
+
+
+def modelled_noise(sizes, corner):
+    tables, point = model(sizes, corner)
+    return sum(buffer.noise_budget(sizes, tables, point).values())
+
+
+def test_noise_with_the_bias_line_against_the_noise_bench(tmp_path, sizes, block):
+    """The model's density at 100 kHz at ff_hot, where the bias line's share is largest, against benches/noise.sp."""
+    bench = benchrun.run_bench(BENCHES / "noise.sp", block, "ff_hot", {"cload": "2p"}, tmp_path)
+    assert math.sqrt(modelled_noise(sizes, "ff_hot")) * 1e9 == pytest.approx(bench["vn_100k"], rel=0.15)
+
+
+def test_filter_capacitor_against_the_noise_bench(tmp_path, sizes, block):
+    """The noise power that the filter's MIM takes out at ff_hot, in the model and in the noise bench, each run again
+    with the MIM at the kit's least size. A model that left the MIM out would find no difference at all."""
+    least = tech.rule_um("cmim_minLW")
+    bare_sizes = replace(sizes, capacitors=dict(sizes.capacitors, cf={"w": least, "l": least}))
+    line = next(line for line in block.splitlines() if line.startswith("Xcf "))
+    bare_block = block.replace(line, re.sub(r"w=\S+ l=\S+", f"w={least:g}u l={least:g}u", line))
+    assert bare_block != block
+
+    full = benchrun.run_bench(BENCHES / "noise.sp", block, "ff_hot", {"cload": "2p"}, tmp_path / "full")
+    bare = benchrun.run_bench(BENCHES / "noise.sp", bare_block, "ff_hot", {"cload": "2p"}, tmp_path / "bare")
+    # in (nV)^2/Hz, well clear of approx's absolute tolerance
+    measured = bare["vn_100k"] ** 2 - full["vn_100k"] ** 2
+    modelled = (modelled_noise(bare_sizes, "ff_hot") - modelled_noise(sizes, "ff_hot")) * 1e18
+    assert measured > 0
+    assert modelled == pytest.approx(measured, rel=0.35)
+
+
+def test_bias_line_slew_and_flag_against_a_transient(tmp_path, sizes, block):
+    """The line's slew with the bypass closed and the flag's charge time at tt, default setting, against
+    benches/studies/bias_flag.sp, which times both from the en edge (the flag from the line's half-way point)."""
+    tables, point = model(sizes, "tt")
+    found = benchrun.run_bench(BENCHES / "studies" / "bias_flag.sp", block, "tt", {"cload": "2p"}, tmp_path)
+    assert buffer.bias_vsg(sizes, tables, point) == pytest.approx(found["line_drop"], abs=0.03)
+    assert buffer.line_slew_us(sizes, tables, point) == pytest.approx(found["t_slew"], rel=0.35)
+    assert buffer.flag_us(sizes, tables, point) == pytest.approx(found["t_charge"], rel=0.35)

@@ -29,6 +29,11 @@ def test_rppd_line_carries_compared_parameters(layout):
     assert placed.spice == "XD1 a b vss rppd w=0.5u l=120u b=0 m=1"
 
 
+def test_rhigh_line_carries_compared_parameters(layout):
+    _cell, placed = place(layout, "rhigh", RPPD, w="0.5u", l="122.8u")
+    assert placed.spice == "XD1 a b vss rhigh w=0.5u l=122.8u b=0 m=1"
+
+
 def test_mos_line_carries_compared_parameters(layout):
     _cell, placed = place(layout, "nmos", MOS, w="2u", l="0.13u", ng=2)
     assert placed.spice == "XD1 d g s vss sg13_lv_nmos w=2u l=0.13u ng=2 m=1"
@@ -51,6 +56,8 @@ def test_numbers_are_um_and_strings_carry_units(layout):
     ("rppd", RPPD, {"w": "0.5u", "l": "0.5u"}, {"w": "0.5u", "l": "0.495u"}, "l"),
     ("rppd", RPPD, {"w": "0.5u", "l": "1u", "ps": "0.18u"}, {"w": "0.5u", "l": "1u", "ps": "0.175u"}, "ps"),
     ("rppd", RPPD, {"w": "0.5u", "l": "1000u"}, {"w": "0.5u", "l": "1000.005u"}, "l"),
+    ("rhigh", RPPD, {"w": "0.5u", "l": "1u"}, {"w": "0.495u", "l": "1u"}, "w"),
+    ("rhigh", RPPD, {"w": "0.5u", "l": "0.96u"}, {"w": "0.5u", "l": "0.955u"}, "l"),
     ("nmos", MOS, {"w": "0.15u", "l": "0.13u"}, {"w": "0.145u", "l": "0.13u"}, "w"),
     ("nmos", MOS, {"w": "1u", "l": "0.13u"}, {"w": "1u", "l": "0.125u"}, "l"),
     ("nmos", MOS, {"w": "1u", "l": "10u"}, {"w": "1u", "l": "10.005u"}, "l"),
@@ -88,6 +95,12 @@ def test_bent_strips_where_the_pcell_fails(layout):
     place(layout, "rppd", RPPD, w="0.5u", l="2u", b=3, ps="0.67u")
     refused(layout, "rppd", RPPD, "ps", w="0.5u", l="2u", b=3, ps="0.665u")
     place(layout, "rppd", RPPD, w="0.5u", l="2u", b=1, ps="0.5u")
+
+
+@pytest.mark.parametrize("bends", [1, 2, 3])
+def test_bent_rhigh_strips_are_refused(layout, bends):
+    place(layout, "rhigh", RPPD, w="0.5u", l="2u", b=0, ps="0.67u")
+    refused(layout, "rhigh", RPPD, "b", w="0.5u", l="2u", b=bends, ps="0.67u")
 
 
 def test_even_bend_count_with_wide_poly_space(layout):

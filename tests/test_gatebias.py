@@ -8,8 +8,9 @@ from jonlay.sizing import benchrun
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases" / "crosscheck"
-MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 START_UP_BUDGET = 20e-9
+FLAG_BUDGET = 5e-9
 
 
 def subcircuits(text):
@@ -107,3 +108,14 @@ def test_start_up_branch_current_after_start(tmp_path, netlist, corner):
     assert found["reference"] > 0.1e-6
     assert found["vout"] == pytest.approx(0.25, abs=0.005)
     assert found["injector"] + found["release"] < START_UP_BUDGET
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"])
+def test_settle_flag_draws_nothing_and_opens_the_bypass(tmp_path, netlist, corner):
+    found = benchrun.run_bench(CASES / "settle_flag.sp", netlist, corner, {}, tmp_path)
+
+    # rdy sits near vdd, where the flag source only feeds the leakage of its reset switch
+    assert found["ready"] > 0.9 * found["supply"]
+    assert found["gate"] == pytest.approx(found["supply"], abs=0.01)
+    assert found["flag"] < FLAG_BUDGET
+    assert found["bypass"] < FLAG_BUDGET

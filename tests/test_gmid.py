@@ -54,7 +54,7 @@ def test_at_interpolates_in_vgs():
     row = small().at(1, 0.47, 0.45)
     assert row.gm_id == pytest.approx(20)
     assert row.id_w == pytest.approx(5.5e-7)
-    assert row.cgg_w == pytest.approx(2.4e-15)
+    assert row.cgg_w == pytest.approx(2.4e-15, abs=0)
     assert small().at(2, 0.47, 0.35).gm_gds == pytest.approx(85)
 
 

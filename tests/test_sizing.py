@@ -62,6 +62,28 @@ def test_value_that_could_not_be_computed_is_picked_first(order):
     assert buffer.least([entries[index] for index in order])[1] == "code 1"
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0), (1, 2, 0)])
+def test_slowest_corner_in_any_order(order):
+    entries = [(3.6, "tt"), (4.0, "ss_cold"), (3.5, "ff_hot")]
+    assert buffer.greatest([entries[index] for index in order]) == (4.0, "ss_cold")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_slew_that_could_not_be_computed_is_picked_first(order):
+    entries = [(4.0, "ss_cold"), (math.nan, "ff_hot")]
+    assert buffer.greatest([entries[index] for index in order])[1] == "ff_hot"
+
+
+def test_greatest_of_nothing_fails():
+    with pytest.raises(buffer.SizingError):
+        buffer.greatest([])
+
+
+@pytest.mark.parametrize("threshold, expected", [(0, 0), (5, 5), (6, 6), (9, 9), (10, None)])
+def test_first_passing_value_by_bisection(threshold, expected):
+    assert buffer.first_passing(list(range(10)), lambda value: value >= threshold) == expected
+
+
 def test_least_of_nothing_fails():
     with pytest.raises(buffer.SizingError):
         buffer.least([])
@@ -114,18 +136,18 @@ def test_chi_square_quantile_against_the_printed_table():
 
 
 def test_cmim_against_its_area_and_perimeter():
-    assert kit.cmim_farads(50, 53, "typ") == pytest.approx(1.5e-15 * 50 * 53 + 40e-18 * 2 * 103, rel=1e-6)
+    assert kit.cmim_farads(50, 53, "typ") == pytest.approx(1.5e-15 * 50 * 53 + 40e-18 * 2 * 103, rel=1e-6, abs=0)
     assert kit.cmim_farads(50, 53, "bcs") < kit.cmim_farads(50, 53, "typ") < kit.cmim_farads(50, 53, "wcs")
 
 
 def test_missing_model_folder_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    kit.rppd.cache_clear()
+    kit.poly_resistor.cache_clear()
     try:
         with pytest.raises(kit.KitFileError, match="does not exist"):
             kit.rppd("nokit")
     finally:
-        kit.rppd.cache_clear()
+        kit.poly_resistor.cache_clear()
 
 
 def test_unknown_corner_fails():
@@ -151,6 +173,51 @@ echo "ohms = $&ohms"
 .end
 """, tmp_path)
     assert kit.rppd("wcs").ohms(0.5, 122.8, temp) == pytest.approx(spice.values(text)["ohms"], rel=1e-3)
+
+
+@pytest.mark.parametrize("temp, res", [(-40, "wcs"), (125, "bcs")])
+def test_rhigh_strip_against_ngspice(tmp_path, temp, res):
+    from jonlay.sizing import spice
+
+    text = spice.run(f"""* one rhigh strip at {temp} C, res_{res}
+.lib cornerRES.lib res_{res}
+.temp {temp}
+XR1 a 0 0 rhigh w=0.5u l=122.8u b=0 m=1
+V1 a 0 0.1
+.control
+set num_threads=1
+op
+let ohms = 0.1 / (-i(v1))
+echo "ohms = $&ohms"
+.endc
+.end
+""", tmp_path)
+    assert kit.rhigh(res).ohms(0.5, 122.8, temp) == pytest.approx(spice.values(text)["ohms"], rel=1e-3)
+
+
+def test_rhigh_body_capacitance_against_ngspice(tmp_path):
+    from jonlay.sizing import spice
+
+    text = spice.run("""* body capacitance of one rhigh strip at 100 kHz
+.lib cornerRES.lib res_typ
+XR1 a a b rhigh w=0.5u l=122.8u b=0 m=1
+VA a 0 0
+VB b 0 dc 0 ac 1
+.control
+set num_threads=1
+ac lin 1 100e3 100e3
+let femtofarads = abs(imag(i(vb))) / (2 * pi * 100e3) * 1e15
+echo "femtofarads = $&femtofarads"
+.endc
+.end
+""", tmp_path)
+    femtofarads = kit.rhigh("typ").body_farads(0.5, 122.8) * 1e15
+    assert femtofarads == pytest.approx(spice.values(text)["femtofarads"], rel=0.01)
+
+
+def test_unknown_poly_resistor_fails():
+    with pytest.raises(kit.KitFileError, match="nokit_resistor"):
+        kit.poly_resistor("nokit_resistor", "typ")
 
 
 # Reference and sizes
@@ -199,7 +266,7 @@ def test_committed_sizes_and_report_follow_from_the_tables(tables):
     """make sizing writes the same sizes file and report as those committed."""
     results = buffer.compare_references(tables)
     chosen = buffer.choose_reference(results)
-    sized = results[chosen]["sizes"]
+    sized = buffer.add_filter(results[chosen]["sizes"], tables)
     assert buffer.toml_text(sized) == buffer.SIZES.read_text()
     found = buffer.bounds(sized, tables)
     assert report.markdown(sized, found, results, chosen, "build/gmid") == buffer.REPORT.read_text()

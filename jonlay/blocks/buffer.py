@@ -9,6 +9,7 @@ from jonlay import devices
 from jonlay.netlist import check_name, render
 
 SIZES = Path(__file__).resolve().parents[1] / "sizing" / "buffer_sizes.toml"
+RESISTORS = ("rppd", "rhigh")
 PORTS = ["vdd", "vss", "inp", "inn", "out", "d0", "d1", "d2", "d3", "ib0", "ib1", "en", "ibias"]
 
 
@@ -59,14 +60,17 @@ def buffer(path=SIZES):
     sizes = read_sizes(path)
     sized = sized_devices(sizes, path, TEMPLATE_DEVICES)
 
-    def resistors(name, top, bottom):
+    def resistors(name, top, bottom, body="vss"):
         entry = sizes["resistor"].get(name)
         if entry is None:
             raise SizesError(f"{path}: no resistor {name}")
+        kind = entry.get("kind", "rppd")
+        if kind not in RESISTORS:
+            raise SizesError(f"{path}: resistor {name} is {kind!r}, not one of {', '.join(RESISTORS)}")
         units = int(entry["units"])
-        values = devices.check("rppd", {"w": entry["w"], "l": entry["l"]})
+        values = devices.check(kind, {"w": entry["w"], "l": entry["l"]})
         nets = [top] + [check_name(f"{name}_{index}") for index in range(1, units)] + [bottom]
-        return "\n".join(devices.spice_line("rppd", f"{name}{index}", (nets[index], nets[index + 1], "vss"), values)
+        return "\n".join(devices.spice_line(kind, f"{name}{index}", (nets[index], nets[index + 1], body), values)
                          for index in range(units))
 
     def cap(name, top, bottom, entry):
@@ -82,4 +86,4 @@ def buffer(path=SIZES):
 TEMPLATE_DEVICES = ("logic_n", "logic_p", "mr1", "mr2", "mr3", "mr4", "mrc", "me1", "me2", "me3", "ms1", "ms2",
                     "ms3", "ms4", "ma0", "mw0", "ma1", "mw1", "ma2", "mw2", "mpb", "mt", "m1a1", "m1a2", "m1b1",
                     "m1b2", "m3", "m4", "m5", "m5c", "m6", "m6c", "m7", "m8", "mcp", "mcb2", "mcb1", "mo", "ml",
-                    "mls", "mz", "mrp", "mrs", "mrd", "mps", "mpsp")
+                    "mls", "mz", "mrp", "mrs", "mrd", "mps", "mpsp", "mbp", "mfl", "mfr")

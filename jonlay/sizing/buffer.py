@@ -2,8 +2,11 @@
 
 import cmath
 import math
-from dataclasses import dataclass
+import operator
+from dataclasses import dataclass, replace
 from pathlib import Path
+
+import numpy as np
 
 from jonlay import tech
 from jonlay.sizing import gmid, kit
@@ -30,6 +33,7 @@ CASCODE_GM_ID = 24.0
 PAIR_AREA_UM2 = 55.0
 COMPENSATION_FARADS = 4e-12
 CLOAD = 2e-12
+NOISE_HZ = 1e5
 TREE_SWITCH = (1.0, 0.13)
 
 # Lengths (um)
@@ -41,8 +45,16 @@ CASCODE_L = 4.0
 OUTPUT_L = 0.13
 SWITCH_L = 0.13
 
-# The ladder strip, also used for the reference resistor and Rz
+# The ladder strip, also used for the reference resistor, Rz and the bias-line filter
 STRIP = (0.5, 122.8)
+
+# Bias-line filter: rhigh strips in series, a square MIM to vdd, a settle flag that opens the bypass
+FILTER_RESISTOR = "rhigh"
+FILTER_MAX_STRIPS = 60
+CAP_STEP_UM = 0.1
+FILTER_CAP_MAX_UM = 60.0
+SOURCE_ROW = ("mt", "ml", "mcp", "mrp", "mfl")
+FLAG_SOURCE = (0.15, 10.0)
 LADDER_UNITS = 16
 LSB_CODES = 16
 
@@ -64,6 +76,9 @@ BOUND = {
     "pm_deg": 55.0,
     "noise_nv": 200.0,
     "switch_leak_lsb": 0.05,
+    "line_slew_us": 4.0,
+    "bias_noise_share": 0.02,
+    "flag_margin": 2.0,
 }
 
 
@@ -256,7 +271,13 @@ def bias_amps(sizes, tables, iref, setting):
 
 
 def size(folder, kind="vgsr"):
-    """Every device of the buffer and its reference, from the tables at tt (and ff_hot where stated)."""
+    """Every device of the buffer, its reference and its bias-line filter."""
+    return add_filter(size_core(folder, kind), folder)
+
+
+def size_core(folder, kind="vgsr"):
+    """Every device of the buffer and its reference but the bias-line filter, from the tables at tt (and ff_hot
+    where stated)."""
     corners = {corner.name: corner for corner in kit.corners()}
     tt = Tables(corners["tt"], folder)
     hot = Tables(corners["ff_hot"], folder)
@@ -442,23 +463,37 @@ def estimate(sizes, tables, setting=DEFAULT_SETTING, code=8):
     return v
 
 
-def loop_gain(v, frequency):
-    """Follower loop gain of the two-stage model: mirror poles in the first stage, Miller Cc with Rz."""
-    s = 2j * math.pi * frequency
+def _stage(v, s):
+    """First-stage transconductance with its mirror poles, and the node matrix of o1 and out."""
     direct = 1 / ((1 + s * v["c_db"] / v["gm_load"]) * (1 + s * v["c_dn"] / v["gm_cascode"]))
     mirrored = 1 / ((1 + s * v["c_da"] / v["gm_load"]) * (1 + s * v["c_dm"] / v["gm_cascode"])
                     * (1 + s * v["c_pm"] / v["gm7"]))
-    gm = v["gm1"] * (direct + mirrored) / 2
     coupling = 1 / (v["rz"] + 1 / (s * v["cc"]))
+    matrix = ((1 / v["r1"] + s * v["c1"] + coupling, -coupling),
+              (v["gm_out"] - coupling, 1 / v["r2"] + s * v["cl"] + coupling))
+    return direct, mirrored, matrix
+
+
+def loop_gain(v, frequency):
+    """Follower loop gain of the two-stage model: mirror poles in the first stage, Miller Cc with Rz."""
+    direct, mirrored, ((a11, a12), (a21, a22)) = _stage(v, 2j * math.pi * frequency)
+    gm = v["gm1"] * (direct + mirrored) / 2
 
     # node equations of o1 and out for a unit differential input
-    a11 = 1 / v["r1"] + s * v["c1"] + coupling
-    a12 = -coupling
-    a21 = v["gm_out"] - coupling
-    a22 = 1 / v["r2"] + s * v["cl"] + coupling
     determinant = a11 * a22 - a12 * a21
     vo1 = (-gm * a22) / determinant
     return -(a21 * vo1) / a22
+
+
+def closed_loop(v, frequency):
+    """Transimpedances to out with the follower's loop closed: of a current into out, of a current into o1, and
+    the part of a tail current that reaches o1, where the mirrored side lags the direct one."""
+    direct, mirrored, ((a11, a12), (a21, a22)) = _stage(v, 2j * math.pi * frequency)
+    gm = v["gm1"] * (direct + mirrored) / 2
+
+    # inn is out, so the first stage feeds gm times out back into o1
+    determinant = a11 * a22 - a21 * (a12 - gm)
+    return a11 / determinant, -a21 / determinant, (mirrored - direct) / 2
 
 
 def phase_margin(v):
@@ -515,11 +550,13 @@ def supply_ua(sizes, tables, v):
     }
     off = (("mz", v["vin"]), ("mps", abs(v["vo1"] - 0.1)), ("mrs", corner.vdd), ("me1", corner.vdd - 0.4),
            ("me2", 0.7), ("me3", corner.vdd - 0.5), ("ms3", corner.vdd))
+    off += tuple((name, corner.vdd) for name in ("mfr",) if name in d)
     leak = sum(leakage(tables.table(d[name].kind), d[name], vds) for name, vds in off)
 
-    # five static gates, each with one minimum device off across the supply
+    # static gates, five of the decode and two of the settle flag, each with one minimum device off across the
+    # supply
     gate = Device("nmos", 0.15, SWITCH_L)
-    leak += 5 * leakage(tables.nmos, gate, corner.vdd)
+    leak += (7 if "mfr" in d else 5) * leakage(tables.nmos, gate, corner.vdd)
     branches["leakage of off devices"] = leak
     return {name: amps * 1e6 for name, amps in branches.items()}
 
@@ -567,7 +604,8 @@ def tree_leak_lsb(sizes, tables, code):
 
 
 def noise_budget(sizes, tables, v):
-    """Output density squared at 100 kHz, code 8, by source: ladder tap, tree switches, buffer devices."""
+    """Output density squared at 100 kHz, code 8, by source: ladder tap, tree switches, buffer devices, and the bias
+    line once the filter is sized."""
     corner = tables.corner
     d = sizes.devices
     four_kt = 4 * kit.BOLTZMANN * corner.kelvin
@@ -591,6 +629,8 @@ def noise_budget(sizes, tables, v):
                                     (pmos_mirror, d["m7"].w, v["gm7"] / gm1, 2)):
         flicker += count * (row.vn_flicker_100k * 1e-9) ** 2 / width * gain ** 2
     budget["buffer, flicker"] = flicker
+    if "rf" in sizes.resistors:
+        budget.update(bias_line_noise(sizes, tables, v))
     return budget
 
 
@@ -621,6 +661,218 @@ def halved_finger_shift_mv(sizes, tables, v):
     l_um = d["m1a1"].l
     return (by_density(tables.pmos, l_um, 0.3, v["i1"] / halved).vgs
             - by_density(tables.pmos, l_um, 0.3, v["i1"] / full).vgs) * 1e3
+
+
+# Bias-line filter
+
+def filter_resistor(corner):
+    return kit.poly_resistor(FILTER_RESISTOR, corner.res)
+
+
+def square_farads(entry, corner):
+    return kit.cmim_farads(entry["w"], entry["l"], corner.cap)
+
+
+def bias_vsg(sizes, tables, v):
+    bias = sizes.devices["mpb"]
+    return diode(tables.pmos, bias.l, v["ib"], bias.w).vgs
+
+
+def source_row_farads(sizes, tables, v):
+    """Gate capacitance on the filtered line: the PMOS sources and the flag source, at the diode's gate voltage."""
+    vsg = bias_vsg(sizes, tables, v)
+    return sum(by_gate(tables.pmos, sizes.devices[name].l, 0.5, vsg).cgg_w * sizes.devices[name].w
+               for name in SOURCE_ROW)
+
+
+def line_farads(sizes, tables, v):
+    """All that the diode discharges while the bypass is closed: the MIM, the source row's gates and every strip's
+    body capacitance."""
+    corner = tables.corner
+    strips = sizes.resistors["rf"]["units"]
+    return (square_farads(sizes.capacitors["cf"], corner) + source_row_farads(sizes, tables, v)
+            + strips * filter_resistor(corner).body_farads(*STRIP))
+
+
+def line_slew_us(sizes, tables, v):
+    """Time for the bias diode's current to pull the bypassed line down from vdd by its gate-source voltage."""
+    return line_farads(sizes, tables, v) * bias_vsg(sizes, tables, v) / v["ib"] * 1e6
+
+
+def flag_us(sizes, tables, v):
+    """Time for the flag source, a long narrow copy of the diode, to charge its MIM to half of vdd, which is taken
+    as the inverter's threshold."""
+    corner = tables.corner
+    source = sizes.devices["mfl"]
+    amps = by_gate(tables.pmos, source.l, corner.vdd / 2, bias_vsg(sizes, tables, v)).id_w * source.w
+    return square_farads(sizes.capacitors["cfl"], corner) * corner.vdd / 2 / amps * 1e6
+
+
+def filter_network(sizes, tables, v, frequency=NOISE_HZ):
+    """The filtered line's voltage per unit current into ibias, and the noise power that the strips' own thermal
+    noise puts on it, from the ladder of strips with half of each strip's body capacitance at either end."""
+    corner = tables.corner
+    strips = sizes.resistors["rf"]["units"]
+    resistor = filter_resistor(corner)
+    conductance = 1 / resistor.ohms(*STRIP, corner.temp)
+    s = 2j * math.pi * frequency
+    body = s * resistor.body_farads(*STRIP) / 2
+    bias = sizes.devices["mpb"]
+
+    # node 0 is ibias, held by the diode; the last node is the filtered line
+    matrix = np.zeros((strips + 1, strips + 1), complex)
+    matrix[0, 0] += diode(tables.pmos, bias.l, v["ib"], bias.w).gm_id * v["ib"]
+    matrix[-1, -1] += s * (square_farads(sizes.capacitors["cf"], corner) + source_row_farads(sizes, tables, v))
+    for index in range(strips):
+        for node in (index, index + 1):
+            matrix[node, node] += conductance + body
+        matrix[index, index + 1] -= conductance
+        matrix[index + 1, index] -= conductance
+    inverse = np.linalg.inv(matrix)[-1]
+
+    # strip k's noise current leaves node k and enters node k + 1
+    four_kt = 4 * kit.BOLTZMANN * corner.kelvin
+    own = sum(abs(inverse[index + 1] - inverse[index]) ** 2 for index in range(strips)) * four_kt * conductance
+    return complex(inverse[0]), float(own)
+
+
+def bias_current_noise(sizes, tables, v, setting=DEFAULT_SETTING):
+    """Noise current into the bias diode, A^2/Hz at 100 kHz: the reference core at the legs' gate, the legs and the
+    diode. The core is solved at DC, where its loop holds I R = VGS of mr1, so the noise of the string, mr1, mr3
+    and mr4 reaches ra over (gm of mr1 - 1/R)."""
+    if sizes.reference != "vgsr":
+        raise SizingError(f"the bias line's noise is modelled for the vgsr reference, not {sizes.reference}")
+    corner = tables.corner
+    d = sizes.devices
+    shot = 2 * kit.CHARGE
+
+    def flicker(row, width_um, gm):
+        return (gm * row.vn_flicker_100k * 1e-9) ** 2 / (width_um / gmid.NOISE_WIDTH_UM) * gmid.NOISE_HZ / NOISE_HZ
+
+    # reference core
+    iref = v["iref"]
+    core = by_density(tables.narrow, d["mr1"].l, 0.7, iref / d["mr1"].w)
+    gm_core = core.gm_id * iref
+    string = 1 / (sizes.resistors["rr"]["units"] * kit.rppd(corner.res).ohms(*STRIP, corner.temp))
+    mirror = diode(tables.pmos, d["mr3"].l, iref, d["mr3"].w)
+    gm_mirror = mirror.gm_id * iref
+    core_noise = (3 * shot * iref + 4 * kit.BOLTZMANN * corner.kelvin * string + flicker(core, d["mr1"].w, gm_core)
+                  + flicker(mirror, d["mr3"].w, gm_mirror) + flicker(mirror, d["mr4"].w, gm_mirror))
+    gate = core_noise / (gm_core - string) ** 2
+
+    # enabled legs and the diode
+    legs_w = SETTING_UNITS[setting] * d["mr1"].finger
+    legs = by_density(tables.narrow, d["mr1"].l, 0.7, v["ib"] / legs_w)
+    gm_legs = legs.gm_id * v["ib"]
+    bias = diode(tables.pmos, d["mpb"].l, v["ib"], d["mpb"].w)
+    return {"core": gm_legs ** 2 * gate,
+            "legs": shot * v["ib"] + flicker(legs, legs_w, gm_legs),
+            "diode": shot * v["ib"] + flicker(bias, d["mpb"].w, bias.gm_id * v["ib"])}
+
+
+def bias_line_noise(sizes, tables, v, frequency=NOISE_HZ):
+    """Output density squared from the bias line: the reference, legs and diode through the filter, and the
+    filter's own strips. The line moves ml's current into out and, through the lag of the mirrored side, the tail's
+    into o1."""
+    corner = tables.corner
+    d = sizes.devices
+    transimpedance, strips = filter_network(sizes, tables, v, frequency)
+    into_out, into_o1, tail = closed_loop(v, frequency)
+    vsg = bias_vsg(sizes, tables, v)
+    gm_load = by_gate(tables.pmos, d["ml"].l, corner.vdd - v["vin"], vsg).gm_id * v["i2"]
+    gm_tail = by_gate(tables.pmos, d["mt"].l, corner.vdd - v["vcs"], vsg).gm_id * v["it"]
+    # both follow the same gate voltage, so their currents add as phasors
+    gain = abs(gm_load * into_out + gm_tail * tail * into_o1) ** 2
+    currents = sum(bias_current_noise(sizes, tables, v).values())
+    return {"reference and bias diode, through the filter": currents * abs(transimpedance) ** 2 * gain,
+            "bias-line filter strips": strips * gain}
+
+
+def bias_noise_share(sizes, tables, v):
+    budget = noise_budget(sizes, tables, v)
+    line = sum(bias_line_noise(sizes, tables, v).values())
+    return line / sum(budget.values())
+
+
+def _square(side_um):
+    return {"w": round(side_um, 2), "l": round(side_um, 2)}
+
+
+def _grid_sides():
+    first = tech.rule_um("cmim_minLW")
+    return [round(first + step * CAP_STEP_UM, 2) for step in range(int((FILTER_CAP_MAX_UM - first) / CAP_STEP_UM) + 1)]
+
+
+def first_passing(values, passes):
+    """The first of values for which passes holds, by bisection, for a test that holds from some value on;
+    None when it holds for none."""
+    low, high = 0, len(values)
+    while low < high:
+        middle = (low + high) // 2
+        if passes(values[middle]):
+            high = middle
+        else:
+            low = middle + 1
+    return values[low] if low < len(values) else None
+
+
+def add_filter(sizes, folder):
+    """The bias-line filter and its settle flag. The MIM is the largest that the diode slews within the bound at
+    the slowest corner, the strips the fewest that hold the bias line's share of the output noise within its bound
+    at every corner, and the flag MIM the smallest that opens the bypass the margin after the line has slewed, at
+    every corner and setting. The MIM and the strips' body capacitance depend on each other, so both are sized
+    again until neither moves."""
+    devices = dict(sizes.devices)
+    devices.update(mbp=Device("pmos", 0.3, SWITCH_L), mfl=Device("pmos", *FLAG_SOURCE),
+                   mfr=Device("nmos", 0.15, SWITCH_L))
+    resistors = dict(sizes.resistors, rf={"kind": FILTER_RESISTOR, "units": 0, "w": STRIP[0], "l": STRIP[1]})
+    sized = replace(sizes, devices=devices, resistors=resistors,
+                    capacitors=dict(sizes.capacitors, cf=_square(tech.rule_um("cmim_minLW")),
+                                    cfl=_square(tech.rule_um("cmim_minLW"))))
+    points = []
+    for corner in kit.corners():
+        tables = Tables(corner, folder)
+        points.append((tables, {setting: estimate(sized, tables, setting=setting)
+                                for setting in range(len(SETTING_UNITS))}))
+
+    def slowest(candidate):
+        return greatest([(line_slew_us(candidate, tables, settings[DEFAULT_SETTING]), tables.corner.name)
+                         for tables, settings in points])
+
+    def with_cap(name, side):
+        return replace(sized, capacitors=dict(sized.capacitors, **{name: _square(side)}))
+
+    def with_strips(strips):
+        return replace(sized, resistors=dict(sized.resistors, rf=dict(sized.resistors["rf"], units=strips)))
+
+    sides = _grid_sides()
+    for _round in range(6):
+        before = (sized.capacitors["cf"]["w"], sized.resistors["rf"]["units"])
+
+        # the largest MIM that still slews in time is the last side before the first that does not
+        too_slow = first_passing(sides, lambda side: slowest(with_cap("cf", side))[0] > BOUND["line_slew_us"])
+        if too_slow == sides[0]:
+            raise SizingError(f"no MIM lets the diode slew the line within {BOUND['line_slew_us']} us")
+        sized = with_cap("cf", sides[-1] if too_slow is None else sides[sides.index(too_slow) - 1])
+
+        strips = first_passing(list(range(1, FILTER_MAX_STRIPS + 1)), lambda count: all(
+            bias_noise_share(with_strips(count), tables, settings[DEFAULT_SETTING]) <= BOUND["bias_noise_share"]
+            for tables, settings in points))
+        if strips is None:
+            raise SizingError(f"{FILTER_MAX_STRIPS} strips leave the bias line over its share of the noise")
+        sized = with_strips(strips)
+        if (sized.capacitors["cf"]["w"], sized.resistors["rf"]["units"]) == before:
+            break
+    else:
+        raise SizingError("the filter's MIM and strips did not settle")
+
+    side = first_passing(sides, lambda side: all(
+        flag_us(with_cap("cfl", side), tables, point)
+        >= BOUND["flag_margin"] * line_slew_us(with_cap("cfl", side), tables, point)
+        for tables, settings in points for point in settings.values()))
+    if side is not None:
+        return with_cap("cfl", side)
+    raise SizingError("no flag MIM opens the bypass late enough")
 
 
 # Bounds
@@ -655,17 +907,26 @@ def worst(bounds):
     return chosen
 
 
-def least(entries):
-    """The (value, label) pair of least value; a value that could not be computed (NaN) comes first."""
+def _pick(entries, better):
     if not entries:
         raise SizingError("no value to pick from")
     chosen = entries[0]
     for entry in entries[1:]:
         if math.isnan(chosen[0]):
             break
-        if math.isnan(entry[0]) or entry[0] < chosen[0]:
+        if math.isnan(entry[0]) or better(entry[0], chosen[0]):
             chosen = entry
     return chosen
+
+
+def least(entries):
+    """The (value, label) pair of least value; a value that could not be computed (NaN) comes first."""
+    return _pick(entries, operator.lt)
+
+
+def greatest(entries):
+    """The (value, label) pair of greatest value; a value that could not be computed (NaN) comes first."""
+    return _pick(entries, operator.gt)
 
 
 def bounds(sizes, folder):
@@ -716,6 +977,15 @@ def bounds(sizes, folder):
         for code in (1, 2, 4, 8):
             found.append(Bound("tree switch leakage", name, tree_leak_lsb(sizes, tables, code),
                                BOUND["switch_leak_lsb"], "max", "LSB", f"code {code}"))
+        found.append(Bound("bias-line slew, bypass closed", name, line_slew_us(sizes, tables, v8),
+                           BOUND["line_slew_us"], "max", "us"))
+        flags = [(flag_us(sizes, tables, point) / line_slew_us(sizes, tables, point), f"ib = {setting}")
+                 for setting, point in ((setting, estimate(sizes, tables, setting=setting))
+                                        for setting in range(len(SETTING_UNITS)))]
+        ratio, where = least(flags)
+        found.append(Bound("settle flag over bias-line slew", name, ratio, BOUND["flag_margin"], "min", "", where))
+        found.append(Bound("bias line's share of the noise power", name, bias_noise_share(sizes, tables, v8),
+                           BOUND["bias_noise_share"], "max", ""))
         shift = halved_finger_shift_mv(sizes, tables, v8)
         found.append(Bound("offset with one pair finger halved", name, abs(shift + v8["offset"] * 1e3),
                            BOUND["offset_total_mv"], "min", "mV", f"shift {shift:+.1f} mV"))
@@ -725,10 +995,11 @@ def bounds(sizes, folder):
 # Reference choice
 
 def compare_references(folder):
-    """Supply at ff_hot and settling at ss_cold with either reference, both set to the same current at tt."""
+    """Supply at ff_hot and settling at ss_cold with either reference, both set to the same current at tt. The
+    bias-line filter draws no current and is left out of both."""
     results = {}
     for kind in ("vgsr", "ptat"):
-        sizes = size(folder, kind)
+        sizes = size_core(folder, kind)
         hot = Tables(kit.corner("ff_hot"), folder)
         cold = Tables(kit.corner("ss_cold"), folder)
         v_hot = estimate(sizes, hot, code=15)
@@ -763,7 +1034,8 @@ def toml_text(sizes):
         lines += [f"[device.{name}]", f'kind = "{kind}"', f"w = {device.w:.4g}", f"l = {device.l:.4g}",
                   f"ng = {device.ng}", ""]
     for name, resistor in sizes.resistors.items():
-        lines += [f"[resistor.{name}]"] + [f"{key} = {value:g}" for key, value in resistor.items()] + [""]
+        lines += [f"[resistor.{name}]"] + [f'{key} = "{value}"' if isinstance(value, str) else f"{key} = {value:g}"
+                                           for key, value in resistor.items()] + [""]
     for name, capacitor in sizes.capacitors.items():
         lines += [f"[capacitor.{name}]"] + [f"{key} = {value:g}" for key, value in capacitor.items()] + [""]
     return "\n".join(lines)

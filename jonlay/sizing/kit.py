@@ -1,4 +1,4 @@
-"""Corners, rppd, cmim and mismatch figures read from the kit's model files and the locked limits."""
+"""Corners, rppd, rhigh, cmim and mismatch figures read from the kit's model files and the locked limits."""
 
 import math
 import os
@@ -119,16 +119,19 @@ def _number(path, text, name):
     return value
 
 
-# rppd
+# rppd and rhigh
 
 @dataclass(frozen=True)
-class Rppd:
+class PolyResistor:
     sheet: float
     growth_um: float
     head_ohm_um: float
     tc1: float
     tc2: float
     tc1_head: float
+    head_um: float = 0.0
+    area_farads_um2: float = 0.0
+    edge_farads_um: float = 0.0
 
     def ohms(self, width_um, length_um, temp_c):
         """One straight strip: body over the grown width plus a head at each end."""
@@ -137,24 +140,43 @@ class Rppd:
         heads = 2 * self.head_ohm_um / width_um * (1 + self.tc1_head * delta)
         return body + heads
 
+    def body_farads(self, width_um, length_um):
+        """Capacitance of one straight strip to its body terminal, half at each end as the subcircuit puts it."""
+        span = length_um + self.head_um
+        return 2 * (self.area_farads_um2 * 0.5 * span * width_um + self.edge_farads_um * (span + width_um))
+
 
 @lru_cache(maxsize=None)
-def rppd(res):
+def poly_resistor(kind, res):
+    if kind not in ("rppd", "rhigh"):
+        raise KitFileError(f"{kind!r} is not a poly resistor of the kit")
     path, section = _section("cornerRES.lib", f"res_{res}")
-    sheet = _number(path, section, "rsh_rppd")
+    sheet = _number(path, section, f"rsh_{kind}")
     model_path, text = _text("resistors_mod.lib")
-    block = re.search(r"(?ms)^\.subckt rppd .*?^\.ends rppd", text)
+    block = re.search(rf"(?ms)^\.subckt {kind} .*?^\.ends {kind}", text)
     if block is None:
-        raise KitFileError(f"{model_path} has no rppd subcircuit")
+        raise KitFileError(f"{model_path} has no {kind} subcircuit")
     body = block.group(0)
 
-    # The subcircuit widens the strip by 6 nm, and the r3_cmc card by xw once more.
-    grown = re.search(r"weff\s*=\s*w\s*\+\s*([0-9.eE-]+)", body)
+    # The subcircuit grows or narrows the strip (rppd by 6 nm, rhigh by -40 nm), and the r3_cmc card by xw once
+    # more.
+    grown = re.search(r"weff\s*=\s*w\s*([-+])\s*([0-9.eE-]+)", body)
     if grown is None:
-        raise KitFileError(f"{model_path}: rppd gives no weff")
-    growth_um = float(grown.group(1)) * 1e6 + _number(model_path, body, "xw")
-    return Rppd(sheet, growth_um, _number(model_path, body, "rzspec") * 1e6, _number(model_path, body, "tc1"),
-                _number(model_path, body, "tc2"), _number(model_path, body, "tc1rc"))
+        raise KitFileError(f"{model_path}: {kind} gives no weff")
+    sign = 1 if grown.group(1) == "+" else -1
+    growth_um = sign * float(grown.group(2)) * 1e6 + _number(model_path, body, "xw")
+    return PolyResistor(sheet, growth_um, _number(model_path, body, "rzspec") * 1e6, _number(model_path, body, "tc1"),
+                        _number(model_path, body, "tc2"), _number(model_path, body, "tc1rc"),
+                        _number(model_path, body, "lhead") * 1e6, _number(model_path, body, "cax"),
+                        _number(model_path, body, "cpx"))
+
+
+def rppd(res):
+    return poly_resistor("rppd", res)
+
+
+def rhigh(res):
+    return poly_resistor("rhigh", res)
 
 
 # cmim

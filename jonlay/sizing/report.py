@@ -5,6 +5,7 @@ import math
 import sys
 from pathlib import Path
 
+from jonlay import tech
 from jonlay.sizing import buffer, kit
 
 ROLES = {
@@ -55,6 +56,9 @@ ROLES = {
     "mps": "o1 parking switch, NMOS",
     "mpsp": "o1 parking switch, PMOS",
     "tree": "ladder tree switch (the ladder_dac cell)",
+    "mbp": "bias-line filter bypass, open once rdy is high",
+    "mfl": "settle flag source, a long copy of the bias diode",
+    "mfr": "settle flag reset while en is low",
 }
 
 
@@ -86,7 +90,9 @@ def markdown(sizes, bounds, references, chosen, folder):
         "with a switched PMOS load, Miller-compensated by Cc with an rppd nulling resistor. Both NMOS mirrors "
         "are cascoded from one stacked-replica gate. The output device is of minimum length, where this kit's "
         "NMOS has its highest threshold at ff_hot and the least triode penalty at code 1. A resistor "
-        "reference sets the unit current, and a mirror array with enable legs scales both stages together.",
+        "reference sets the unit current, and a mirror array with enable legs scales both stages together. "
+        "The PMOS sources take their gate from the bias diode through a low-pass of rhigh strips and a MIM to "
+        "vdd, whose resistor a PMOS bypass shorts from en until a settle flag has charged.",
         "",
         "## Reference",
         "",
@@ -113,8 +119,8 @@ def markdown(sizes, bounds, references, chosen, folder):
     rows = [[name, ROLES.get(name, ""), "nmos" if device.kind == "narrow" else device.kind, f"{device.w:g}",
              f"{device.l:g}", device.ng] for name, device in sizes.devices.items()]
     parts.append(_table(["device", "role", "type", "w", "l", "fingers"], rows))
-    parts += ["", _table(["resistor", "rppd strips", "strip w x l (um)"],
-                         [[name, entry["units"], f"{entry['w']:g} x {entry['l']:g}"]
+    parts += ["", _table(["resistor", "type", "strips", "strip w x l (um)"],
+                         [[name, entry.get("kind", "rppd"), entry["units"], f"{entry['w']:g} x {entry['l']:g}"]
                           for name, entry in sizes.resistors.items()]), ""]
     parts += [_table(["capacitor", "cmim w x l (um)", "at tt (pF)"],
                      [[name, f"{entry['w']:g} x {entry['l']:g}",
@@ -148,6 +154,45 @@ def markdown(sizes, bounds, references, chosen, folder):
             for source in sources]
     rows.append(["total", *[f"{math.sqrt(sum(budgets[corner.name].values())) * 1e9:.1f}" for corner in corners]])
     parts += [_table(["source", *columns], rows), ""]
+
+    # bias-line filter
+    parts += ["## Bias-line filter", "",
+              "The filter sits between the bias diode mpb (ibias) and the gates of mt, ml, mcp and mrp (pbias). Its "
+              f"MIM is the largest whose line the diode slews within {buffer.BOUND['line_slew_us']:g} us at the "
+              "slowest corner with the bypass closed. The strips are the fewest that hold the bias line's share of "
+              f"the output noise power at 100 kHz within {buffer.BOUND['bias_noise_share']:.0%} at every corner, and "
+              f"the flag's MIM is the smallest that opens the bypass at least {buffer.BOUND['flag_margin']:g} times "
+              "the slew after en, at every corner and setting. The line capacitance is the MIM, the gates on the "
+              "line and every strip's body capacitance. Default setting, code 8.", ""]
+    rows = {"rf, whole string (MOhm)": [], "line capacitance, bypass closed (pF)": [],
+            "corner frequency of rf with the MIM and gates (kHz)": [], "bias diode VSG (V)": [],
+            "line slew (us)": [], "flag charge (us)": [], "flag charge at ib = 0 (us)": [],
+            "bias line's share of the noise power (%)": []}
+    for corner in corners:
+        tables = buffer.Tables(corner, folder)
+        point = buffer.estimate(sizes, tables, code=8)
+        lowest = buffer.estimate(sizes, tables, setting=0, code=8)
+        ohms = sizes.resistors["rf"]["units"] * buffer.filter_resistor(corner).ohms(*buffer.STRIP, corner.temp)
+        end = (buffer.square_farads(sizes.capacitors["cf"], corner)
+               + buffer.source_row_farads(sizes, tables, point))
+        rows["rf, whole string (MOhm)"].append(f"{ohms * 1e-6:.2f}")
+        rows["line capacitance, bypass closed (pF)"].append(f"{buffer.line_farads(sizes, tables, point) * 1e12:.2f}")
+        rows["corner frequency of rf with the MIM and gates (kHz)"].append(
+            f"{1 / (2 * math.pi * ohms * end) * 1e-3:.1f}")
+        rows["bias diode VSG (V)"].append(f"{buffer.bias_vsg(sizes, tables, point):.3f}")
+        rows["line slew (us)"].append(f"{buffer.line_slew_us(sizes, tables, point):.2f}")
+        rows["flag charge (us)"].append(f"{buffer.flag_us(sizes, tables, point):.2f}")
+        rows["flag charge at ib = 0 (us)"].append(f"{buffer.flag_us(sizes, tables, lowest):.2f}")
+        rows["bias line's share of the noise power (%)"].append(
+            f"{buffer.bias_noise_share(sizes, tables, point) * 100:.2f}")
+    parts += [_table(["figure", *columns], [[name, *values] for name, values in rows.items()]), ""]
+    strips = sizes.resistors["rf"]["units"]
+    pitch = 2 * tech.rule("Rhi_c") + buffer.STRIP[0]
+    resistor_area = (strips + 2) * pitch * (buffer.STRIP[1] + 2 * tech.rule("Rhi_c"))
+    mims = {name: sizes.capacitors[name]["w"] * sizes.capacitors[name]["l"] for name in ("cf", "cfl")}
+    parts += [f"Area estimate: {strips} strips and two dummies at a pitch of {pitch:g} um take about "
+              f"{resistor_area:,.0f} um2, the filter MIM {mims['cf']:,.0f} um2 and the flag MIM {mims['cfl']:,.0f} "
+              "um2, before rings and routing. The MIMs are on Metal5 and TopMetal1 and can sit over the strips.", ""]
 
     # operating points
     parts += ["## Operating point", "", "Code 8, default setting.", ""]
@@ -205,7 +250,7 @@ def main(argv=None):
 
     results = buffer.compare_references(args.tables)
     chosen = buffer.choose_reference(results)
-    sizes = results[chosen]["sizes"]
+    sizes = buffer.add_filter(results[chosen]["sizes"], args.tables)
     found = buffer.bounds(sizes, args.tables)
     args.sizes.write_text(buffer.toml_text(sizes))
     args.report.write_text(markdown(sizes, found, results, chosen, args.tables))

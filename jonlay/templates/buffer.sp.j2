@@ -46,8 +46,22 @@
 {{ mos("mpb", "ibias", "ibias", "vdd", "vdd", d.mpb) }}
 {{ mos("me3", "ibias", "en", "vdd", "vdd", d.me3) }}
 
+* bias-line filter: rhigh over a vdd well from the diode to the source gates, and a MIM to vdd
+{{ resistors("rf", "ibias", "pbias", "vdd") }}
+{{ cap("cf", "pbias", "vdd", c.cf) }}
+
+* bypass across rf, closed while en is low and until the settle flag rdy has charged
+{{ mos("mbp", "pbias", "byp", "ibias", "vdd", d.mbp) }}
+{{ mos("mfl", "rdy", "pbias", "vdd", "vdd", d.mfl) }}
+{{ mos("mfr", "rdy", "enb", "vss", "vss", d.mfr) }}
+{{ cap("cfl", "rdy", "vss", c.cfl) }}
+{{ mos("lrdy_n", "bypb", "rdy", "vss", "vss", d.logic_n) }}
+{{ mos("lrdy_p", "bypb", "rdy", "vdd", "vdd", d.logic_p) }}
+{{ mos("lbyp_n", "byp", "bypb", "vss", "vss", d.logic_n) }}
+{{ mos("lbyp_p", "byp", "bypb", "vdd", "vdd", d.logic_p) }}
+
 * first stage: PMOS pair in n-well on vdd, NMOS loads, cascoded NMOS mirrors, PMOS mirror
-{{ mos("mt", "cs", "ibias", "vdd", "vdd", d.mt) }}
+{{ mos("mt", "cs", "pbias", "vdd", "vdd", d.mt) }}
 {{ mos("m1a1", "da", "inp", "cs", "vdd", d.m1a1) }}
 {{ mos("m1a2", "da", "inp", "cs", "vdd", d.m1a2) }}
 {{ mos("m1b1", "db", "inn", "cs", "vdd", d.m1b1) }}
@@ -62,13 +76,13 @@
 {{ mos("m8", "o1", "pm", "vdd", "vdd", d.m8) }}
 
 * cascode gate: a load-sized diode under a narrower one
-{{ mos("mcp", "vcas", "ibias", "vdd", "vdd", d.mcp) }}
+{{ mos("mcp", "vcas", "pbias", "vdd", "vdd", d.mcp) }}
 {{ mos("mcb2", "vcas", "vcas", "cb1", "vss", d.mcb2) }}
 {{ mos("mcb1", "cb1", "cb1", "vss", "vss", d.mcb1) }}
 
 * second stage and its load, which code 0 switches off
 {{ mos("mo", "out", "o1", "vss", "vss", d.mo) }}
-{{ mos("ml", "ld", "ibias", "vdd", "vdd", d.ml) }}
+{{ mos("ml", "ld", "pbias", "vdd", "vdd", d.ml) }}
 {{ mos("mls", "out", "zero", "ld", "vdd", d.mls) }}
 
 * compensation: Rz from o1, the MIM's bottom plate on out
@@ -77,7 +91,7 @@
 
 * code 0: out to vss, o1 parked through a transmission gate at the gate of a replica of the output device
 {{ mos("mz", "out", "zero", "vss", "vss", d.mz) }}
-{{ mos("mrp", "rpd", "ibias", "vdd", "vdd", d.mrp) }}
+{{ mos("mrp", "rpd", "pbias", "vdd", "vdd", d.mrp) }}
 {{ mos("mrs", "vpark", "run", "rpd", "vdd", d.mrs) }}
 {{ mos("mrd", "vpark", "vpark", "vss", "vss", d.mrd) }}
 {{ mos("mps", "o1", "zero", "vpark", "vss", d.mps) }}

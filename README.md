@@ -2,7 +2,7 @@
 
 jonlay is a Python library of analog layout primitives for IHP SG13G2, drawn on klayout.db with the kit's own SG13_dev PCells for the devices. Its first block is the gate-bias generator of a 0.5 V push-pull PA in a 2.4 GHz body-area-network transmitter. A 4-bit rppd ladder DAC feeds a sub-threshold buffer op-amp that drives the 2 pF PA gate, and a resistor-based reference with an enable-programmable mirror biases the buffer. Everything runs on sg13_lv devices at 1.2 V.
 
-So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings (with tie strips inside where the kit's latch-up distance needs them), the channel router, the 16-unit `ladder` cell and the first block cell, `ladder_dac` (doc/ladder_dac.md). Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. ladder_dac is laid out and its own DNL row runs on its extracted netlist. The buffer and the top cell are not laid out yet, and signoff/pending lists every open item.
+So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings (with tie strips inside where the kit's latch-up distance needs them), the channel router, the 16-unit `ladder` cell and the first block cell, `ladder_dac` (doc/ladder_dac.md). Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. The buffer's PMOS bias line is low-pass filtered by rhigh strips and a MIM to vdd, with a bypass that a settle flag opens once the line has come down, so that the reference's noise stays off the output (doc/bias_filter.md). Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. ladder_dac is laid out and its own DNL row runs on its extracted netlist. The buffer and the top cell are not laid out yet, and signoff/pending lists every open item.
 
 ## Set-up and use
 
@@ -24,7 +24,7 @@ The project imports klayout, jinja2, numpy and psutil (the last one because the 
 | Command | What it does |
 |---|---|
 | `make tables` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at the five corners into build/gmid (gm/ID, ID/W, gm/gds, fT, gate and drain capacitance, flicker density), and of the 0.15 um NMOS finger that the reference uses |
-| `make sizing` | sizes the buffer, its reference and the tree switches from the tables, and writes jonlay/sizing/buffer_sizes.toml and doc/sizing.md, both committed |
+| `make sizing` | sizes the buffer, its reference, the bias-line filter and the tree switches from the tables, and writes jonlay/sizing/buffer_sizes.toml and doc/sizing.md, both committed |
 | `make edges` | the code-0 edges with plus and minus 3 sigma of input offset at five corners, into doc/sizing_edges.md |
 | `signoff sim signoff/gatebias.toml BENCH --schematic` | one bench on the schematic at every corner (loop on the buffer, the others on gatebias) |
 | `make mc` | the dnl_mc and offset_mc benches with 500 mismatch samples at tt, written to doc/mc.md |
@@ -36,7 +36,7 @@ The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes f
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias and buffer schematics. The benches are supply, dc, offset, noise, loop, step, startup and psrr on gatebias or buffer, and ladder_dnl on the extracted ladder_dac (doc/benches.md). The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias and buffer schematics. The benches are supply, dc, offset, noise, loop, step, startup and psrr on gatebias or buffer, and ladder_dnl on the extracted ladder_dac (doc/benches.md). Two stretch rows without a limit, startup_ib0 and startup_from_en_ib0, print the start-up at the lowest bias setting for the datasheet. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac.
 
 ## Primitives and own checks
 
@@ -74,6 +74,7 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 - The rppd PCell stops with a NameError in its pSD notch fill for two or more bends when ps - 0.36 um lies between 0 and 0.31 um, and KLayout keeps the half-drawn strip (seen here with b = 2 and 3 at ps = 0.395 um).
 - The same PCell overlaps the segments of an even bend count at ps of 0.4 um or more.
 - A MOS finger under 0.3 um that is no multiple of 10 nm gets no contacts, and an ntap1 under 1 um fails NBL.a.
+- Some bent rhigh strips leave their pSD and nSD closer than pSD_b, so rhigh is drawn straight only and any bend is refused.
 
 ## Code layout
 
@@ -89,8 +90,8 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 | jonlay/sweep.py | the wide sweep of `make sweep` |
 | jonlay/blocks/ | the ladder, the ladder_dac layout, the guard-ring and router test cells, and the buffer, ladder_dac and gatebias schematics |
 | jonlay/analysis/ | the noise hand estimate, the Monte Carlo report and the DNL script that reads a netlist's resistors |
-| benches/ | ngspice decks for signoff, and studies/ for runs outside it (the code-0 edges and the noise estimate's operating point) |
+| benches/ | ngspice decks for signoff, and studies/ for runs outside it (the code-0 edges, the noise estimate's operating point, and the bias line's slew and settle flag) |
 | tests/faults/ | the planted faults, one patch each |
 | jonlay/cells.py | every cell that the build draws and signoff judges |
 | signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | bench rules, the sizing report and the design review table |
+| doc/ | bench rules, the sizing report, the bias-line filter and the design review table |

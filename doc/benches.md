@@ -39,50 +39,52 @@ Each time is the instant from which out stays within 0.5 LSB of the value named,
 
 ## Figures on the schematic
 
-Run: `bash .ci/run` on a fresh clone of commit 29721d3 with an empty HOME, 2026-12-20, on 8 cores, which runs `signoff run signoff/gatebias.toml`. All rows on the `gatebias` schematic except phase_margin on the `buffer` schematic. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and over the 40 mismatch samples at tt for the two Monte Carlo rows.
+Run: `signoff sim signoff/gatebias.toml BENCH --schematic` for each bench, and the startup bench again with `--at ib=0`, on the working tree of the bias-line filter change over commit 8264c91, 2026-12-21, on 8 cores. All rows on the `gatebias` schematic except phase_margin on the `buffer` schematic. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and over the 40 mismatch samples at tt for the two Monte Carlo rows. doc/bias_filter.md gives the same rows before the filter.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| supply_current | uA | at most 8 | 6.38 | 6.55 | 6.35 | 6.26 | 4.97 |
-| dnl | LSB | at most 0.25 | 1.4e-03 | 7.0e-03 | 4.6e-03 | 5.2e-03 | 0.0275 |
-| dnl_mc | LSB | at most 0.25 | 0.0667 |  |  |  |  |
-| offset | mV | at most 6 | 0.156 | 0.227 | 0.139 | 0.275 | 0.617 |
-| offset_mc | mV | at most 6 | 2.25 |  |  |  |  |
-| noise_100k | nV/rtHz | at most 200 | 116 | 92.8 | 153 | 92.7 | 189 |
-| phase_margin | deg | at least 55 | 76.9 | 84.8 | 79.5 | 71.9 | 69.6 |
-| settling | us | at most 5 | 1.87 | 1.92 | 2.3 | 1.67 | 2.47 |
-| startup | us | at most 20 | 3.4 | 4.29 | 4.1 | 2.83 | 3.12 |
-| noise_integrated (stretch) | uVrms | at most 150 | 151 | 95.3 | 184 | 131 | 287 |
-| psrr_1m (stretch) | dB | at least 30 | 18.5 | 10 | 17.7 | 18.5 | 23.7 |
-| inl (stretch) | LSB | none | 2.3e-03 | 7.0e-03 | 4.6e-03 | 5.2e-03 | 0.0342 |
-| settling_end_value | LSB | at most 0.25 | 4.9e-03 | 4.0e-03 | 1.0e-03 | 8.4e-03 | 0.0192 |
-| startup_end_value | LSB | at most 0.25 | 4.0e-03 | 4.6e-03 | 1.2e-03 | 6.1e-03 | 0.0443 |
-| startup_from_en | us | at most 20 | 1.91 | 2.02 | 2.55 | 1.42 | 1.81 |
+| supply_current | uA | at most 8 | 6.33 | 6.51 | 6.32 | 6.20 | 4.94 |
+| dnl | LSB | at most 0.25 | 1.5e-03 | 7.0e-03 | 4.5e-03 | 5.3e-03 | 0.0275 |
+| dnl_mc | LSB | at most 0.25 | 0.0675 |  |  |  |  |
+| offset | mV | at most 6 | 0.157 | 0.225 | 0.137 | 0.277 | 0.620 |
+| offset_mc | mV | at most 6 | 2.42 |  |  |  |  |
+| noise_100k | nV/rtHz | at most 200 | 107.8 | 90.3 | 137.1 | 87.9 | 148.5 |
+| phase_margin | deg | at least 55 | 76.8 | 84.7 | 79.5 | 71.8 | 69.7 |
+| settling | us | at most 5 | 1.81 | 1.85 | 2.25 | 1.61 | 2.40 |
+| startup | us | at most 20 | 6.02 | 9.13 | 6.99 | 5.19 | 5.50 |
+| noise_integrated (stretch) | uVrms | at most 150 | 94.2 | 78.5 | 111 | 82.7 | 124 |
+| psrr_1m (stretch) | dB | at least 30 | 20.6 | 18.5 | 21.9 | 19.7 | 28.2 |
+| inl (stretch) | LSB | none | 2.4e-03 | 7.0e-03 | 4.5e-03 | 5.3e-03 | 0.0342 |
+| settling_end_value | LSB | at most 0.25 | 5.6e-03 | 3.6e-03 | 2.0e-03 | 9.0e-03 | 0.0203 |
+| startup_end_value | LSB | at most 0.25 | 4.1e-03 | 5.2e-03 | 1.2e-03 | 6.2e-03 | 0.0444 |
+| startup_from_en | us | at most 20 | 4.49 | 5.74 | 5.45 | 3.67 | 4.15 |
 | startup_slow_ramp | us | at most 20 | 0 | 0 | 0 | 0 | 0 |
 | en_low_hold | mV | at most 1 | 1.6e-05 | 1.3e-06 | 2.7e-04 | 4.1e-05 | 1.9e-03 |
+| startup_ib0 (stretch) | us | none | 9.53 | 12.2 | 10.8 | 8.23 | 8.26 |
+| startup_from_en_ib0 (stretch) | us | none | 7.69 | 9.08 | 8.95 | 6.49 | 6.83 |
 
-Every binding row is met on the schematic. Two stretch rows are missed. noise_integrated is over 150 uVrms at tt, ss_hot and ff_hot, because the reference's noise reaches out through the PMOS bias line, which the quiet-bias work filters. psrr_1m is far below 30 dB at every corner. The ladder tap is a 250 kOhm source at code 8, and the input pair couples vdd into it through its n-well and common source, so out follows a disturbed input (design review, finding GB1).
+Every binding row is met on the schematic, and so is the noise_integrated stretch row. psrr_1m is still far below 30 dB at every corner. The ladder tap is a 250 kOhm source at code 8, and the input pair couples vdd into it through its n-well and common source, so out follows a disturbed input (design review, finding GB1). The rows startup_ib0 and startup_from_en_ib0 run the startup bench at the lowest setting for the datasheet and gate nothing. Start-up is slower than before the filter, because the diode now also pulls down the filter's MIM (doc/bias_filter.md).
 
 ## Noise cross-check
 
-`python -m jonlay.analysis.noise --bench` estimates the density at out at 100 kHz, code 8, tt, from an operating point of its own (benches/studies/noise_op.sp on the gatebias schematic). The terms are 4kTR of the ladder tap and of the four closed switches, 2qI of every first-stage device referred to the input by its current gain and the stage's transconductance, the output stage and Rz divided by the loop gain at 100 kHz, and the model's own flicker density. The reference and the bias line are left out. The test in tests/test_noise_estimate.py requires the estimate within 30% of the noise bench's vn_100k.
+`python -m jonlay.analysis.noise --bench` estimates the density at out at 100 kHz, code 8, tt, from an operating point of its own (benches/studies/noise_op.sp on the gatebias schematic). The terms are 4kTR of the ladder tap and of the four closed switches, 2qI of every first-stage device referred to the input by its current gain and the stage's transconductance, the output stage and Rz divided by the loop gain at 100 kHz, and the model's own flicker density. The reference and the bias line are left out here. The test in tests/test_noise_estimate.py requires the estimate within 30% of the noise bench's vn_100k.
 
 | Source | nV/rtHz |
 |---|---|
 | ladder tap | 63.2 |
 | four tree switches | 8.8 |
-| input pair | 43.3 |
-| NMOS load diodes | 43.3 |
-| NMOS mirrors | 43.2 |
-| PMOS mirror | 43.2 |
-| output stage | 5.6 |
-| nulling resistor | 5.8 |
+| input pair | 43.5 |
+| NMOS load diodes | 43.5 |
+| NMOS mirrors | 43.3 |
+| PMOS mirror | 43.3 |
+| output stage | 5.7 |
+| nulling resistor | 5.9 |
 | first-stage flicker | 18.8 |
-| output-stage flicker | 21.0 |
-| total of the estimate | 111.4 |
-| noise bench, vn_100k | 115.8 |
+| output-stage flicker | 21.2 |
+| total of the estimate | 111.6 |
+| noise bench, vn_100k | 107.8 |
 
-The estimate is 0.963 of the bench figure (`make noise` on commit 29721d3, 2026-12-20). The two agree in total partly by cancellation. A device-by-device split of the bench's noise in a probe run gave the first stage about 81 nV/rtHz against the estimate's 87, with 2qI reading high for the loads and low for the pair, and the reference and bias line about 44 nV/rtHz, or 14% of the power, which the estimate leaves out. The same comparison at the other corners, which no test makes, gave 1.03 at ss_cold, 0.92 at ss_hot, 0.99 at ff_cold and 0.76 at ff_hot, where the reference's share through the bias line is largest.
+The estimate is 1.036 of the bench figure (`make noise` on the working tree of the bias-line filter change over commit 8264c91, 2026-12-21). The two agree in total partly by cancellation. A device-by-device split of the bench's noise in a probe run before the filter gave the first stage about 81 nV/rtHz against the estimate's 87, with 2qI reading high for the loads and low for the pair. Before the filter the reference and bias line gave about 44 nV/rtHz at tt, and the estimate read 0.76 of the bench at ff_hot. With the filter the bias line is under 2% of the power at every corner, and the same comparison at the other corners, which no test makes, gave 1.059 at ss_cold, 1.025 at ss_hot, 1.048 at ff_cold and 0.961 at ff_hot (the estimate's own functions on the same netlist, in one script run, not committed). The sizing model carries the bias line's path, and doc/bias_filter.md compares it with the bench at every corner.
 
 ## DNL cross-check
 
