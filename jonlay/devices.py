@@ -161,7 +161,7 @@ def _check_resistor(kind, values):
         on_grid(kind, name, values[name])
 
     # jonlay draws rhigh as straight strips only. Some bent rhigh strips of the kit's PCell (b = 2 at ps = 0.5 um,
-    # b = 3 at ps = 0.665 um) leave pSD and nSD closer than pSD_b, and the others were not drawn here.
+    # b = 3 at ps = 0.665 um) leave pSD and nSD closer than pSD_b, so every bend is refused rather than sorted.
     if kind == "rhigh":
         if b:
             raise DeviceError(f"rhigh: parameter b = {b} bends a strip that jonlay draws straight only")

@@ -46,7 +46,7 @@
 {{ mos("mpb", "ibias", "ibias", "vdd", "vdd", d.mpb) }}
 {{ mos("me3", "ibias", "en", "vdd", "vdd", d.me3) }}
 
-* bias-line filter: rhigh over a vdd well from the diode to the source gates, and a MIM to vdd
+* bias-line filter: rhigh with its body on vdd from the diode to the source gates, and a MIM to vdd
 {{ resistors("rf", "ibias", "pbias", "vdd") }}
 {{ cap("cf", "pbias", "vdd", c.cf) }}
 
