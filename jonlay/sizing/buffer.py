@@ -550,13 +550,15 @@ def supply_ua(sizes, tables, v):
     }
     off = (("mz", v["vin"]), ("mps", abs(v["vo1"] - 0.1)), ("mrs", corner.vdd), ("me1", corner.vdd - 0.4),
            ("me2", 0.7), ("me3", corner.vdd - 0.5), ("ms3", corner.vdd))
-    off += tuple((name, corner.vdd) for name in ("mfr",) if name in d)
+    gates = 5
+    if "mfr" in d:
+        # the settle flag's reset and its two inverters, once the filter is sized
+        off += (("mfr", corner.vdd),)
+        gates += 2
     leak = sum(leakage(tables.table(d[name].kind), d[name], vds) for name, vds in off)
 
-    # static gates, five of the decode and two of the settle flag, each with one minimum device off across the
-    # supply
-    gate = Device("nmos", 0.15, SWITCH_L)
-    leak += (7 if "mfr" in d else 5) * leakage(tables.nmos, gate, corner.vdd)
+    # static gates, each with one minimum device off across the supply
+    leak += gates * leakage(tables.nmos, Device("nmos", 0.15, SWITCH_L), corner.vdd)
     branches["leakage of off devices"] = leak
     return {name: amps * 1e6 for name, amps in branches.items()}
 
@@ -685,13 +687,20 @@ def source_row_farads(sizes, tables, v):
                for name in SOURCE_ROW)
 
 
+def end_farads(sizes, tables, v):
+    """Capacitance at the filtered end of the strips: the MIM and the gates on the line."""
+    return square_farads(sizes.capacitors["cf"], tables.corner) + source_row_farads(sizes, tables, v)
+
+
+def filter_ohms(sizes, corner):
+    return sizes.resistors["rf"]["units"] * filter_resistor(corner).ohms(*STRIP, corner.temp)
+
+
 def line_farads(sizes, tables, v):
     """All that the diode discharges while the bypass is closed: the MIM, the source row's gates and every strip's
     body capacitance."""
-    corner = tables.corner
     strips = sizes.resistors["rf"]["units"]
-    return (square_farads(sizes.capacitors["cf"], corner) + source_row_farads(sizes, tables, v)
-            + strips * filter_resistor(corner).body_farads(*STRIP))
+    return end_farads(sizes, tables, v) + strips * filter_resistor(tables.corner).body_farads(*STRIP)
 
 
 def line_slew_us(sizes, tables, v):
@@ -722,7 +731,7 @@ def filter_network(sizes, tables, v, frequency=NOISE_HZ):
     # node 0 is ibias, held by the diode; the last node is the filtered line
     matrix = np.zeros((strips + 1, strips + 1), complex)
     matrix[0, 0] += diode(tables.pmos, bias.l, v["ib"], bias.w).gm_id * v["ib"]
-    matrix[-1, -1] += s * (square_farads(sizes.capacitors["cf"], corner) + source_row_farads(sizes, tables, v))
+    matrix[-1, -1] += s * end_farads(sizes, tables, v)
     for index in range(strips):
         for node in (index, index + 1):
             matrix[node, node] += conductance + body
@@ -736,9 +745,9 @@ def filter_network(sizes, tables, v, frequency=NOISE_HZ):
     return complex(inverse[0]), float(own)
 
 
-def bias_current_noise(sizes, tables, v, setting=DEFAULT_SETTING):
-    """Noise current into the bias diode, A^2/Hz at 100 kHz: the reference core at the legs' gate, the legs and the
-    diode. The core is solved at DC, where its loop holds I R = VGS of mr1, so the noise of the string, mr1, mr3
+def bias_current_noise(sizes, tables, v):
+    """Noise current into the bias diode, A^2/Hz at 100 kHz and the default setting: the reference core at the legs'
+    gate, the legs and the diode. The core is solved at DC, where its loop holds I R = VGS of mr1, so the noise of the string, mr1, mr3
     and mr4 reaches ra over (gm of mr1 - 1/R)."""
     if sizes.reference != "vgsr":
         raise SizingError(f"the bias line's noise is modelled for the vgsr reference, not {sizes.reference}")
@@ -761,7 +770,7 @@ def bias_current_noise(sizes, tables, v, setting=DEFAULT_SETTING):
     gate = core_noise / (gm_core - string) ** 2
 
     # enabled legs and the diode
-    legs_w = SETTING_UNITS[setting] * d["mr1"].finger
+    legs_w = SETTING_UNITS[DEFAULT_SETTING] * d["mr1"].finger
     legs = by_density(tables.narrow, d["mr1"].l, 0.7, v["ib"] / legs_w)
     gm_legs = legs.gm_id * v["ib"]
     bias = diode(tables.pmos, d["mpb"].l, v["ib"], d["mpb"].w)

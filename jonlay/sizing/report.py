@@ -172,9 +172,8 @@ def markdown(sizes, bounds, references, chosen, folder):
         tables = buffer.Tables(corner, folder)
         point = buffer.estimate(sizes, tables, code=8)
         lowest = buffer.estimate(sizes, tables, setting=0, code=8)
-        ohms = sizes.resistors["rf"]["units"] * buffer.filter_resistor(corner).ohms(*buffer.STRIP, corner.temp)
-        end = (buffer.square_farads(sizes.capacitors["cf"], corner)
-               + buffer.source_row_farads(sizes, tables, point))
+        ohms = buffer.filter_ohms(sizes, corner)
+        end = buffer.end_farads(sizes, tables, point)
         rows["rf, whole string (MOhm)"].append(f"{ohms * 1e-6:.2f}")
         rows["line capacitance, bypass closed (pF)"].append(f"{buffer.line_farads(sizes, tables, point) * 1e12:.2f}")
         rows["corner frequency of rf with the MIM and gates (kHz)"].append(
