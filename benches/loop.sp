@@ -1,21 +1,19 @@
-* loop gain of the buffer follower, by a voltage probe between out and inn
-Xdut vdd 0 inp inn out d0 d1 d2 d3 ib0 ib1 en ibias buffer
+* loop gain of the gate-bias generator's follower, by a voltage probe between out and inn, driven through the ladder
+Xdac 0 vdd vref d0 d1 d2 d3 dac ladder_dac
+Xdut vdd 0 dac inn out d0 d1 d2 d3 ib0 ib1 en ibias buffer
 Vdd vdd 0 {vdd}
+Vref vref 0 {vref}
 Ven en 0 {vdd}
 Vib0 ib0 0 {vdd*(ib-2*floor(ib/2))}
 Vib1 ib1 0 {vdd*floor(ib/2)}
 Cload out 0 {cload}
 Vprobe inn out dc 0 ac 1
-
-* ideal DAC, set to each code below
-Vin inp 0 {vref/16}
 Vd0 d0 0 {vdd}
 Vd1 d1 0 0
 Vd2 d2 0 0
 Vd3 d3 0 0
 
 .csparam vdd_level={vdd}
-.csparam lsb={vref/16}
 
 .control
 set num_threads=1
@@ -23,7 +21,6 @@ let measured = 0
 let pm_least = 360
 
 foreach code 1 8 15
-  alter vin dc = $code * lsb
   alter vd0 dc = ($code % 2) * vdd_level
   alter vd1 dc = (floor($code / 2) % 2) * vdd_level
   alter vd2 dc = (floor($code / 4) % 2) * vdd_level

@@ -42,10 +42,12 @@ def model(sizes, corner, code=8, setting=buffer.DEFAULT_SETTING):
 
 
 def test_loop_gain_against_the_loop_bench(tmp_path, sizes, netlist):
-    """Unity-gain frequency, margin and gain of the model against benches/loop.sp at tt, code 8."""
+    """Unity-gain frequency, margin and gain of the model against the buffer's loop from an ideal input at tt,
+    code 8, as the model has no ladder in front of the pair."""
     _tables, point = model(sizes, "tt")
     ugf, margin = buffer.phase_margin(point)
-    bench = benchrun.run_bench(BENCHES / "loop.sp", netlist, "tt", {"cload": "2p", "ib": 1}, tmp_path)
+    bench = benchrun.run_bench(BENCHES / "studies" / "loop_ideal_input.sp", netlist, "tt", {"cload": "2p", "ib": 1},
+                               tmp_path)
     assert ugf == pytest.approx(bench["ugf_8_hz"], rel=0.3)
     assert margin == pytest.approx(bench["pm_8"], abs=10)
     assert 20 * math.log10(point["a0"]) == pytest.approx(bench["a0_8_db"], abs=6)

@@ -34,6 +34,24 @@ def test_bound_just_past_and_just_within_its_limit(sense, value, met):
     assert buffer.Bound("x", "tt", value, limit, sense, "").met is met
 
 
+@pytest.mark.parametrize("step, met", [(-1e-4, False), (1e-4, True)])
+def test_pair_drain_bound_just_under_and_just_over_4_ut(step, met):
+    corner = kit.corner("ff_hot")
+    ut4 = 4 * corner.thermal_voltage
+    points = {(1, 1): {"vsd_pair": ut4 + step}, (1, 2): {"vsd_pair": ut4 + 0.03}}
+    bound = buffer.pair_drain_bound(corner, points)
+    assert bound.limit == pytest.approx(4 * 34.31e-3, rel=1e-3)
+    assert bound.met is met
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_pair_drain_bound_takes_the_least_point_in_either_order(order):
+    entries = [((3, 1), {"vsd_pair": 0.081}), ((0, 2), {"vsd_pair": 0.079})]
+    bound = buffer.pair_drain_bound(kit.corner("tt"), dict(entries[index] for index in order))
+    assert bound.value == 0.079
+    assert bound.where == "ib = 0, code 2"
+
+
 def test_bound_that_could_not_be_computed_is_not_met():
     assert not buffer.Bound("phase margin", "tt", math.nan, 55.0, "min", "deg").met
 

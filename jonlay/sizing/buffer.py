@@ -24,7 +24,7 @@ TAIL_RATIO = 4
 OUTPUT_RATIO = 10
 CASCODE_RATIO = 0.5
 PARK_DIVIDER = 2
-LOAD_VGS_MARGIN = 0.035
+LOAD_VGS_MARGIN = 0.012
 CASCODE_LIFT = 0.03
 REPLICA_MIN_W = 0.5
 OUTPUT_VGS_ABOVE_LOAD = 0.16
@@ -67,6 +67,7 @@ BOUND = {
     "out_code0_mv": 1.0,
     "leak_fraction": 0.1,
     "mirror_ut": 4.0,
+    "pair_ut": 4.0,
     "load_vgs": 0.14,
     "gain_db": 60.0,
     "offset_mv": 1.3,
@@ -401,16 +402,16 @@ def estimate(sizes, tables, setting=DEFAULT_SETTING, code=8):
     v["vsg7"] = pmos_mirror.vgs
     v["gm7"] = pmos_mirror.gm_id * v["i1"]
 
+    # the pair's n-well is on cs, so it has no body effect; at the lowest codes its drains sit close to cs, and
+    # the pair is taken at its own drain-source voltage
     pair_w = d["m1a1"].w + d["m1a2"].w
-    pair = by_density(tables.pmos, d["m1a1"].l, 0.3, v["i1"] / pair_w)
-
-    # the pair's n-well is on vdd, so its source sits above the zero-bias figure
-    vsg = pair.vgs
-    for _ in range(6):
-        body = corner.vdd - (v["vin"] + vsg)
-        vsg = pair.vgs + pair.gmb_gm * body * 0.5
-    v["vsg_pair"] = vsg
-    v["vcs"] = v["vin"] + vsg
+    vsd = 0.3
+    for _ in range(8):
+        pair = by_density(tables.pmos, d["m1a1"].l, vsd, v["i1"] / pair_w)
+        vsd = v["vin"] + pair.vgs - v["vload"]
+    v["vsg_pair"] = pair.vgs
+    v["vcs"] = v["vin"] + pair.vgs
+    v["vsd_pair"] = vsd
     v["gm1"] = pair.gm_id * v["i1"]
     v["gm_id_pair"] = pair.gm_id
 
@@ -439,8 +440,14 @@ def estimate(sizes, tables, setting=DEFAULT_SETTING, code=8):
     v["a0"] = v["a1"] * v["a2"]
 
     # systematic offset from the drain voltages that differ between mirror halves
-    excess_up = v["gds5"] * (v["vmirror"] - v["vload"]) + v["gds8"] * ((corner.vdd - v["vo1"]) - v["vsg7"])
-    excess_down = v["gds6"] * (v["vmirror"] - v["vload"])
+    # The two cascodes see different drain voltages (pm near vdd, o1 low), so each holds its mirror's drain at its
+    # own height; m6c, close to triode at o1, needs more gate drive and leaves dn lower than dm.
+    v["vdm"] = v["vcas"] - by_density(tables.nmos, d["m5c"].l, corner.vdd - v["vsg7"] - v["vmirror"],
+                                      v["i1"] / d["m5c"].w).vgs
+    v["vdn"] = v["vcas"] - by_density(tables.nmos, d["m6c"].l, max(v["vo1"] - v["vmirror"], 0.03),
+                                      v["i1"] / d["m6c"].w).vgs
+    excess_up = v["gds5"] * (v["vdm"] - v["vload"]) + v["gds8"] * ((corner.vdd - v["vo1"]) - v["vsg7"])
+    excess_down = v["gds6"] * (v["vdn"] - v["vload"])
     v["offset"] = -(excess_up - excess_down) / v["gm1"] - v["vin"] / v["a0"]
 
     # capacitances at the first stage's inner nodes and at o1
@@ -586,6 +593,14 @@ def mirror_drains(sizes, tables):
         "mt (tail, code 15)": corner.vdd - high["vcs"],
         "ml (output load, code 15)": corner.vdd - 15 * high["lsb"],
     }
+
+
+def pair_drain_bound(corner, points):
+    """The pair's least drain-source voltage over the given estimates, keyed by (setting, code), against 4 UT."""
+    value, where = least([(point["vsd_pair"], f"ib = {setting}, code {code}")
+                          for (setting, code), point in points.items()])
+    return Bound("pair drain-source voltage", corner.name, value, BOUND["pair_ut"] * corner.thermal_voltage, "min",
+                 "V", where)
 
 
 def tree_leak_lsb(sizes, tables, code):
@@ -797,6 +812,103 @@ def bias_line_noise(sizes, tables, v, frequency=NOISE_HZ):
             "bias-line filter strips": strips * gain}
 
 
+def filtered_line_lag(sizes, tables, v):
+    """Part of a fast vdd step that the filtered line does not follow: above the filter's corner the line is held
+    by capacitance alone, and only the source row's gate-drain overlap returns to nodes other than vdd."""
+    vsg = bias_vsg(sizes, tables, v)
+    other = 0.0
+    total = square_farads(sizes.capacitors["cf"], tables.corner)
+    for name in SOURCE_ROW:
+        device = sizes.devices[name]
+        row = by_gate(tables.pmos, device.l, 0.5, vsg)
+        other += row.cgdo_w * device.w
+        total += (row.cgg_w + 2 * row.cgdo_w) * device.w
+    return other / total
+
+
+def tree_switch_farads(sizes, tables, v):
+    """Gate capacitance of one closed tree switch, gate at vdd, onto its channel."""
+    switch = sizes.devices["tree"]
+    row = by_gate(tables.nmos, switch.l, 0.03, tables.corner.vdd - v["vin"])
+    return (row.cgg_w + 2 * row.cgdo_w) * switch.w
+
+
+def tree_taps(code, levels=4):
+    """The tap that each closed switch of the tree hangs from, for every switch whose gate is high. Each node has
+    exactly one closed switch above it, so a closed switch joins the cluster of the tap found by going up through
+    the closed ones; tap 0 is vss."""
+    taps = []
+    for level in range(levels):
+        bit = (code >> level) & 1
+        for parent in range(1 << (levels - level - 1)):
+            node = 2 * parent + bit
+            for upper in range(level - 1, -1, -1):
+                node = 2 * node + ((code >> upper) & 1)
+            taps.append(node)
+    return taps
+
+
+def tree_ohm_farads(sizes, tables, v):
+    """Sum over the closed switches of their gate capacitance times the ladder's transfer resistance from their
+    tap to the selected one: the ripple that the gates put on every cluster of taps reaches dac through the
+    ladder."""
+    corner = tables.corner
+    code = round(v["vin"] / v["lsb"])
+    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
+    farads = tree_switch_farads(sizes, tables, v)
+    return sum(farads * unit * min(tap, code) * (LADDER_UNITS - max(tap, code)) / LADDER_UNITS
+               for tap in tree_taps(code))
+
+
+def dac_ohms(sizes, tables, v):
+    """Source resistance at dac: the ladder's Thevenin resistance at the code's tap and four closed switches."""
+    corner = tables.corner
+    code = round(v["vin"] / v["lsb"])
+    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
+    switch = sizes.devices["tree"]
+    closed = by_gate(tables.nmos, switch.l, 0.03, corner.vdd - v["vin"])
+    return unit * code * (LADDER_UNITS - code) / LADDER_UNITS + 4 * 0.03 / (closed.id_w * switch.w)
+
+
+def ripple_paths(sizes, tables, v, frequency, well="cs"):
+    """Complex gain from vdd to out along each path: capacitance from vdd into the dac node through its source
+    resistance, then the follower; the output load's gds and the lag of its gate, into out's closed-loop impedance;
+    and the tail's and the PMOS mirror's gds into o1. well is the pair's n-well net, cs or vdd."""
+    if well not in ("cs", "vdd"):
+        raise SizingError(f"the pair's well is on cs or vdd, not {well!r}")
+    corner = tables.corner
+    d = sizes.devices
+    s = 2j * math.pi * frequency
+    gain = loop_gain(v, frequency)
+    follower = gain / (1 + gain)
+    into_out, into_o1, tail = closed_loop(v, frequency)
+    resistance = dac_ohms(sizes, tables, v)
+    pair_w = d["m1a1"].w + d["m1a2"].w
+    pair = by_density(tables.pmos, d["m1a1"].l, max(v["vsd_pair"], 0.03), v["i1"] / pair_w)
+    dac_farads = 2 * pair.cgdo_w * pair_w
+
+    shunt = 1 + s * dac_farads * resistance
+    paths = {"tree gates into dac": s * tree_ohm_farads(sizes, tables, v) / shunt * follower}
+    if well == "vdd":
+        # in weak inversion nearly all of the gate's capacitance is to the well
+        paths["pair gates to their well"] = s * 2 * pair.cgg_w * pair_w * resistance / shunt * follower
+
+    lag = filtered_line_lag(sizes, tables, v)
+    vsg = bias_vsg(sizes, tables, v)
+    load = by_gate(tables.pmos, d["ml"].l, corner.vdd - v["vin"], vsg)
+    gm_load = load.gm_id * v["i2"]
+    switch = by_gate(tables.pmos, d["mls"].l, 0.03, corner.vdd)
+    junctions = load.cjd_w * d["ml"].w + 2 * switch.cjd_w * d["mls"].w
+    paths["output load into out"] = (gm_load / load.gm_gds + gm_load * lag + s * junctions) * into_out
+
+    source = by_gate(tables.pmos, d["mt"].l, corner.vdd - v["vcs"], vsg)
+    gm_tail = source.gm_id * v["it"]
+    paths["tail into o1"] = (gm_tail / source.gm_gds + gm_tail * lag) * tail * into_o1
+    mirror = by_density(tables.pmos, d["m8"].l, corner.vdd - v["vo1"], v["i1"] / d["m8"].w)
+    paths["PMOS mirror into o1"] = mirror.gm_id * v["i1"] / mirror.gm_gds * into_o1
+    return paths
+
+
 def bias_noise_share(sizes, tables, v):
     budget = noise_budget(sizes, tables, v)
     line = sum(bias_line_noise(sizes, tables, v).values())
@@ -960,6 +1072,9 @@ def bounds(sizes, folder):
         for device, volts in mirror_drains(sizes, tables).items():
             found.append(Bound("mirror drain voltage", name, volts, ut4, "min", "V", device))
         found.append(Bound("load diode VGS", name, v15["vload"], BOUND["load_vgs"], "min", "V"))
+        low_codes = {(setting, code): estimate(sizes, tables, setting=setting, code=code)
+                     for setting in range(len(SETTING_UNITS)) for code in (1, 2)}
+        found.append(pair_drain_bound(corner, low_codes))
         gain, where = least([(20 * math.log10(points[code]["a0"]), f"code {code}") for code in range(2, 16)])
         found.append(Bound("open-loop gain, codes 2 to 15", name, gain, BOUND["gain_db"], "min", "dB", where))
         for code, limit in ((1, BOUND["offset_code1_mv"]), (8, BOUND["offset_mv"]), (15, BOUND["offset_mv"])):

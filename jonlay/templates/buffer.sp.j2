@@ -60,12 +60,12 @@
 {{ mos("lbyp_n", "byp", "bypb", "vss", "vss", d.logic_n) }}
 {{ mos("lbyp_p", "byp", "bypb", "vdd", "vdd", d.logic_p) }}
 
-* first stage: PMOS pair in n-well on vdd, NMOS loads, cascoded NMOS mirrors, PMOS mirror
+* first stage: PMOS pair in its own n-well on cs, NMOS loads, cascoded NMOS mirrors, PMOS mirror
 {{ mos("mt", "cs", "pbias", "vdd", "vdd", d.mt) }}
-{{ mos("m1a1", "da", "inp", "cs", "vdd", d.m1a1) }}
-{{ mos("m1a2", "da", "inp", "cs", "vdd", d.m1a2) }}
-{{ mos("m1b1", "db", "inn", "cs", "vdd", d.m1b1) }}
-{{ mos("m1b2", "db", "inn", "cs", "vdd", d.m1b2) }}
+{{ mos("m1a1", "da", "inp", "cs", "cs", d.m1a1) }}
+{{ mos("m1a2", "da", "inp", "cs", "cs", d.m1a2) }}
+{{ mos("m1b1", "db", "inn", "cs", "cs", d.m1b1) }}
+{{ mos("m1b2", "db", "inn", "cs", "cs", d.m1b2) }}
 {{ mos("m3", "da", "da", "vss", "vss", d.m3) }}
 {{ mos("m4", "db", "db", "vss", "vss", d.m4) }}
 {{ mos("m5", "dm", "da", "vss", "vss", d.m5) }}

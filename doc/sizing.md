@@ -10,8 +10,8 @@ Both references are set to the same current at tt. The first two checks of the p
 
 | reference | rppd strips | I at tt (uA) | I at ss_cold (uA) | I at ss_hot (uA) | I at ff_cold (uA) | I at ff_hot (uA) | supply at ff_hot (uA) | settling at ss_cold (us) | worse margin |
 |---|---|---|---|---|---|---|---|---|---|
-| vgsr | 24 | 0.271 | 0.311 | 0.279 | 0.253 | 0.190 | 4.71 | 1.79 | +1.79 uA |
-| ptat | 4 | 0.240 | 0.164 | 0.294 | 0.209 | 0.391 | 9.55 | 3.54 | -3.05 uA |
+| vgsr | 24 | 0.271 | 0.311 | 0.279 | 0.253 | 0.190 | 4.71 | 1.78 | +1.79 uA |
+| ptat | 4 | 0.240 | 0.164 | 0.294 | 0.209 | 0.391 | 9.54 | 3.54 | -3.04 uA |
 
 vgsr is the gate-source voltage of a narrow NMOS near its zero-temperature-coefficient point across an rppd string; ptat is a weak-inversion beta multiplier with a 4:1 device ratio. The vgsr reference is kept, because its worse margin of the two checks is the larger.
 
@@ -48,18 +48,18 @@ Widths and lengths in um; a device of several fingers lists its total width.
 | m1a2 | input pair, inp side | pmos | 10 | 3 | 1 |
 | m1b1 | input pair, inn side | pmos | 10 | 3 | 1 |
 | m1b2 | input pair, inn side | pmos | 10 | 3 | 1 |
-| m3 | NMOS load diode, inp side | nmos | 3.1 | 10 | 1 |
-| m4 | NMOS load diode, inn side | nmos | 3.1 | 10 | 1 |
-| m5 | NMOS mirror to the PMOS mirror | nmos | 3.1 | 10 | 1 |
-| m6 | NMOS mirror to o1 | nmos | 3.1 | 10 | 1 |
+| m3 | NMOS load diode, inp side | nmos | 4.4 | 10 | 1 |
+| m4 | NMOS load diode, inn side | nmos | 4.4 | 10 | 1 |
+| m5 | NMOS mirror to the PMOS mirror | nmos | 4.4 | 10 | 1 |
+| m6 | NMOS mirror to o1 | nmos | 4.4 | 10 | 1 |
 | m7 | PMOS mirror diode | pmos | 3.4 | 10 | 1 |
 | m8 | PMOS mirror to o1 | pmos | 3.4 | 10 | 1 |
 | m5c | cascode of m5 | nmos | 6.5 | 4 | 1 |
 | m6c | cascode of m6 | nmos | 6.5 | 4 | 1 |
-| mcb1 | cascode gate replica, load-sized diode | nmos | 0.78 | 10 | 1 |
+| mcb1 | cascode gate replica, load-sized diode | nmos | 1.1 | 10 | 1 |
 | mcb2 | cascode gate replica, upper diode | nmos | 0.81 | 4 | 1 |
-| mo | output device | nmos | 0.6 | 0.13 | 1 |
-| mrd | parking replica of the output device | nmos | 0.3 | 0.13 | 1 |
+| mo | output device | nmos | 0.88 | 0.13 | 1 |
+| mrd | parking replica of the output device | nmos | 0.44 | 0.13 | 1 |
 | logic_n | code-0 decode and enable logic, NMOS | nmos | 0.15 | 0.13 | 1 |
 | logic_p | code-0 decode and enable logic, PMOS | pmos | 0.3 | 0.13 | 1 |
 | mls | output load switch, off at code 0 | pmos | 1 | 0.13 | 1 |
@@ -76,12 +76,12 @@ Widths and lengths in um; a device of several fingers lists its total width.
 |---|---|---|---|
 | rr | rppd | 24 | 0.5 x 122.8 |
 | rz | rppd | 1 | 0.5 x 122.8 |
-| rf | rhigh | 28 | 0.5 x 122.8 |
+| rf | rhigh | 25 | 0.5 x 122.8 |
 
 | capacitor | cmim w x l (um) | at tt (pF) |
 |---|---|---|
 | cc | 50 x 53 | 3.98 |
-| cf | 27.44 x 27.44 | 1.13 |
+| cf | 27.74 x 27.74 | 1.16 |
 | cfl | 13.64 x 13.64 | 0.28 |
 
 ## Supply current
@@ -108,11 +108,11 @@ Output density at code 8 and the default setting, in nV/rtHz, each source alone 
 |---|---|---|---|---|---|
 | ladder tap | 64.4 | 59.2 | 78.5 | 53.6 | 71.1 |
 | four tree switches | 8.3 | 9.9 | 12.8 | 6.1 | 9.0 |
-| buffer, white | 87.6 | 69.0 | 112.8 | 71.8 | 126.8 |
-| buffer, flicker | 19.1 | 16.9 | 23.3 | 15.9 | 22.1 |
-| reference and bias diode, through the filter | 3.4 | 1.4 | 5.2 | 2.9 | 16.3 |
-| bias-line filter strips | 5.3 | 3.2 | 7.3 | 4.4 | 12.8 |
-| total | 110.9 | 93.1 | 140.3 | 91.4 | 148.8 |
+| buffer, white | 87.6 | 68.9 | 112.8 | 71.8 | 126.9 |
+| buffer, flicker | 18.7 | 16.6 | 22.8 | 15.6 | 21.5 |
+| reference and bias diode, through the filter | 3.5 | 1.4 | 5.4 | 3.0 | 17.0 |
+| bias-line filter strips | 5.1 | 2.9 | 6.9 | 4.2 | 12.4 |
+| total | 110.8 | 92.9 | 140.1 | 91.2 | 148.8 |
 
 ## Bias-line filter
 
@@ -120,16 +120,16 @@ The filter sits between the bias diode mpb (ibias) and the gates of mt, ml, mcp 
 
 | figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| rf, whole string (MOhm) | 11.14 | 16.20 | 11.07 | 9.73 | 6.64 |
-| line capacitance, bypass closed (pF) | 2.06 | 2.18 | 2.14 | 1.98 | 1.91 |
-| corner frequency of rf with the MIM and gates (kHz) | 8.3 | 5.3 | 7.9 | 9.9 | 15.2 |
+| rf, whole string (MOhm) | 9.95 | 14.47 | 9.88 | 8.68 | 5.93 |
+| line capacitance, bypass closed (pF) | 2.05 | 2.17 | 2.13 | 1.96 | 1.90 |
+| corner frequency of rf with the MIM and gates (kHz) | 9.1 | 5.9 | 8.8 | 11.0 | 16.7 |
 | bias diode VSG (V) | 0.489 | 0.563 | 0.499 | 0.450 | 0.359 |
-| line slew (us) | 3.71 | 4.00 | 3.85 | 3.47 | 3.55 |
+| line slew (us) | 3.69 | 3.98 | 3.84 | 3.44 | 3.53 |
 | flag charge (us) | 10.26 | 9.00 | 10.00 | 10.70 | 14.24 |
 | flag charge at ib = 0 (us) | 20.27 | 17.79 | 19.77 | 21.06 | 28.21 |
-| bias line's share of the noise power (%) | 0.32 | 0.14 | 0.41 | 0.34 | 1.94 |
+| bias line's share of the noise power (%) | 0.31 | 0.12 | 0.39 | 0.32 | 2.00 |
 
-Area estimate: 28 strips and two dummies at a pitch of 0.86 um take about 3,178 um2, the filter MIM 753 um2 and the flag MIM 186 um2, before rings and routing. The MIMs are on Metal5 and TopMetal1 and can sit over the strips.
+Area estimate: 25 strips and two dummies at a pitch of 0.86 um take about 2,860 um2, the filter MIM 770 um2 and the flag MIM 186 um2, before rings and routing. The MIMs are on Metal5 and TopMetal1 and can sit over the strips.
 
 ## Operating point
 
@@ -139,17 +139,17 @@ Code 8, default setting.
 |---|---|---|---|---|---|
 | reference current (uA) | 0.271 | 0.311 | 0.279 | 0.253 | 0.19 |
 | bias diode current (uA) | 0.271 | 0.307 | 0.277 | 0.256 | 0.193 |
-| load diode VGS (V) | 0.283 | 0.352 | 0.27 | 0.276 | 0.177 |
-| cascoded mirror drains (V) | 0.313 | 0.374 | 0.311 | 0.299 | 0.221 |
-| cascode gate (V) | 0.53 | 0.68 | 0.49 | 0.523 | 0.303 |
-| pair common source (V) | 0.64 | 0.712 | 0.609 | 0.636 | 0.526 |
-| o1 (V) | 0.504 | 0.603 | 0.504 | 0.483 | 0.358 |
-| pair gm/ID (1/V) | 24.8 | 29.6 | 19.1 | 31.1 | 20.3 |
+| load diode VGS (V) | 0.262 | 0.334 | 0.241 | 0.26 | 0.153 |
+| cascoded mirror drains (V) | 0.292 | 0.357 | 0.283 | 0.283 | 0.197 |
+| cascode gate (V) | 0.509 | 0.663 | 0.462 | 0.507 | 0.28 |
+| pair common source (V) | 0.588 | 0.68 | 0.559 | 0.577 | 0.44 |
+| o1 (V) | 0.482 | 0.583 | 0.479 | 0.462 | 0.333 |
+| pair gm/ID (1/V) | 24.8 | 29.7 | 19.1 | 31.2 | 20.3 |
 | pair gm (uS) | 13.5 | 18.2 | 10.6 | 16 | 7.84 |
-| output gm (uS) | 43.9 | 53.7 | 39.7 | 45.4 | 29 |
-| first-stage gain | 1.08e+03 | 937 | 723 | 1.42e+03 | 487 |
-| second-stage gain | 10.8 | 14 | 9.28 | 12.7 | 8.9 |
-| o1 node capacitance (fF) | 9.64 | 9.89 | 9.99 | 9.41 | 9.43 |
+| output gm (uS) | 48.4 | 60.2 | 43.7 | 50.4 | 31.3 |
+| first-stage gain | 1.03e+03 | 935 | 702 | 1.36e+03 | 435 |
+| second-stage gain | 10.7 | 14.1 | 9.34 | 12.6 | 9.02 |
+| o1 node capacitance (fF) | 9.68 | 9.95 | 10 | 9.46 | 9.45 |
 | Cc (pF) | 3.98 | 4.38 | 4.38 | 3.59 | 3.59 |
 | Rz (kOhm) | 62.5 | 68.1 | 70.1 | 55.7 | 57.4 |
 
@@ -162,169 +162,172 @@ Each bound of the plan at every corner, default setting unless a setting is name
 | settling from code 0 | tt |  | 1.91 us | at most 5 | +3.09 | met |
 | supply current | tt |  | 6.34 uA | at most 8 | +1.66 | met |
 | out at code 0 | tt |  | 2.73e-05 mV | at most 1 | +1 | met |
-| output-device leakage over I2 | tt |  | 3.53e-06 | at most 0.1 | +0.1 | met |
-| mirror drain voltage | tt | m3, m4 (load diodes) | 0.283 V | at least 0.10346 | +0.18 | met |
-| mirror drain voltage | tt | m5, m6 (cascoded mirrors) | 0.313 V | at least 0.10346 | +0.209 | met |
+| output-device leakage over I2 | tt |  | 5.18e-06 | at most 0.1 | +0.1 | met |
+| mirror drain voltage | tt | m3, m4 (load diodes) | 0.262 V | at least 0.10346 | +0.159 | met |
+| mirror drain voltage | tt | m5, m6 (cascoded mirrors) | 0.292 V | at least 0.10346 | +0.189 | met |
 | mirror drain voltage | tt | m7 (PMOS diode) | 0.526 V | at least 0.10346 | +0.422 | met |
-| mirror drain voltage | tt | m8 (PMOS mirror, code 1 or the parked o1) | 0.621 V | at least 0.10346 | +0.518 | met |
-| mirror drain voltage | tt | mt (tail, code 15) | 0.36 V | at least 0.10346 | +0.256 | met |
+| mirror drain voltage | tt | m8 (PMOS mirror, code 1 or the parked o1) | 0.656 V | at least 0.10346 | +0.552 | met |
+| mirror drain voltage | tt | mt (tail, code 15) | 0.394 V | at least 0.10346 | +0.29 | met |
 | mirror drain voltage | tt | ml (output load, code 15) | 0.731 V | at least 0.10346 | +0.628 | met |
-| load diode VGS | tt |  | 0.283 V | at least 0.14 | +0.143 | met |
-| open-loop gain, codes 2 to 15 | tt | code 2 | 61.7 dB | at least 60 | +1.74 | met |
-| systematic offset | tt | code 1, -0.14 mV | 0.136 mV | at most 2.5 | +2.36 | met |
-| systematic offset | tt | code 8, -0.11 mV | 0.109 mV | at most 1.3 | +1.19 | met |
-| systematic offset | tt | code 15, -0.13 mV | 0.127 mV | at most 1.3 | +1.17 | met |
-| offset sigma | tt |  | 0.983 mV | at most 0.95 | -0.0326 | NOT MET |
-| 3.7 sigma plus systematic | tt |  | 3.77 mV | at most 6 | +2.23 | met |
-| phase margin | tt | ib = 0, code 15 | 78.5 deg | at least 55 | +23.5 | met |
-| phase margin | tt | ib = 1, code 1 | 89 deg | at least 55 | +34 | met |
-| phase margin | tt | ib = 2, code 1 | 91.9 deg | at least 55 | +36.9 | met |
-| phase margin | tt | ib = 3, code 1 | 93.7 deg | at least 55 | +38.7 | met |
-| noise at 100 kHz, code 8 | tt |  | 111 nV/rtHz | at most 200 | +89.1 | met |
+| load diode VGS | tt |  | 0.262 V | at least 0.14 | +0.122 | met |
+| pair drain-source voltage | tt | ib = 3, code 1 | 0.097 V | at least 0.10346 | -0.00644 | NOT MET |
+| open-loop gain, codes 2 to 15 | tt | code 2 | 63.2 dB | at least 60 | +3.18 | met |
+| systematic offset | tt | code 1, -0.19 mV | 0.189 mV | at most 2.5 | +2.31 | met |
+| systematic offset | tt | code 8, -0.19 mV | 0.195 mV | at most 1.3 | +1.11 | met |
+| systematic offset | tt | code 15, -0.22 mV | 0.222 mV | at most 1.3 | +1.08 | met |
+| offset sigma | tt |  | 0.935 mV | at most 0.95 | +0.0148 | met |
+| 3.7 sigma plus systematic | tt |  | 3.68 mV | at most 6 | +2.32 | met |
+| phase margin | tt | ib = 0, code 15 | 79.2 deg | at least 55 | +24.2 | met |
+| phase margin | tt | ib = 1, code 1 | 89.9 deg | at least 55 | +34.9 | met |
+| phase margin | tt | ib = 2, code 1 | 93.3 deg | at least 55 | +38.3 | met |
+| phase margin | tt | ib = 3, code 1 | 95.5 deg | at least 55 | +40.5 | met |
+| noise at 100 kHz, code 8 | tt |  | 111 nV/rtHz | at most 200 | +89.2 | met |
 | tree switch leakage | tt | code 1 | 3.9e-05 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | tt | code 2 | 6.3e-05 LSB | at most 0.05 | +0.0499 | met |
 | tree switch leakage | tt | code 4 | 8.13e-05 LSB | at most 0.05 | +0.0499 | met |
 | tree switch leakage | tt | code 8 | 6.43e-05 LSB | at most 0.05 | +0.0499 | met |
-| bias-line slew, bypass closed | tt |  | 3.71 us | at most 4 | +0.293 | met |
-| settle flag over bias-line slew | tt | ib = 3 | 2.39 | at least 2 | +0.386 | met |
-| bias line's share of the noise power | tt |  | 0.00325 | at most 0.02 | +0.0168 | met |
-| offset with one pair finger halved | tt | shift +11.9 mV | 11.8 mV | at least 6 | +5.79 | met |
-| settling from code 0 | ss_cold |  | 1.79 us | at most 4 | +2.21 | met |
+| bias-line slew, bypass closed | tt |  | 3.69 us | at most 4 | +0.312 | met |
+| settle flag over bias-line slew | tt | ib = 3 | 2.4 | at least 2 | +0.398 | met |
+| bias line's share of the noise power | tt |  | 0.00308 | at most 0.02 | +0.0169 | met |
+| offset with one pair finger halved | tt | shift +11.9 mV | 11.7 mV | at least 6 | +5.71 | met |
+| settling from code 0 | ss_cold |  | 1.78 us | at most 4 | +2.22 | met |
 | supply current | ss_cold |  | 7.06 uA | at most 8 | +0.938 | met |
 | out at code 0 | ss_cold |  | 1.43e-08 mV | at most 1 | +1 | met |
-| output-device leakage over I2 | ss_cold |  | 9.29e-10 | at most 0.1 | +0.1 | met |
-| mirror drain voltage | ss_cold | m3, m4 (load diodes) | 0.352 V | at least 0.0803653 | +0.272 | met |
-| mirror drain voltage | ss_cold | m5, m6 (cascoded mirrors) | 0.374 V | at least 0.0803653 | +0.294 | met |
+| output-device leakage over I2 | ss_cold |  | 1.36e-09 | at most 0.1 | +0.1 | met |
+| mirror drain voltage | ss_cold | m3, m4 (load diodes) | 0.334 V | at least 0.0803653 | +0.254 | met |
+| mirror drain voltage | ss_cold | m5, m6 (cascoded mirrors) | 0.357 V | at least 0.0803653 | +0.276 | met |
 | mirror drain voltage | ss_cold | m7 (PMOS diode) | 0.596 V | at least 0.0803653 | +0.516 | met |
-| mirror drain voltage | ss_cold | m8 (PMOS mirror, code 1 or the parked o1) | 0.411 V | at least 0.0803653 | +0.331 | met |
-| mirror drain voltage | ss_cold | mt (tail, code 15) | 0.167 V | at least 0.0803653 | +0.0867 | met |
+| mirror drain voltage | ss_cold | m8 (PMOS mirror, code 1 or the parked o1) | 0.445 V | at least 0.0803653 | +0.364 | met |
+| mirror drain voltage | ss_cold | mt (tail, code 15) | 0.182 V | at least 0.0803653 | +0.102 | met |
 | mirror drain voltage | ss_cold | ml (output load, code 15) | 0.611 V | at least 0.0803653 | +0.531 | met |
-| load diode VGS | ss_cold |  | 0.352 V | at least 0.14 | +0.212 | met |
-| open-loop gain, codes 2 to 15 | ss_cold | code 2 | 60.7 dB | at least 60 | +0.702 | met |
-| systematic offset | ss_cold | code 1, +0.09 mV | 0.0884 mV | at most 2.5 | +2.41 | met |
-| systematic offset | ss_cold | code 8, +0.07 mV | 0.0744 mV | at most 1.3 | +1.23 | met |
-| systematic offset | ss_cold | code 15, +0.05 mV | 0.0528 mV | at most 1.3 | +1.25 | met |
-| offset sigma | ss_cold |  | 0.966 mV | at most 0.95 | -0.0164 | NOT MET |
-| 3.7 sigma plus systematic | ss_cold |  | 3.66 mV | at most 6 | +2.34 | met |
-| phase margin | ss_cold | ib = 0, code 1 | 87.8 deg | at least 55 | +32.8 | met |
-| phase margin | ss_cold | ib = 1, code 1 | 94.1 deg | at least 55 | +39.1 | met |
-| phase margin | ss_cold | ib = 2, code 1 | 97.7 deg | at least 55 | +42.7 | met |
-| phase margin | ss_cold | ib = 3, code 15 | 95.2 deg | at least 55 | +40.2 | met |
-| noise at 100 kHz, code 8 | ss_cold |  | 93.1 nV/rtHz | at most 200 | +107 | met |
+| load diode VGS | ss_cold |  | 0.334 V | at least 0.14 | +0.194 | met |
+| pair drain-source voltage | ss_cold | ib = 3, code 1 | 0.116 V | at least 0.0803653 | +0.036 | met |
+| open-loop gain, codes 2 to 15 | ss_cold | code 2 | 63.2 dB | at least 60 | +3.16 | met |
+| systematic offset | ss_cold | code 1, +0.11 mV | 0.113 mV | at most 2.5 | +2.39 | met |
+| systematic offset | ss_cold | code 8, +0.09 mV | 0.0881 mV | at most 1.3 | +1.21 | met |
+| systematic offset | ss_cold | code 15, +0.06 mV | 0.0622 mV | at most 1.3 | +1.24 | met |
+| offset sigma | ss_cold |  | 0.923 mV | at most 0.95 | +0.0265 | met |
+| 3.7 sigma plus systematic | ss_cold |  | 3.53 mV | at most 6 | +2.47 | met |
+| phase margin | ss_cold | ib = 0, code 1 | 88.9 deg | at least 55 | +33.9 | met |
+| phase margin | ss_cold | ib = 1, code 1 | 96.3 deg | at least 55 | +41.3 | met |
+| phase margin | ss_cold | ib = 2, code 1 | 101 deg | at least 55 | +45.6 | met |
+| phase margin | ss_cold | ib = 3, code 15 | 93.4 deg | at least 55 | +38.4 | met |
+| noise at 100 kHz, code 8 | ss_cold |  | 92.9 nV/rtHz | at most 200 | +107 | met |
 | tree switch leakage | ss_cold | code 1 | 1.22e-08 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ss_cold | code 2 | 2.03e-08 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ss_cold | code 4 | 2.76e-08 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ss_cold | code 8 | 2.28e-08 LSB | at most 0.05 | +0.05 | met |
-| bias-line slew, bypass closed | ss_cold |  | 4 us | at most 4 | +0.000607 | met |
-| settle flag over bias-line slew | ss_cold | ib = 3 | 2 | at least 2 | +0.000571 | met |
-| bias line's share of the noise power | ss_cold |  | 0.00137 | at most 0.02 | +0.0186 | met |
-| offset with one pair finger halved | ss_cold | shift +10.1 mV | 10.1 mV | at least 6 | +4.13 | met |
+| bias-line slew, bypass closed | ss_cold |  | 3.98 us | at most 4 | +0.0152 | met |
+| settle flag over bias-line slew | ss_cold | ib = 3 | 2.01 | at least 2 | +0.00779 | met |
+| bias line's share of the noise power | ss_cold |  | 0.0012 | at most 0.02 | +0.0188 | met |
+| offset with one pair finger halved | ss_cold | shift +10.1 mV | 10.1 mV | at least 6 | +4.14 | met |
 | settling from code 0 | ss_hot |  | 2.23 us | at most 5 | +2.77 | met |
 | supply current | ss_hot |  | 6.41 uA | at most 8 | +1.59 | met |
 | out at code 0 | ss_hot |  | 0.000291 mV | at most 1 | +1 | met |
-| output-device leakage over I2 | ss_hot |  | 2.79e-05 | at most 0.1 | +0.1 | met |
-| mirror drain voltage | ss_hot | m3, m4 (load diodes) | 0.27 V | at least 0.13724 | +0.132 | met |
-| mirror drain voltage | ss_hot | m5, m6 (cascoded mirrors) | 0.311 V | at least 0.13724 | +0.174 | met |
+| output-device leakage over I2 | ss_hot |  | 4.1e-05 | at most 0.1 | +0.1 | met |
+| mirror drain voltage | ss_hot | m3, m4 (load diodes) | 0.241 V | at least 0.13724 | +0.104 | met |
+| mirror drain voltage | ss_hot | m5, m6 (cascoded mirrors) | 0.283 V | at least 0.13724 | +0.146 | met |
 | mirror drain voltage | ss_hot | m7 (PMOS diode) | 0.544 V | at least 0.13724 | +0.407 | met |
-| mirror drain voltage | ss_hot | m8 (PMOS mirror, code 1 or the parked o1) | 0.482 V | at least 0.13724 | +0.345 | met |
-| mirror drain voltage | ss_hot | mt (tail, code 15) | 0.274 V | at least 0.13724 | +0.136 | met |
+| mirror drain voltage | ss_hot | m8 (PMOS mirror, code 1 or the parked o1) | 0.523 V | at least 0.13724 | +0.386 | met |
+| mirror drain voltage | ss_hot | mt (tail, code 15) | 0.303 V | at least 0.13724 | +0.166 | met |
 | mirror drain voltage | ss_hot | ml (output load, code 15) | 0.611 V | at least 0.13724 | +0.474 | met |
-| load diode VGS | ss_hot |  | 0.27 V | at least 0.14 | +0.13 | met |
-| open-loop gain, codes 2 to 15 | ss_hot | code 2 | 56.1 dB | at least 60 | -3.86 | NOT MET |
-| systematic offset | ss_hot | code 1, -0.09 mV | 0.0857 mV | at most 2.5 | +2.41 | met |
-| systematic offset | ss_hot | code 8, -0.06 mV | 0.0627 mV | at most 1.3 | +1.24 | met |
-| systematic offset | ss_hot | code 15, -0.10 mV | 0.0977 mV | at most 1.3 | +1.2 | met |
-| offset sigma | ss_hot |  | 0.951 mV | at most 0.95 | -0.00116 | NOT MET |
-| 3.7 sigma plus systematic | ss_hot |  | 3.62 mV | at most 6 | +2.38 | met |
-| phase margin | ss_hot | ib = 0, code 15 | 80.9 deg | at least 55 | +25.9 | met |
-| phase margin | ss_hot | ib = 1, code 1 | 89.4 deg | at least 55 | +34.4 | met |
-| phase margin | ss_hot | ib = 2, code 1 | 91.7 deg | at least 55 | +36.7 | met |
-| phase margin | ss_hot | ib = 3, code 1 | 94.2 deg | at least 55 | +39.2 | met |
-| noise at 100 kHz, code 8 | ss_hot |  | 140 nV/rtHz | at most 200 | +59.7 | met |
+| load diode VGS | ss_hot |  | 0.241 V | at least 0.14 | +0.101 | met |
+| pair drain-source voltage | ss_hot | ib = 3, code 1 | 0.0933 V | at least 0.13724 | -0.0439 | NOT MET |
+| open-loop gain, codes 2 to 15 | ss_hot | code 2 | 57.5 dB | at least 60 | -2.49 | NOT MET |
+| systematic offset | ss_hot | code 1, -0.09 mV | 0.0884 mV | at most 2.5 | +2.41 | met |
+| systematic offset | ss_hot | code 8, -0.12 mV | 0.118 mV | at most 1.3 | +1.18 | met |
+| systematic offset | ss_hot | code 15, -0.18 mV | 0.177 mV | at most 1.3 | +1.12 | met |
+| offset sigma | ss_hot |  | 0.908 mV | at most 0.95 | +0.0423 | met |
+| 3.7 sigma plus systematic | ss_hot |  | 3.54 mV | at most 6 | +2.46 | met |
+| phase margin | ss_hot | ib = 0, code 15 | 81.1 deg | at least 55 | +26.1 | met |
+| phase margin | ss_hot | ib = 1, code 1 | 90.1 deg | at least 55 | +35.1 | met |
+| phase margin | ss_hot | ib = 2, code 1 | 92.6 deg | at least 55 | +37.6 | met |
+| phase margin | ss_hot | ib = 3, code 1 | 94.3 deg | at least 55 | +39.3 | met |
+| noise at 100 kHz, code 8 | ss_hot |  | 140 nV/rtHz | at most 200 | +59.9 | met |
 | tree switch leakage | ss_hot | code 1 | 0.00037 LSB | at most 0.05 | +0.0496 | met |
 | tree switch leakage | ss_hot | code 2 | 0.000589 LSB | at most 0.05 | +0.0494 | met |
 | tree switch leakage | ss_hot | code 4 | 0.00074 LSB | at most 0.05 | +0.0493 | met |
 | tree switch leakage | ss_hot | code 8 | 0.000589 LSB | at most 0.05 | +0.0494 | met |
-| bias-line slew, bypass closed | ss_hot |  | 3.85 us | at most 4 | +0.148 | met |
-| settle flag over bias-line slew | ss_hot | ib = 3 | 2.18 | at least 2 | +0.179 | met |
-| bias line's share of the noise power | ss_hot |  | 0.00409 | at most 0.02 | +0.0159 | met |
-| offset with one pair finger halved | ss_hot | shift +15.5 mV | 15.4 mV | at least 6 | +9.43 | met |
+| bias-line slew, bypass closed | ss_hot |  | 3.84 us | at most 4 | +0.163 | met |
+| settle flag over bias-line slew | ss_hot | ib = 3 | 2.19 | at least 2 | +0.187 | met |
+| bias line's share of the noise power | ss_hot |  | 0.0039 | at most 0.02 | +0.0161 | met |
+| offset with one pair finger halved | ss_hot | shift +15.5 mV | 15.4 mV | at least 6 | +9.38 | met |
 | settling from code 0 | ff_cold |  | 1.73 us | at most 5 | +3.27 | met |
 | supply current | ff_cold |  | 6.07 uA | at most 8 | +1.93 | met |
 | out at code 0 | ff_cold |  | 8.4e-06 mV | at most 1 | +1 | met |
-| output-device leakage over I2 | ff_cold |  | 6.59e-07 | at most 0.1 | +0.1 | met |
-| mirror drain voltage | ff_cold | m3, m4 (load diodes) | 0.276 V | at least 0.0803653 | +0.196 | met |
-| mirror drain voltage | ff_cold | m5, m6 (cascoded mirrors) | 0.299 V | at least 0.0803653 | +0.219 | met |
+| output-device leakage over I2 | ff_cold |  | 9.67e-07 | at most 0.1 | +0.1 | met |
+| mirror drain voltage | ff_cold | m3, m4 (load diodes) | 0.26 V | at least 0.0803653 | +0.18 | met |
+| mirror drain voltage | ff_cold | m5, m6 (cascoded mirrors) | 0.283 V | at least 0.0803653 | +0.203 | met |
 | mirror drain voltage | ff_cold | m7 (PMOS diode) | 0.48 V | at least 0.0803653 | +0.4 | met |
-| mirror drain voltage | ff_cold | m8 (PMOS mirror, code 1 or the parked o1) | 0.774 V | at least 0.0803653 | +0.694 | met |
-| mirror drain voltage | ff_cold | mt (tail, code 15) | 0.483 V | at least 0.0803653 | +0.402 | met |
+| mirror drain voltage | ff_cold | m8 (PMOS mirror, code 1 or the parked o1) | 0.805 V | at least 0.0803653 | +0.725 | met |
+| mirror drain voltage | ff_cold | mt (tail, code 15) | 0.525 V | at least 0.0803653 | +0.445 | met |
 | mirror drain voltage | ff_cold | ml (output load, code 15) | 0.851 V | at least 0.0803653 | +0.771 | met |
-| load diode VGS | ff_cold |  | 0.276 V | at least 0.14 | +0.136 | met |
-| open-loop gain, codes 2 to 15 | ff_cold | code 2 | 65.7 dB | at least 60 | +5.71 | met |
-| systematic offset | ff_cold | code 1, -0.18 mV | 0.177 mV | at most 2.5 | +2.32 | met |
-| systematic offset | ff_cold | code 8, -0.15 mV | 0.155 mV | at most 1.3 | +1.15 | met |
-| systematic offset | ff_cold | code 15, -0.16 mV | 0.165 mV | at most 1.3 | +1.14 | met |
-| offset sigma | ff_cold |  | 0.998 mV | at most 0.95 | -0.0483 | NOT MET |
-| 3.7 sigma plus systematic | ff_cold |  | 3.87 mV | at most 6 | +2.13 | met |
-| phase margin | ff_cold | ib = 0, code 15 | 73.6 deg | at least 55 | +18.6 | met |
-| phase margin | ff_cold | ib = 1, code 15 | 85.4 deg | at least 55 | +30.4 | met |
-| phase margin | ff_cold | ib = 2, code 1 | 90.5 deg | at least 55 | +35.5 | met |
-| phase margin | ff_cold | ib = 3, code 1 | 92.8 deg | at least 55 | +37.8 | met |
-| noise at 100 kHz, code 8 | ff_cold |  | 91.4 nV/rtHz | at most 200 | +109 | met |
+| load diode VGS | ff_cold |  | 0.26 V | at least 0.14 | +0.12 | met |
+| pair drain-source voltage | ff_cold | ib = 3, code 1 | 0.0917 V | at least 0.0803653 | +0.0113 | met |
+| open-loop gain, codes 2 to 15 | ff_cold | code 2 | 67.1 dB | at least 60 | +7.1 | met |
+| systematic offset | ff_cold | code 1, -0.27 mV | 0.265 mV | at most 2.5 | +2.23 | met |
+| systematic offset | ff_cold | code 8, -0.26 mV | 0.262 mV | at most 1.3 | +1.04 | met |
+| systematic offset | ff_cold | code 15, -0.28 mV | 0.275 mV | at most 1.3 | +1.02 | met |
+| offset sigma | ff_cold |  | 0.949 mV | at most 0.95 | +0.000613 | met |
+| 3.7 sigma plus systematic | ff_cold |  | 3.79 mV | at most 6 | +2.21 | met |
+| phase margin | ff_cold | ib = 0, code 15 | 74.7 deg | at least 55 | +19.7 | met |
+| phase margin | ff_cold | ib = 1, code 15 | 86.2 deg | at least 55 | +31.2 | met |
+| phase margin | ff_cold | ib = 2, code 1 | 91.9 deg | at least 55 | +36.9 | met |
+| phase margin | ff_cold | ib = 3, code 1 | 94.6 deg | at least 55 | +39.6 | met |
+| noise at 100 kHz, code 8 | ff_cold |  | 91.2 nV/rtHz | at most 200 | +109 | met |
 | tree switch leakage | ff_cold | code 1 | 5.95e-06 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ff_cold | code 2 | 9.76e-06 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ff_cold | code 4 | 1.29e-05 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ff_cold | code 8 | 1.03e-05 LSB | at most 0.05 | +0.05 | met |
-| bias-line slew, bypass closed | ff_cold |  | 3.47 us | at most 4 | +0.532 | met |
-| settle flag over bias-line slew | ff_cold | ib = 3 | 2.69 | at least 2 | +0.692 | met |
-| bias line's share of the noise power | ff_cold |  | 0.00336 | at most 0.02 | +0.0166 | met |
-| offset with one pair finger halved | ff_cold | shift +9.5 mV | 9.39 mV | at least 6 | +3.39 | met |
+| bias-line slew, bypass closed | ff_cold |  | 3.44 us | at most 4 | +0.555 | met |
+| settle flag over bias-line slew | ff_cold | ib = 3 | 2.71 | at least 2 | +0.709 | met |
+| bias line's share of the noise power | ff_cold |  | 0.00319 | at most 0.02 | +0.0168 | met |
+| offset with one pair finger halved | ff_cold | shift +9.5 mV | 9.28 mV | at least 6 | +3.28 | met |
 | settling from code 0 | ff_hot |  | 2.56 us | at most 5 | +2.44 | met |
 | supply current | ff_hot |  | 4.71 uA | at most 6.5 | +1.79 | met |
 | out at code 0 | ff_hot |  | 0.00991 mV | at most 1 | +0.99 | met |
-| output-device leakage over I2 | ff_hot |  | 0.00128 | at most 0.1 | +0.0987 | met |
-| mirror drain voltage | ff_hot | m3, m4 (load diodes) | 0.177 V | at least 0.13724 | +0.0395 | met |
-| mirror drain voltage | ff_hot | m5, m6 (cascoded mirrors) | 0.221 V | at least 0.13724 | +0.0833 | met |
+| output-device leakage over I2 | ff_hot |  | 0.00188 | at most 0.1 | +0.0981 | met |
+| mirror drain voltage | ff_hot | m3, m4 (load diodes) | 0.153 V | at least 0.13724 | +0.0155 | met |
+| mirror drain voltage | ff_hot | m5, m6 (cascoded mirrors) | 0.197 V | at least 0.13724 | +0.0598 | met |
 | mirror drain voltage | ff_hot | m7 (PMOS diode) | 0.396 V | at least 0.13724 | +0.259 | met |
-| mirror drain voltage | ff_hot | m8 (PMOS mirror, code 1 or the parked o1) | 0.878 V | at least 0.13724 | +0.741 | met |
-| mirror drain voltage | ff_hot | mt (tail, code 15) | 0.596 V | at least 0.13724 | +0.459 | met |
+| mirror drain voltage | ff_hot | m8 (PMOS mirror, code 1 or the parked o1) | 0.913 V | at least 0.13724 | +0.776 | met |
+| mirror drain voltage | ff_hot | mt (tail, code 15) | 0.661 V | at least 0.13724 | +0.524 | met |
 | mirror drain voltage | ff_hot | ml (output load, code 15) | 0.851 V | at least 0.13724 | +0.714 | met |
-| load diode VGS | ff_hot |  | 0.177 V | at least 0.14 | +0.0367 | met |
-| open-loop gain, codes 2 to 15 | ff_hot | code 2 | 59 dB | at least 60 | -0.974 | NOT MET |
-| systematic offset | ff_hot | code 1, -0.31 mV | 0.315 mV | at most 2.5 | +2.19 | met |
-| systematic offset | ff_hot | code 8, -0.30 mV | 0.296 mV | at most 1.3 | +1 | met |
-| systematic offset | ff_hot | code 15, -0.34 mV | 0.339 mV | at most 1.3 | +0.961 | met |
-| offset sigma | ff_hot |  | 0.989 mV | at most 0.95 | -0.0393 | NOT MET |
-| 3.7 sigma plus systematic | ff_hot |  | 4 mV | at most 6 | +2 | met |
-| phase margin | ff_hot | ib = 0, code 15 | 69.3 deg | at least 55 | +14.3 | met |
-| phase margin | ff_hot | ib = 1, code 15 | 74.7 deg | at least 55 | +19.7 | met |
-| phase margin | ff_hot | ib = 2, code 15 | 80.5 deg | at least 55 | +25.5 | met |
-| phase margin | ff_hot | ib = 3, code 15 | 85.3 deg | at least 55 | +30.3 | met |
+| load diode VGS | ff_hot |  | 0.153 V | at least 0.14 | +0.0127 | met |
+| pair drain-source voltage | ff_hot | ib = 3, code 1 | 0.0759 V | at least 0.13724 | -0.0613 | NOT MET |
+| open-loop gain, codes 2 to 15 | ff_hot | code 2 | 59 dB | at least 60 | -1.01 | NOT MET |
+| systematic offset | ff_hot | code 1, -0.63 mV | 0.634 mV | at most 2.5 | +1.87 | met |
+| systematic offset | ff_hot | code 8, -0.68 mV | 0.676 mV | at most 1.3 | +0.624 | met |
+| systematic offset | ff_hot | code 15, -0.75 mV | 0.748 mV | at most 1.3 | +0.552 | met |
+| offset sigma | ff_hot |  | 0.927 mV | at most 0.95 | +0.0227 | met |
+| 3.7 sigma plus systematic | ff_hot |  | 4.18 mV | at most 6 | +1.82 | met |
+| phase margin | ff_hot | ib = 0, code 15 | 69.2 deg | at least 55 | +14.2 | met |
+| phase margin | ff_hot | ib = 1, code 15 | 74.4 deg | at least 55 | +19.4 | met |
+| phase margin | ff_hot | ib = 2, code 15 | 80 deg | at least 55 | +25 | met |
+| phase margin | ff_hot | ib = 3, code 15 | 85.4 deg | at least 55 | +30.4 | met |
 | noise at 100 kHz, code 8 | ff_hot |  | 149 nV/rtHz | at most 200 | +51.2 | met |
 | tree switch leakage | ff_hot | code 1 | 0.0097 LSB | at most 0.05 | +0.0403 | met |
 | tree switch leakage | ff_hot | code 2 | 0.0154 LSB | at most 0.05 | +0.0346 | met |
 | tree switch leakage | ff_hot | code 4 | 0.019 LSB | at most 0.05 | +0.031 | met |
 | tree switch leakage | ff_hot | code 8 | 0.0147 LSB | at most 0.05 | +0.0353 | met |
-| bias-line slew, bypass closed | ff_hot |  | 3.55 us | at most 4 | +0.446 | met |
-| settle flag over bias-line slew | ff_hot | ib = 3 | 3.26 | at least 2 | +1.26 | met |
-| bias line's share of the noise power | ff_hot |  | 0.0194 | at most 0.02 | +0.000645 | met |
-| offset with one pair finger halved | ff_hot | shift +14.5 mV | 14.2 mV | at least 6 | +8.16 | met |
+| bias-line slew, bypass closed | ff_hot |  | 3.53 us | at most 4 | +0.47 | met |
+| settle flag over bias-line slew | ff_hot | ib = 3 | 3.28 | at least 2 | +1.28 | met |
+| bias line's share of the noise power | ff_hot |  | 0.02 | at most 0.02 | +4.74e-05 | met |
+| offset with one pair finger halved | ff_hot | shift +14.5 mV | 13.8 mV | at least 6 | +7.79 | met |
 
 ## Offset sigma
 
-The model's largest sigma over the corners is 0.998 mV, from the kit's threshold and current-factor mismatch of the pair, the four NMOS mirror devices and the PMOS mirror, each referred to the input by its gm over the pair's. If a Monte Carlo run estimated that sigma, the 95 % upper confidence bound of its estimate would be:
+The model's largest sigma over the corners is 0.949 mV, from the kit's threshold and current-factor mismatch of the pair, the four NMOS mirror devices and the PMOS mirror, each referred to the input by its gm over the pair's. If a Monte Carlo run estimated that sigma, the 95 % upper confidence bound of its estimate would be:
 
 | samples | upper bound (mV) |
 |---|---|
-| 40 | 1.230 |
-| 500 | 1.053 |
+| 40 | 1.170 |
+| 500 | 1.002 |
 
 ## Unmet bounds
 
-- offset sigma at tt : 0.983 mV, at most 0.95 asked
-- offset sigma at ss_cold : 0.966 mV, at most 0.95 asked
-- open-loop gain, codes 2 to 15 at ss_hot code 2: 56.1 dB, at least 60 asked
-- offset sigma at ss_hot : 0.951 mV, at most 0.95 asked
-- offset sigma at ff_cold : 0.998 mV, at most 0.95 asked
+- pair drain-source voltage at tt ib = 3, code 1: 0.097 V, at least 0.10346 asked
+- pair drain-source voltage at ss_hot ib = 3, code 1: 0.0933 V, at least 0.13724 asked
+- open-loop gain, codes 2 to 15 at ss_hot code 2: 57.5 dB, at least 60 asked
+- pair drain-source voltage at ff_hot ib = 3, code 1: 0.0759 V, at least 0.13724 asked
 - open-loop gain, codes 2 to 15 at ff_hot code 2: 59 dB, at least 60 asked
-- offset sigma at ff_hot : 0.989 mV, at most 0.95 asked
