@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find jonlay -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all test signoff tables sizing edges mc noise centroid rings antenna sweep clean
+.PHONY: all test signoff tables sizing edges mc noise psrr centroid rings antenna sweep clean
 
 all: build/.built
 
@@ -71,6 +71,10 @@ mc: build/.built
 # the noise hand estimate at 100 kHz against the noise bench at tt
 noise: build/.built
 	$(PYTHON) -m jonlay.analysis.noise --bench --netlist build/spice/gatebias.spice --out build/noise
+
+# vdd ripple at out by supply group at tt and ss_cold, and the sizing model's paths against the psrr bench
+psrr: build/.built build/gmid/.done
+	$(PYTHON) -m jonlay.analysis.psrr --netlist build/spice/gatebias.spice --out build/psrr --model
 
 # sizes and doc/sizing.md from the tables; both are committed
 sizing: build/gmid/.done

@@ -1,9 +1,9 @@
 Design review
 =============
 
-Every finding of the plan's first review (DR1 to DR19) is entered below with the fix that the design carries and the test or run that covers it now. The cases of the second review (SR1, SR2), the faults that the sizing step found in its own probe runs (SZ1 to SZ5), the whole-generator schematic's (GB1), the layout review's (LR1 to LR5) and the bias noise filter review's (BF1, BF2) follow. A finding whose test does not exist yet says so, and its key stays in signoff/pending as a jonlay:review row until the test lands.
+Every finding of the plan's first review (DR1 to DR19) is entered below with the fix that the design carries and the test or run that covers it now. The cases of the second review (SR1, SR2), the faults that the sizing step found in its own probe runs (SZ1 to SZ5), the whole-generator schematic's (GB1), the layout review's (LR1 to LR5), the bias noise filter review's (BF1, BF2) and the ripple rejection review's (RR1 to RR5) follow. A finding whose test does not exist yet says so, and its key stays in signoff/pending as a jonlay:review row until the test lands.
 
-The schematic benches named here run on the ``gatebias`` schematic, the ladder DAC with its switch tree driving the buffer, at the five corners (doc/benches.md). Only the loop bench runs on the ``buffer`` schematic, driven by an ideal DAC source, because it opens the loop at the buffer's inn port. The sizing bounds are those of doc/sizing.md, which ``make sizing`` computes from the gm/ID tables, and the sizing tests compare them with ngspice at one point each.
+The schematic benches named here run on the ``gatebias`` schematic, the ladder DAC with its switch tree driving the buffer, at the five corners (doc/benches.md). The loop bench opens the loop at the buffer's inn port, so it instantiates ``ladder_dac`` and ``buffer`` and wires them as ``gatebias`` does (RR4). Figures older than that bench were taken on the ``buffer`` schematic driven by an ideal DAC source, and say so. The sizing bounds are those of doc/sizing.md, which ``make sizing`` computes from the gm/ID tables, and the sizing tests compare them with ngspice at one point each.
 
 First review
 ------------
@@ -31,7 +31,7 @@ First review
      - serious
      - The second pole left out the first-stage node capacitance.
      - The sizing model's loop gain carries the o1 node capacitance, the mirror poles and the bcs Cc; Cc is 4 pF.
-     - Row phase_margin on the buffer schematic at five corners and four settings; the sizing test compares the model's unity-gain frequency and margin with the loop bench at tt.
+     - Row phase_margin at five corners and four settings, through the ladder (RR4); the sizing test compares the model's unity-gain frequency and margin with the buffer's loop from an ideal input (benches/studies/loop_ideal_input.sp) at tt.
    * - DR4
      - serious
      - Long tree switches leak more in this kit, 0.33 LSB at code 8 for a 2/1 um switch.
@@ -111,7 +111,7 @@ First review
      - serious
      - A phase-margin point at 0 V input can never be printed.
      - The loop bench's lowest input is 31.25 mV (code 1).
-     - Row phase_margin through the loop bench, whose inputs are at codes 1, 8 and 15 at every setting; its least figure is 69.6 degrees at ff_hot, ib = 0, on the buffer schematic.
+     - Row phase_margin through the loop bench, whose inputs are at codes 1, 8 and 15 at every setting; its least figure is 70.1 degrees at ff_cold, ib = 0, through the ladder through the ladder (RR4).
 
 Second review
 -------------
@@ -157,7 +157,7 @@ These were found in schematic probe runs of earlier candidate sizes, which are n
    * - SZ3
      - With I2 at eight bias units and Cc at 3 pF, the loop kept 53 to 55 degrees at ff_hot at ib = 0 and 1.
      - I2 at ten units and Cc of 4 pF.
-     - Row phase_margin on the buffer schematic.
+     - Row phase_margin through the ladder (RR4).
    * - SZ4
      - A 0.15 um finger has up to 65 mV less VGS at ff_hot than a 2 um finger at the same current density, so the 2 um tables mispredict the reference.
      - The reference device and the mirror legs are swept in a table of their own at 0.15 um.
@@ -182,8 +182,8 @@ The first runs of the benches on the ``gatebias`` schematic found one fault that
      - Covered by
    * - GB1
      - The psrr bench gives 18.5 dB at 1 MHz at tt and 10.0 dB at ss_cold, against the 30 dB stretch row. A probe of the same schematic at tt put the vdd ripple on dac at -14.4 dB at 1 MHz and on out at -18.5 dB, so out follows a disturbed input. The dac node is the ladder tap (about 250 kOhm at code 8), and the input pair's n-well on vdd and its common source couple vdd into it. With the pair's n-well moved onto its common source the probe gave -27.4 dB at out at tt, but still -12.0 dB at ss_cold, where o1 carries the ripple too (-10.3 dB).
-     - The bias-line filter with its MIM to vdd (BF1, BF2) raised the rejection at 1 MHz to 18.5 dB at ss_cold and 20.6 dB at tt. The stretch row is still missed and stays a printed figure; the pair's own n-well on its common source comes next.
-     - Stretch row psrr_1m on the gatebias schematic (jonlay:stretch:psrr_1m).
+     - The bias-line filter with its MIM to vdd (BF1, BF2) raised the rejection at 1 MHz to 18.5 dB at ss_cold and 20.6 dB at tt. The input pair then moved into an n-well of its own on cs, and the rejection at the worst code rose to 35.4, 34.0, 37.6, 33.8 and 41.4 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (doc/psrr.md, RR1 to RR5).
+     - Stretch row psrr_1m on the gatebias schematic, now the least over codes 1 to 15 with the logic inputs from vdd; tests/test_psrr.py holds the path model to the bench at tt, code 8. After extraction it waits for the layout (jonlay:stretch:psrr_1m, jonlay:review:RR2).
 
 Layout review
 -------------
@@ -249,3 +249,43 @@ A second simulation of the sized buffer found the reference's noise, mirrored th
      - An rppd string on the substrate puts about 0.4 pF from the filtered gates to vss. In the review's probe that dropped the rejection at 100 kHz at ff_hot to 39 dB, against 58 dB with an ideal filter and 50 dB with none.
      - The strips' body terminal and the MIM's bottom plate are on vdd in the schematic. In layout the strips need an n-well under them, or a shield, on vdd, and the filtered net must stay short.
      - Row psrr_1m on the gatebias schematic: 20.6, 18.5, 21.9, 19.7 and 28.2 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 18.5, 10.0, 17.7, 18.5 and 23.7 dB without the filter. The rejection after extraction waits for the ota layout (jonlay:review:BF2).
+
+Ripple rejection review
+-----------------------
+
+Moving the input pair into an n-well of its own on cs (doc/psrr.md) was reviewed before it was made, and the review found five faults. The runs named here are ``signoff run signoff/gatebias.toml`` on commit e0cdae9 with this page's change, 2026-12-21, and the study runs that doc/psrr.md names.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 29 29 29
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Covered by
+   * - RR1
+     - serious
+     - A plain filter of 10 MOhm and 1 pF to vdd holds the filtered line at vdd while en is low or vdd ramps, and after en it falls only through 10 MOhm. The review measured 23.3 us from en and 30.3 us from the 1 us ramp at ss_cold, and 34.1 us at ib = 0, against the 20 us rows.
+     - The filter's bypass from the quiet-bias change stays (BF1): a PMOS across the strips, closed while en is low and opened by a settle flag of the line itself, which draws only the reset switch's leakage once rdy is high.
+     - Rows startup, startup_from_en and startup_slow_ramp on the gatebias schematic: 5.90, 8.98, 6.84, 5.10 and 5.41 us from the 1 us ramp, 4.25, 5.53, 4.90, 3.45 and 3.96 us from en at tt, ss_cold, ss_hot, ff_cold and ff_hot, and settled before the end of the slow ramp at every corner. Rows startup_ib0 and startup_from_en_ib0 print the lowest setting: 9.31, 12.1, 10.5, 8.08 and 8.07 us from the ramp and 7.23, 8.79, 7.92, 6.09 and 5.16 us from en.
+   * - RR2
+     - serious
+     - With the pair's well off vdd, dac is guarded only by its own coupling. 10 fF from dac to vdd gave 31.7 dB at ss_cold in the review's probe, and 20 fF gave 28.8 dB.
+     - At most 5 fF from dac and the tree's nodes to vdd. dac is shielded by vss, and no vdd rail or strap crosses it.
+     - The path model puts 5 fF at 2.1 dB and 10 fF at 3.8 dB at ss_cold, code 8 (doc/psrr.md, tests/test_psrr.py). The extracted capacitance and psrr_1m after extraction wait for the layout (jonlay:review:RR2).
+   * - RR3
+     - major
+     - Without the body effect the pair's drain-source voltage at code 1 falls to 54 to 122 mV (1.6 to 1.9 UT at ff_hot). The open-loop gain at code 2 at ff_hot falls from 61.4 to 59.4 dB, and the systematic offset at code 1 at ss_hot and ib = 3 rises from 1.15 to 2.14 mV against its 2.5 mV budget.
+     - The sizing step bounds the pair's drain-source voltage at 4 UT at codes 1 and 2, every corner and setting, and the loads are widened from 3.1 to 4.4 um, which lowers their VGS to 0.144 V at ff_hot on the schematic, just over the 0.14 V bound. The bound is still missed at the hot corners. Closing it takes about 40 mV more pair VSG, and a narrower or longer pair that gives it costs 20 to 30% of output noise and 1.2 mV of offset sigma in the model (jonlay:sizing:pair_vsd).
+     - Sizing bound "pair drain-source voltage" (doc/sizing.md), with tests/test_sizing.py just under and just over 4 UT. benches/studies/pair_vds.sp on the schematic: the least over the four settings at codes 1 and 2 is 111, 135, 101, 104 and 79 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 4 UT of 103, 80, 137, 80 and 137 mV, so tt, ss_cold and ff_cold meet it and both hot corners miss it at code 1 (ss_hot also at code 2, ib = 2 and 3). Offset at code 1 at every setting, offset bench with ``--at ib=0,1,2,3``: at most 0.93 mV at code 1 (ff_hot, ib = 0), and 0.80 mV at ss_hot, ib = 3, where the review saw 2.14 mV.
+   * - RR4
+     - major
+     - The pair's gate capacitance ties the 250 kOhm dac node into the loop. The review's gatebias-level loop gave up to 7.8 degrees less than the buffer's loop bench with its ideal input (68.8 degrees at ff_cold, ib = 0).
+     - The loop bench drives inp through ladder_dac as gatebias does, and the phase_margin row is held there.
+     - Row phase_margin at five corners and four settings: least 70.1 degrees at ff_cold, ib = 0, and 70.2 degrees at ff_hot, ib = 0. The buffer's loop from an ideal input (benches/studies/loop_ideal_input.sp) gives 71.3 degrees at its least on the same schematic, and up to 12.9 degrees more than the ladder-driven loop at other points (ff_cold, ib = 3). doc/benches.md gives both at every corner and setting.
+   * - RR5
+     - minor
+     - The plan said the quad's well capacitance would appear in the extracted netlist. The kit's extraction rules do not extract n-well capacitance, and the MOS model has no well junction.
+     - The plan and doc/psrr.md say so. 150 fF from cs to vss on the schematic moved psrr_1m by 0.08 to 0.18 dB at the five corners, so it is left out.
+     - The psrr run with 150 fF on cs that doc/psrr.md names.

@@ -138,10 +138,14 @@ def test_tree_coupling_at_code_8_by_hand(sizes):
     assert buffer.tree_ohm_farads(sizes, tables, point) == pytest.approx(expected, rel=1e-9)
 
 
-def test_the_well_is_on_cs_or_vdd(sizes):
-    tables = buffer.Tables(kit.corner("tt"), TABLES)
-    with pytest.raises(buffer.SizingError, match="vss"):
-        psrr.model_paths(sizes, tables, well="vss")
+def test_wiring_from_vdd_into_dac_costs_rejection(sizes):
+    # 5 fF more from vdd into dac at ss_cold, against the 16 fF-equivalent of the tree's gates
+    tables = buffer.Tables(kit.corner("ss_cold"), TABLES)
+    clean = abs(sum(psrr.model_paths(sizes, tables).values()))
+    wired = abs(sum(psrr.model_paths(sizes, tables, dac_vdd_farads=5e-15).values()))
+    assert 1.1 < wired / clean < 1.6
+    with pytest.raises(buffer.SizingError, match="negative"):
+        psrr.model_paths(sizes, tables, dac_vdd_farads=-1e-15)
 
 
 def test_the_path_model_against_the_bench(tmp_path, sizes, block):

@@ -155,10 +155,10 @@ def bench_rejection(netlist, folder, corner, code=CODE):
     return found[name]
 
 
-def model_paths(sizes, tables, code=CODE, frequency=1e6, well="cs"):
+def model_paths(sizes, tables, code=CODE, frequency=1e6, dac_vdd_farads=0.0):
     """The sizing model's paths at one code, as complex gains from vdd to out."""
     v = buffer.estimate(sizes, tables, code=code)
-    return buffer.ripple_paths(sizes, tables, v, frequency, well=well)
+    return buffer.ripple_paths(sizes, tables, v, frequency, dac_vdd_farads=dac_vdd_farads)
 
 
 def table(results):

@@ -28,7 +28,7 @@ LOAD_VGS_MARGIN = 0.012
 CASCODE_LIFT = 0.03
 REPLICA_MIN_W = 0.5
 OUTPUT_VGS_ABOVE_LOAD = 0.16
-PMOS_MIRROR_GM_ID = 9.5
+PMOS_MIRROR_GM_ID = 9.0
 CASCODE_GM_ID = 24.0
 PAIR_AREA_UM2 = 55.0
 COMPENSATION_FARADS = 4e-12
@@ -870,12 +870,13 @@ def dac_ohms(sizes, tables, v):
     return unit * code * (LADDER_UNITS - code) / LADDER_UNITS + 4 * 0.03 / (closed.id_w * switch.w)
 
 
-def ripple_paths(sizes, tables, v, frequency, well="cs"):
-    """Complex gain from vdd to out along each path: capacitance from vdd into the dac node through its source
-    resistance, then the follower; the output load's gds and the lag of its gate, into out's closed-loop impedance;
-    and the tail's and the PMOS mirror's gds into o1. well is the pair's n-well net, cs or vdd."""
-    if well not in ("cs", "vdd"):
-        raise SizingError(f"the pair's well is on cs or vdd, not {well!r}")
+def ripple_paths(sizes, tables, v, frequency, dac_vdd_farads=0.0):
+    """Complex gain from vdd to out along each path, with the pair's n-well on cs: capacitance from vdd into the
+    dac node through its source resistance, then the follower; the output load's gds and the lag of its gate, into
+    out's closed-loop impedance; and the tail's and the PMOS mirror's gds into o1. dac_vdd_farads is a wiring
+    capacitance from dac to vdd."""
+    if dac_vdd_farads < 0:
+        raise SizingError(f"a wiring capacitance of {dac_vdd_farads} F cannot be negative")
     corner = tables.corner
     d = sizes.devices
     s = 2j * math.pi * frequency
@@ -883,15 +884,16 @@ def ripple_paths(sizes, tables, v, frequency, well="cs"):
     follower = gain / (1 + gain)
     into_out, into_o1, tail = closed_loop(v, frequency)
     resistance = dac_ohms(sizes, tables, v)
+    # dac is loaded by the inp side's gate-drain overlap alone; the rest of its gate capacitance goes to cs and the
+    # well, which follow it
     pair_w = d["m1a1"].w + d["m1a2"].w
     pair = by_density(tables.pmos, d["m1a1"].l, max(v["vsd_pair"], 0.03), v["i1"] / pair_w)
-    dac_farads = 2 * pair.cgdo_w * pair_w
+    dac_farads = pair.cgdo_w * pair_w
 
     shunt = 1 + s * dac_farads * resistance
     paths = {"tree gates into dac": s * tree_ohm_farads(sizes, tables, v) / shunt * follower}
-    if well == "vdd":
-        # in weak inversion nearly all of the gate's capacitance is to the well
-        paths["pair gates to their well"] = s * 2 * pair.cgg_w * pair_w * resistance / shunt * follower
+    if dac_vdd_farads:
+        paths["wiring from vdd into dac"] = s * dac_vdd_farads * resistance / shunt * follower
 
     lag = filtered_line_lag(sizes, tables, v)
     vsg = bias_vsg(sizes, tables, v)

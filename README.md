@@ -26,9 +26,10 @@ The project imports klayout, jinja2, numpy and psutil (the last one because the 
 | `make tables` | ngspice sweeps of sg13_lv_nmos and sg13_lv_pmos at the five corners into build/gmid (gm/ID, ID/W, gm/gds, fT, gate and drain capacitance, flicker density), and of the 0.15 um NMOS finger that the reference uses |
 | `make sizing` | sizes the buffer, its reference, the bias-line filter and the tree switches from the tables, and writes jonlay/sizing/buffer_sizes.toml and doc/sizing.md, both committed |
 | `make edges` | the code-0 edges with plus and minus 3 sigma of input offset at five corners, into doc/sizing_edges.md |
-| `signoff sim signoff/gatebias.toml BENCH --schematic` | one bench on the schematic at every corner (loop on the buffer, the others on gatebias) |
+| `signoff sim signoff/gatebias.toml BENCH --schematic` | one bench on the schematic at every corner (loop on ladder_dac and the buffer wired as gatebias, the others on gatebias) |
 | `make mc` | the dnl_mc and offset_mc benches with 500 mismatch samples at tt, written to doc/mc.md |
 | `make noise` | the noise hand estimate at 100 kHz against the noise bench at tt |
+| `make psrr` | vdd ripple at out by supply group at tt and ss_cold, code 8, and the sizing model's ripple paths against the psrr bench at tt (doc/psrr.md) |
 
 The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes file, and the ladder DAC's from jonlay/templates/ladder_dac.sp.j2 with the `ladder` cell's own netlist and the same sizes file. `make` writes build/spice/buffer.spice, ladder_dac.spice and gatebias.spice. Every element in them is a kit device. The gatebias ports are vdd, vss, vref, d0 to d3, ib0, ib1, en and out in that order, the follower's feedback is closed inside, and benches probe the nets dac and ibias as v(xdut.dac) and v(xdut.ibias). doc/sizing.md holds the sizes, the supply, noise and offset budgets and every bound of the plan at every corner, and doc/design_review.rst says which test or run covers each finding. `make test` reads the tables and the built schematic, so it runs `make tables` and `make` first. On the 8-core development machine `make tables` took 7 s (runs of 2026-12-20).
 
@@ -36,7 +37,7 @@ The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes f
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias and buffer schematics. The benches are supply, dc, offset, noise, loop, step, startup and psrr on gatebias or buffer, and ladder_dnl on the extracted ladder_dac (doc/benches.md). Two stretch rows without a limit, startup_ib0 and startup_from_en_ib0, print the start-up at the lowest bias setting for the datasheet. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias and buffer schematics. The benches are supply, dc, offset, noise, step, startup and psrr on gatebias, loop on ladder_dac and the buffer wired as gatebias, and ladder_dnl on the extracted ladder_dac (doc/benches.md). Three stretch rows without a limit print figures for the datasheet: startup_ib0 and startup_from_en_ib0 the start-up at the lowest bias setting, and psrr_1m_settings the rejection at every setting. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac.
 
 ## Primitives and own checks
 

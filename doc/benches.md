@@ -1,6 +1,6 @@
 # Benches
 
-The specification benches are plain ngspice decks in benches/, one a figure family. Each instantiates `gatebias` by name as Xdut, takes its supply from {vdd}, its ladder top from {vref} and its bias setting from {ib}, and drives the code and enable inputs at {vdd} levels. signoff runs them on the extracted block at every corner once the block is laid out. Until then it runs them on the `gatebias` schematic, the ladder_dac cell (ladder, switch tree and code inverters) driving the buffer, and judges each row as ROW/schematic. The loop bench is the exception, because it opens the loop at the buffer's inn port and therefore runs on the `buffer` schematic, driven by an ideal DAC source. The ladder_dnl bench instantiates `ladder_dac` alone, which is laid out, so it runs on the extracted ladder_dac.
+The specification benches are plain ngspice decks in benches/, one a figure family. Each instantiates `gatebias` by name as Xdut, takes its supply from {vdd}, its ladder top from {vref} and its bias setting from {ib}, and drives the code and enable inputs at {vdd} levels. signoff runs them on the extracted block at every corner once the block is laid out. Until then it runs them on the `gatebias` schematic, the ladder_dac cell (ladder, switch tree and code inverters) driving the buffer, and judges each row as ROW/schematic. The loop bench is the exception, because it opens the loop at the buffer's inn port. It instantiates `ladder_dac` and `buffer` and wires them as `gatebias` does, so that inp is driven through the ladder and the tree, whose 250 kOhm tap meets the pair's gate capacitance inside the loop (design review, RR4). The ladder_dnl bench instantiates `ladder_dac` alone, which is laid out, so it runs on the extracted ladder_dac.
 
 | Bench | Cell | Prints | How |
 |---|---|---|---|
@@ -8,10 +8,10 @@ The specification benches are plain ngspice decks in benches/, one a figure fami
 | dc | gatebias | dnl_max, inl_max, dnl_dac_max, and dnl_worst, dnl_dac_worst (signed), lsb_mv, v0_mv | operating point at each code; the LSB is (V15 - V0)/15 at out, and for dnl_dac_max the same at v(xdut.dac); INL against the line through codes 0 and 15 |
 | offset | gatebias | vos_abs, and vos at codes 1, 8 and 15 | operating point; v(out) - v(xdut.dac) in mV |
 | noise | gatebias | vn_100k, vn_int | .noise at out, code 8, {cload} on out; the density at 100 kHz from a run at that frequency alone, and onoise_total of a second run that spans exactly 1 kHz to 1 MHz |
-| loop | buffer | pm, and a0, ugf and pm at codes 1, 8 and 15 | a 0 V source with an AC stimulus in series between out and inn; the loop gain is -v(out)/v(inn), a0 is read at 10 Hz and pm is 180 degrees plus its phase where it falls through 0 dB |
+| loop | ladder_dac and buffer | pm, and a0, ugf and pm at codes 1, 8 and 15 | the code inputs set ladder_dac's tap, whose dac drives inp; a 0 V source with an AC stimulus in series between out and inn; the loop gain is -v(out)/v(inn), a0 is read at 10 Hz and pm is 180 degrees plus its phase where it falls through 0 dB |
 | step | gatebias | t_settle, t_up, t_down, end_error | code 0 until 20 us, 15 until 40 us, then 0, with {cload} on out and the rule below |
 | startup | gatebias | t_ready, t_ready_en, t_ready_slow, vout_en_low, end_error, and each case's own end error | the three cases below at code 8, with {cload} on out |
-| psrr | gatebias | psrr_1m, and psrr_1k, psrr_100k | AC of 1 V on vdd at code 8, {cload} on out; -20 log10 of v(out) |
+| psrr | gatebias | psrr_1m, psrr_1m_code, psrr_100k, psrr_1k, and psrr_1m and psrr_100k at each code | AC of 1 V on vdd at every code from 1 to 15, {cload} on out; every high logic input (code, en, ib) is a copy of vdd; -20 log10 of v(out), the least over the codes (doc/psrr.md) |
 | ladder_dnl | ladder_dac | dnl_max, and dnl_worst (signed), lsb_mv, v0_mv | operating point at each code with dac unloaded; the LSB is (V15 - V0)/15 at dac |
 
 A bench prints no figure when an operating point fails at one of its codes, so the row fails rather than judging fewer codes.
@@ -39,31 +39,43 @@ Each time is the instant from which out stays within 0.5 LSB of the value named,
 
 ## Figures on the schematic
 
-Run: `signoff sim signoff/gatebias.toml BENCH --schematic` for each bench, and the startup bench again with `--at ib=0`, on the working tree of the bias-line filter change over commit 8264c91, 2026-12-21, on 8 cores. All rows on the `gatebias` schematic except phase_margin on the `buffer` schematic. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and over the 40 mismatch samples at tt for the two Monte Carlo rows. doc/bias_filter.md gives the same rows before the filter.
+Run: `signoff run signoff/gatebias.toml` on commit e0cdae9 (the pair's own n-well on cs and the loads of 4.4 um), 2026-12-21, on 8 cores. All rows on the `gatebias` schematic, and phase_margin on ladder_dac and the buffer wired as gatebias. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and psrr_1m_settings and over the 40 mismatch samples at tt for the two Monte Carlo rows. doc/bias_filter.md gives the rows before the bias-line filter, and doc/psrr.md the rejection before the pair's well moved.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
-| supply_current | uA | at most 8 | 6.33 | 6.51 | 6.32 | 6.20 | 4.94 |
-| dnl | LSB | at most 0.25 | 1.5e-03 | 7.0e-03 | 4.5e-03 | 5.3e-03 | 0.0275 |
-| dnl_mc | LSB | at most 0.25 | 0.0675 |  |  |  |  |
-| offset | mV | at most 6 | 0.157 | 0.225 | 0.137 | 0.277 | 0.620 |
-| offset_mc | mV | at most 6 | 2.42 |  |  |  |  |
-| noise_100k | nV/rtHz | at most 200 | 107.8 | 90.3 | 137.1 | 87.9 | 148.5 |
-| phase_margin | deg | at least 55 | 76.8 | 84.7 | 79.5 | 71.8 | 69.7 |
-| settling | us | at most 5 | 1.81 | 1.85 | 2.25 | 1.61 | 2.40 |
-| startup | us | at most 20 | 6.02 | 9.13 | 6.99 | 5.19 | 5.50 |
-| noise_integrated (stretch) | uVrms | at most 150 | 94.2 | 78.5 | 111 | 82.7 | 124 |
-| psrr_1m (stretch) | dB | at least 30 | 20.6 | 18.5 | 21.9 | 19.7 | 28.2 |
-| inl (stretch) | LSB | none | 2.4e-03 | 7.0e-03 | 4.5e-03 | 5.3e-03 | 0.0342 |
-| settling_end_value | LSB | at most 0.25 | 5.6e-03 | 3.6e-03 | 2.0e-03 | 9.0e-03 | 0.0203 |
-| startup_end_value | LSB | at most 0.25 | 4.1e-03 | 5.2e-03 | 1.2e-03 | 6.2e-03 | 0.0444 |
-| startup_from_en | us | at most 20 | 4.49 | 5.74 | 5.45 | 3.67 | 4.15 |
+| supply_current | uA | at most 8 | 6.34 | 6.52 | 6.33 | 6.22 | 4.94 |
+| dnl | LSB | at most 0.25 | 3.0e-03 | 5.4e-03 | 2.4e-03 | 6.4e-03 | 0.0273 |
+| dnl_mc | LSB | at most 0.25 | 0.0593 |  |  |  |  |
+| offset | mV | at most 6 | 0.192 | 0.175 | 0.082 | 0.302 | 0.713 |
+| offset_mc | mV | at most 6 | 2.01 |  |  |  |  |
+| noise_100k | nV/rtHz | at most 200 | 108.7 | 90.6 | 138.6 | 88.3 | 153 |
+| phase_margin | deg | at least 55 | 75.4 | 82.4 | 78.5 | 70.1 | 70.2 |
+| settling | us | at most 5 | 1.82 | 1.83 | 2.28 | 1.62 | 2.49 |
+| startup | us | at most 20 | 5.9 | 8.98 | 6.84 | 5.1 | 5.41 |
+| noise_integrated (stretch) | uVrms | at most 150 | 94.9 | 79.4 | 111.6 | 83.3 | 123.7 |
+| psrr_1m (stretch) | dB | at least 30 | 35.4 | 34.0 | 37.6 | 33.8 | 41.4 |
+| inl (stretch) | LSB | none | 3.5e-03 | 5.4e-03 | 2.4e-03 | 6.4e-03 | 0.0356 |
+| settling_end_value | LSB | at most 0.25 | 6.7e-03 | 2.6e-03 | 3.5e-03 | 9.8e-03 | 0.0232 |
+| startup_end_value | LSB | at most 0.25 | 5.2e-03 | 4.3e-03 | 2.8e-03 | 7.0e-03 | 0.0473 |
+| startup_from_en | us | at most 20 | 4.25 | 5.53 | 4.9 | 3.45 | 3.96 |
 | startup_slow_ramp | us | at most 20 | 0 | 0 | 0 | 0 | 0 |
-| en_low_hold | mV | at most 1 | 1.6e-05 | 1.3e-06 | 2.7e-04 | 4.1e-05 | 1.9e-03 |
-| startup_ib0 (stretch) | us | none | 9.53 | 12.2 | 10.8 | 8.23 | 8.26 |
-| startup_from_en_ib0 (stretch) | us | none | 7.69 | 9.08 | 8.95 | 6.49 | 6.83 |
+| en_low_hold | mV | at most 1 | 1.6e-05 | 1.2e-06 | 2.7e-04 | 4.0e-05 | 1.9e-03 |
+| startup_ib0 (stretch) | us | none | 9.31 | 12.1 | 10.5 | 8.08 | 8.07 |
+| startup_from_en_ib0 (stretch) | us | none | 7.23 | 8.79 | 7.92 | 6.09 | 5.16 |
+| psrr_1m_settings (stretch) | dB | none | 33.5 | 34.0 | 36.9 | 33.0 | 35.3 |
 
-Every binding row is met on the schematic, and so is the noise_integrated stretch row. psrr_1m is still far below 30 dB at every corner. The ladder tap is a 250 kOhm source at code 8, and the input pair couples vdd into it through its n-well and common source, so out follows a disturbed input (design review, finding GB1). The rows startup_ib0 and startup_from_en_ib0 run the startup bench at the lowest setting for the datasheet and gate nothing. Start-up is slower than before the filter, because the diode now also pulls down the filter's MIM (doc/bias_filter.md).
+Every binding row is met on the schematic, and so are the noise_integrated and psrr_1m stretch rows. psrr_1m is the least over codes 1 to 15, at code 9 at every corner. The rows startup_ib0, startup_from_en_ib0 and psrr_1m_settings gate nothing and print figures for the datasheet.
+
+Against the same rows on the schematic of commit dfdca27, before the pair's well moved, the noise at 100 kHz rose by 0.4 to 3.0% (108.7 against 107.8 nV/rtHz at tt, 153.0 against 148.5 at ff_hot). With the old sizes the well's move alone gave 152.8 nV/rtHz at ff_hot, and the wider loads add the rest. The integrated noise moved by -0.5 to +1.1%, and the supply current by at most 0.01 uA.
+
+Phase margin in degrees through the ladder, the row's bench, with the buffer's loop from an ideal input (benches/studies/loop_ideal_input.sp, run by jonlay.sizing.benchrun on the buffer schematic of the same commit) in brackets. The ladder's tap and the pair's gate capacitance cost up to 12.9 degrees (ff_cold, ib = 3), and the least falls from 71.3 to 70.1 degrees.
+
+| Setting | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ib = 0 | 75.4 (78.1) | 82.4 (86.3) | 78.5 (80.4) | 70.1 (73.4) | 70.2 (71.3) |
+| ib = 1 | 83.0 (89.0) | 91.3 (94.1) | 85.9 (89.7) | 76.8 (84.3) | 72.7 (75.4) |
+| ib = 2 | 87.0 (92.3) | 90.2 (98.0) | 90.8 (91.9) | 79.8 (91.0) | 75.5 (80.0) |
+| ib = 3 | 86.9 (94.4) | 85.5 (95.8) | 92.4 (93.4) | 79.4 (92.3) | 77.8 (84.1) |
 
 ## Noise cross-check
 

@@ -52,8 +52,8 @@ Widths and lengths in um; a device of several fingers lists its total width.
 | m4 | NMOS load diode, inn side | nmos | 4.4 | 10 | 1 |
 | m5 | NMOS mirror to the PMOS mirror | nmos | 4.4 | 10 | 1 |
 | m6 | NMOS mirror to o1 | nmos | 4.4 | 10 | 1 |
-| m7 | PMOS mirror diode | pmos | 3.4 | 10 | 1 |
-| m8 | PMOS mirror to o1 | pmos | 3.4 | 10 | 1 |
+| m7 | PMOS mirror diode | pmos | 3 | 10 | 1 |
+| m8 | PMOS mirror to o1 | pmos | 3 | 10 | 1 |
 | m5c | cascode of m5 | nmos | 6.5 | 4 | 1 |
 | m6c | cascode of m6 | nmos | 6.5 | 4 | 1 |
 | mcb1 | cascode gate replica, load-sized diode | nmos | 1.1 | 10 | 1 |
@@ -109,10 +109,10 @@ Output density at code 8 and the default setting, in nV/rtHz, each source alone 
 | ladder tap | 64.4 | 59.2 | 78.5 | 53.6 | 71.1 |
 | four tree switches | 8.3 | 9.9 | 12.8 | 6.1 | 9.0 |
 | buffer, white | 87.6 | 68.9 | 112.8 | 71.8 | 126.9 |
-| buffer, flicker | 18.7 | 16.6 | 22.8 | 15.6 | 21.5 |
-| reference and bias diode, through the filter | 3.5 | 1.4 | 5.4 | 3.0 | 17.0 |
-| bias-line filter strips | 5.1 | 2.9 | 6.9 | 4.2 | 12.4 |
-| total | 110.8 | 92.9 | 140.1 | 91.2 | 148.8 |
+| buffer, flicker | 18.8 | 16.6 | 22.9 | 15.6 | 21.7 |
+| reference and bias diode, through the filter | 3.5 | 1.4 | 5.3 | 3.0 | 16.8 |
+| bias-line filter strips | 5.0 | 2.9 | 6.8 | 4.1 | 12.2 |
+| total | 110.8 | 92.9 | 140.2 | 91.3 | 148.8 |
 
 ## Bias-line filter
 
@@ -127,7 +127,7 @@ The filter sits between the bias diode mpb (ibias) and the gates of mt, ml, mcp 
 | line slew (us) | 3.69 | 3.98 | 3.84 | 3.44 | 3.53 |
 | flag charge (us) | 10.26 | 9.00 | 10.00 | 10.70 | 14.24 |
 | flag charge at ib = 0 (us) | 20.27 | 17.79 | 19.77 | 21.06 | 28.21 |
-| bias line's share of the noise power (%) | 0.31 | 0.12 | 0.39 | 0.32 | 2.00 |
+| bias line's share of the noise power (%) | 0.30 | 0.12 | 0.38 | 0.31 | 1.95 |
 
 Area estimate: 25 strips and two dummies at a pitch of 0.86 um take about 2,860 um2, the filter MIM 770 um2 and the flag MIM 186 um2, before rings and routing. The MIMs are on Metal5 and TopMetal1 and can sit over the strips.
 
@@ -147,9 +147,9 @@ Code 8, default setting.
 | pair gm/ID (1/V) | 24.8 | 29.7 | 19.1 | 31.2 | 20.3 |
 | pair gm (uS) | 13.5 | 18.2 | 10.6 | 16 | 7.84 |
 | output gm (uS) | 48.4 | 60.2 | 43.7 | 50.4 | 31.3 |
-| first-stage gain | 1.03e+03 | 935 | 702 | 1.36e+03 | 435 |
+| first-stage gain | 1.04e+03 | 943 | 702 | 1.38e+03 | 437 |
 | second-stage gain | 10.7 | 14.1 | 9.34 | 12.6 | 9.02 |
-| o1 node capacitance (fF) | 9.68 | 9.95 | 10 | 9.46 | 9.45 |
+| o1 node capacitance (fF) | 9.38 | 9.63 | 9.69 | 9.18 | 9.17 |
 | Cc (pF) | 3.98 | 4.38 | 4.38 | 3.59 | 3.59 |
 | Rz (kOhm) | 62.5 | 68.1 | 70.1 | 55.7 | 57.4 |
 
@@ -165,22 +165,22 @@ Each bound of the plan at every corner, default setting unless a setting is name
 | output-device leakage over I2 | tt |  | 5.18e-06 | at most 0.1 | +0.1 | met |
 | mirror drain voltage | tt | m3, m4 (load diodes) | 0.262 V | at least 0.10346 | +0.159 | met |
 | mirror drain voltage | tt | m5, m6 (cascoded mirrors) | 0.292 V | at least 0.10346 | +0.189 | met |
-| mirror drain voltage | tt | m7 (PMOS diode) | 0.526 V | at least 0.10346 | +0.422 | met |
+| mirror drain voltage | tt | m7 (PMOS diode) | 0.539 V | at least 0.10346 | +0.436 | met |
 | mirror drain voltage | tt | m8 (PMOS mirror, code 1 or the parked o1) | 0.656 V | at least 0.10346 | +0.552 | met |
 | mirror drain voltage | tt | mt (tail, code 15) | 0.394 V | at least 0.10346 | +0.29 | met |
 | mirror drain voltage | tt | ml (output load, code 15) | 0.731 V | at least 0.10346 | +0.628 | met |
 | load diode VGS | tt |  | 0.262 V | at least 0.14 | +0.122 | met |
 | pair drain-source voltage | tt | ib = 3, code 1 | 0.097 V | at least 0.10346 | -0.00644 | NOT MET |
-| open-loop gain, codes 2 to 15 | tt | code 2 | 63.2 dB | at least 60 | +3.18 | met |
-| systematic offset | tt | code 1, -0.19 mV | 0.189 mV | at most 2.5 | +2.31 | met |
-| systematic offset | tt | code 8, -0.19 mV | 0.195 mV | at most 1.3 | +1.11 | met |
-| systematic offset | tt | code 15, -0.22 mV | 0.222 mV | at most 1.3 | +1.08 | met |
-| offset sigma | tt |  | 0.935 mV | at most 0.95 | +0.0148 | met |
-| 3.7 sigma plus systematic | tt |  | 3.68 mV | at most 6 | +2.32 | met |
-| phase margin | tt | ib = 0, code 15 | 79.2 deg | at least 55 | +24.2 | met |
-| phase margin | tt | ib = 1, code 1 | 89.9 deg | at least 55 | +34.9 | met |
-| phase margin | tt | ib = 2, code 1 | 93.3 deg | at least 55 | +38.3 | met |
-| phase margin | tt | ib = 3, code 1 | 95.5 deg | at least 55 | +40.5 | met |
+| open-loop gain, codes 2 to 15 | tt | code 2 | 63.2 dB | at least 60 | +3.25 | met |
+| systematic offset | tt | code 1, -0.17 mV | 0.175 mV | at most 2.5 | +2.33 | met |
+| systematic offset | tt | code 8, -0.18 mV | 0.181 mV | at most 1.3 | +1.12 | met |
+| systematic offset | tt | code 15, -0.21 mV | 0.209 mV | at most 1.3 | +1.09 | met |
+| offset sigma | tt |  | 0.936 mV | at most 0.95 | +0.0143 | met |
+| 3.7 sigma plus systematic | tt |  | 3.67 mV | at most 6 | +2.33 | met |
+| phase margin | tt | ib = 0, code 15 | 79.6 deg | at least 55 | +24.6 | met |
+| phase margin | tt | ib = 1, code 1 | 90.1 deg | at least 55 | +35.1 | met |
+| phase margin | tt | ib = 2, code 1 | 93.4 deg | at least 55 | +38.4 | met |
+| phase margin | tt | ib = 3, code 1 | 95.7 deg | at least 55 | +40.7 | met |
 | noise at 100 kHz, code 8 | tt |  | 111 nV/rtHz | at most 200 | +89.2 | met |
 | tree switch leakage | tt | code 1 | 3.9e-05 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | tt | code 2 | 6.3e-05 LSB | at most 0.05 | +0.0499 | met |
@@ -188,30 +188,30 @@ Each bound of the plan at every corner, default setting unless a setting is name
 | tree switch leakage | tt | code 8 | 6.43e-05 LSB | at most 0.05 | +0.0499 | met |
 | bias-line slew, bypass closed | tt |  | 3.69 us | at most 4 | +0.312 | met |
 | settle flag over bias-line slew | tt | ib = 3 | 2.4 | at least 2 | +0.398 | met |
-| bias line's share of the noise power | tt |  | 0.00308 | at most 0.02 | +0.0169 | met |
-| offset with one pair finger halved | tt | shift +11.9 mV | 11.7 mV | at least 6 | +5.71 | met |
+| bias line's share of the noise power | tt |  | 0.003 | at most 0.02 | +0.017 | met |
+| offset with one pair finger halved | tt | shift +11.9 mV | 11.7 mV | at least 6 | +5.72 | met |
 | settling from code 0 | ss_cold |  | 1.78 us | at most 4 | +2.22 | met |
 | supply current | ss_cold |  | 7.06 uA | at most 8 | +0.938 | met |
 | out at code 0 | ss_cold |  | 1.43e-08 mV | at most 1 | +1 | met |
 | output-device leakage over I2 | ss_cold |  | 1.36e-09 | at most 0.1 | +0.1 | met |
 | mirror drain voltage | ss_cold | m3, m4 (load diodes) | 0.334 V | at least 0.0803653 | +0.254 | met |
 | mirror drain voltage | ss_cold | m5, m6 (cascoded mirrors) | 0.357 V | at least 0.0803653 | +0.276 | met |
-| mirror drain voltage | ss_cold | m7 (PMOS diode) | 0.596 V | at least 0.0803653 | +0.516 | met |
+| mirror drain voltage | ss_cold | m7 (PMOS diode) | 0.608 V | at least 0.0803653 | +0.528 | met |
 | mirror drain voltage | ss_cold | m8 (PMOS mirror, code 1 or the parked o1) | 0.445 V | at least 0.0803653 | +0.364 | met |
 | mirror drain voltage | ss_cold | mt (tail, code 15) | 0.182 V | at least 0.0803653 | +0.102 | met |
 | mirror drain voltage | ss_cold | ml (output load, code 15) | 0.611 V | at least 0.0803653 | +0.531 | met |
 | load diode VGS | ss_cold |  | 0.334 V | at least 0.14 | +0.194 | met |
 | pair drain-source voltage | ss_cold | ib = 3, code 1 | 0.116 V | at least 0.0803653 | +0.036 | met |
-| open-loop gain, codes 2 to 15 | ss_cold | code 2 | 63.2 dB | at least 60 | +3.16 | met |
-| systematic offset | ss_cold | code 1, +0.11 mV | 0.113 mV | at most 2.5 | +2.39 | met |
-| systematic offset | ss_cold | code 8, +0.09 mV | 0.0881 mV | at most 1.3 | +1.21 | met |
-| systematic offset | ss_cold | code 15, +0.06 mV | 0.0622 mV | at most 1.3 | +1.24 | met |
-| offset sigma | ss_cold |  | 0.923 mV | at most 0.95 | +0.0265 | met |
-| 3.7 sigma plus systematic | ss_cold |  | 3.53 mV | at most 6 | +2.47 | met |
-| phase margin | ss_cold | ib = 0, code 1 | 88.9 deg | at least 55 | +33.9 | met |
-| phase margin | ss_cold | ib = 1, code 1 | 96.3 deg | at least 55 | +41.3 | met |
-| phase margin | ss_cold | ib = 2, code 1 | 101 deg | at least 55 | +45.6 | met |
-| phase margin | ss_cold | ib = 3, code 15 | 93.4 deg | at least 55 | +38.4 | met |
+| open-loop gain, codes 2 to 15 | ss_cold | code 2 | 63.2 dB | at least 60 | +3.22 | met |
+| systematic offset | ss_cold | code 1, +0.13 mV | 0.129 mV | at most 2.5 | +2.37 | met |
+| systematic offset | ss_cold | code 8, +0.10 mV | 0.101 mV | at most 1.3 | +1.2 | met |
+| systematic offset | ss_cold | code 15, +0.07 mV | 0.0746 mV | at most 1.3 | +1.23 | met |
+| offset sigma | ss_cold |  | 0.924 mV | at most 0.95 | +0.0262 | met |
+| 3.7 sigma plus systematic | ss_cold |  | 3.55 mV | at most 6 | +2.45 | met |
+| phase margin | ss_cold | ib = 0, code 1 | 89.1 deg | at least 55 | +34.1 | met |
+| phase margin | ss_cold | ib = 1, code 1 | 96.5 deg | at least 55 | +41.5 | met |
+| phase margin | ss_cold | ib = 2, code 1 | 101 deg | at least 55 | +45.8 | met |
+| phase margin | ss_cold | ib = 3, code 15 | 92.6 deg | at least 55 | +37.6 | met |
 | noise at 100 kHz, code 8 | ss_cold |  | 92.9 nV/rtHz | at most 200 | +107 | met |
 | tree switch leakage | ss_cold | code 1 | 1.22e-08 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ss_cold | code 2 | 2.03e-08 LSB | at most 0.05 | +0.05 | met |
@@ -219,92 +219,92 @@ Each bound of the plan at every corner, default setting unless a setting is name
 | tree switch leakage | ss_cold | code 8 | 2.28e-08 LSB | at most 0.05 | +0.05 | met |
 | bias-line slew, bypass closed | ss_cold |  | 3.98 us | at most 4 | +0.0152 | met |
 | settle flag over bias-line slew | ss_cold | ib = 3 | 2.01 | at least 2 | +0.00779 | met |
-| bias line's share of the noise power | ss_cold |  | 0.0012 | at most 0.02 | +0.0188 | met |
-| offset with one pair finger halved | ss_cold | shift +10.1 mV | 10.1 mV | at least 6 | +4.14 | met |
+| bias line's share of the noise power | ss_cold |  | 0.00118 | at most 0.02 | +0.0188 | met |
+| offset with one pair finger halved | ss_cold | shift +10.1 mV | 10.2 mV | at least 6 | +4.16 | met |
 | settling from code 0 | ss_hot |  | 2.23 us | at most 5 | +2.77 | met |
 | supply current | ss_hot |  | 6.41 uA | at most 8 | +1.59 | met |
 | out at code 0 | ss_hot |  | 0.000291 mV | at most 1 | +1 | met |
 | output-device leakage over I2 | ss_hot |  | 4.1e-05 | at most 0.1 | +0.1 | met |
 | mirror drain voltage | ss_hot | m3, m4 (load diodes) | 0.241 V | at least 0.13724 | +0.104 | met |
 | mirror drain voltage | ss_hot | m5, m6 (cascoded mirrors) | 0.283 V | at least 0.13724 | +0.146 | met |
-| mirror drain voltage | ss_hot | m7 (PMOS diode) | 0.544 V | at least 0.13724 | +0.407 | met |
+| mirror drain voltage | ss_hot | m7 (PMOS diode) | 0.56 V | at least 0.13724 | +0.423 | met |
 | mirror drain voltage | ss_hot | m8 (PMOS mirror, code 1 or the parked o1) | 0.523 V | at least 0.13724 | +0.386 | met |
 | mirror drain voltage | ss_hot | mt (tail, code 15) | 0.303 V | at least 0.13724 | +0.166 | met |
 | mirror drain voltage | ss_hot | ml (output load, code 15) | 0.611 V | at least 0.13724 | +0.474 | met |
 | load diode VGS | ss_hot |  | 0.241 V | at least 0.14 | +0.101 | met |
 | pair drain-source voltage | ss_hot | ib = 3, code 1 | 0.0933 V | at least 0.13724 | -0.0439 | NOT MET |
-| open-loop gain, codes 2 to 15 | ss_hot | code 2 | 57.5 dB | at least 60 | -2.49 | NOT MET |
-| systematic offset | ss_hot | code 1, -0.09 mV | 0.0884 mV | at most 2.5 | +2.41 | met |
-| systematic offset | ss_hot | code 8, -0.12 mV | 0.118 mV | at most 1.3 | +1.18 | met |
-| systematic offset | ss_hot | code 15, -0.18 mV | 0.177 mV | at most 1.3 | +1.12 | met |
-| offset sigma | ss_hot |  | 0.908 mV | at most 0.95 | +0.0423 | met |
-| 3.7 sigma plus systematic | ss_hot |  | 3.54 mV | at most 6 | +2.46 | met |
-| phase margin | ss_hot | ib = 0, code 15 | 81.1 deg | at least 55 | +26.1 | met |
-| phase margin | ss_hot | ib = 1, code 1 | 90.1 deg | at least 55 | +35.1 | met |
-| phase margin | ss_hot | ib = 2, code 1 | 92.6 deg | at least 55 | +37.6 | met |
-| phase margin | ss_hot | ib = 3, code 1 | 94.3 deg | at least 55 | +39.3 | met |
-| noise at 100 kHz, code 8 | ss_hot |  | 140 nV/rtHz | at most 200 | +59.9 | met |
+| open-loop gain, codes 2 to 15 | ss_hot | code 2 | 57.5 dB | at least 60 | -2.53 | NOT MET |
+| systematic offset | ss_hot | code 1, -0.06 mV | 0.0637 mV | at most 2.5 | +2.44 | met |
+| systematic offset | ss_hot | code 8, -0.10 mV | 0.0959 mV | at most 1.3 | +1.2 | met |
+| systematic offset | ss_hot | code 15, -0.16 mV | 0.155 mV | at most 1.3 | +1.14 | met |
+| offset sigma | ss_hot |  | 0.908 mV | at most 0.95 | +0.0416 | met |
+| 3.7 sigma plus systematic | ss_hot |  | 3.52 mV | at most 6 | +2.48 | met |
+| phase margin | ss_hot | ib = 0, code 15 | 81.4 deg | at least 55 | +26.4 | met |
+| phase margin | ss_hot | ib = 1, code 1 | 90.2 deg | at least 55 | +35.2 | met |
+| phase margin | ss_hot | ib = 2, code 1 | 92.7 deg | at least 55 | +37.7 | met |
+| phase margin | ss_hot | ib = 3, code 1 | 94.5 deg | at least 55 | +39.5 | met |
+| noise at 100 kHz, code 8 | ss_hot |  | 140 nV/rtHz | at most 200 | +59.8 | met |
 | tree switch leakage | ss_hot | code 1 | 0.00037 LSB | at most 0.05 | +0.0496 | met |
 | tree switch leakage | ss_hot | code 2 | 0.000589 LSB | at most 0.05 | +0.0494 | met |
 | tree switch leakage | ss_hot | code 4 | 0.00074 LSB | at most 0.05 | +0.0493 | met |
 | tree switch leakage | ss_hot | code 8 | 0.000589 LSB | at most 0.05 | +0.0494 | met |
 | bias-line slew, bypass closed | ss_hot |  | 3.84 us | at most 4 | +0.163 | met |
 | settle flag over bias-line slew | ss_hot | ib = 3 | 2.19 | at least 2 | +0.187 | met |
-| bias line's share of the noise power | ss_hot |  | 0.0039 | at most 0.02 | +0.0161 | met |
-| offset with one pair finger halved | ss_hot | shift +15.5 mV | 15.4 mV | at least 6 | +9.38 | met |
+| bias line's share of the noise power | ss_hot |  | 0.0038 | at most 0.02 | +0.0162 | met |
+| offset with one pair finger halved | ss_hot | shift +15.5 mV | 15.4 mV | at least 6 | +9.4 | met |
 | settling from code 0 | ff_cold |  | 1.73 us | at most 5 | +3.27 | met |
 | supply current | ff_cold |  | 6.07 uA | at most 8 | +1.93 | met |
 | out at code 0 | ff_cold |  | 8.4e-06 mV | at most 1 | +1 | met |
 | output-device leakage over I2 | ff_cold |  | 9.67e-07 | at most 0.1 | +0.1 | met |
 | mirror drain voltage | ff_cold | m3, m4 (load diodes) | 0.26 V | at least 0.0803653 | +0.18 | met |
 | mirror drain voltage | ff_cold | m5, m6 (cascoded mirrors) | 0.283 V | at least 0.0803653 | +0.203 | met |
-| mirror drain voltage | ff_cold | m7 (PMOS diode) | 0.48 V | at least 0.0803653 | +0.4 | met |
+| mirror drain voltage | ff_cold | m7 (PMOS diode) | 0.492 V | at least 0.0803653 | +0.411 | met |
 | mirror drain voltage | ff_cold | m8 (PMOS mirror, code 1 or the parked o1) | 0.805 V | at least 0.0803653 | +0.725 | met |
 | mirror drain voltage | ff_cold | mt (tail, code 15) | 0.525 V | at least 0.0803653 | +0.445 | met |
 | mirror drain voltage | ff_cold | ml (output load, code 15) | 0.851 V | at least 0.0803653 | +0.771 | met |
 | load diode VGS | ff_cold |  | 0.26 V | at least 0.14 | +0.12 | met |
 | pair drain-source voltage | ff_cold | ib = 3, code 1 | 0.0917 V | at least 0.0803653 | +0.0113 | met |
-| open-loop gain, codes 2 to 15 | ff_cold | code 2 | 67.1 dB | at least 60 | +7.1 | met |
-| systematic offset | ff_cold | code 1, -0.27 mV | 0.265 mV | at most 2.5 | +2.23 | met |
-| systematic offset | ff_cold | code 8, -0.26 mV | 0.262 mV | at most 1.3 | +1.04 | met |
-| systematic offset | ff_cold | code 15, -0.28 mV | 0.275 mV | at most 1.3 | +1.02 | met |
-| offset sigma | ff_cold |  | 0.949 mV | at most 0.95 | +0.000613 | met |
-| 3.7 sigma plus systematic | ff_cold |  | 3.79 mV | at most 6 | +2.21 | met |
-| phase margin | ff_cold | ib = 0, code 15 | 74.7 deg | at least 55 | +19.7 | met |
-| phase margin | ff_cold | ib = 1, code 15 | 86.2 deg | at least 55 | +31.2 | met |
-| phase margin | ff_cold | ib = 2, code 1 | 91.9 deg | at least 55 | +36.9 | met |
-| phase margin | ff_cold | ib = 3, code 1 | 94.6 deg | at least 55 | +39.6 | met |
-| noise at 100 kHz, code 8 | ff_cold |  | 91.2 nV/rtHz | at most 200 | +109 | met |
+| open-loop gain, codes 2 to 15 | ff_cold | code 2 | 67.2 dB | at least 60 | +7.22 | met |
+| systematic offset | ff_cold | code 1, -0.25 mV | 0.255 mV | at most 2.5 | +2.25 | met |
+| systematic offset | ff_cold | code 8, -0.25 mV | 0.252 mV | at most 1.3 | +1.05 | met |
+| systematic offset | ff_cold | code 15, -0.27 mV | 0.265 mV | at most 1.3 | +1.03 | met |
+| offset sigma | ff_cold |  | 0.95 mV | at most 0.95 | +0.000269 | met |
+| 3.7 sigma plus systematic | ff_cold |  | 3.78 mV | at most 6 | +2.22 | met |
+| phase margin | ff_cold | ib = 0, code 15 | 75.1 deg | at least 55 | +20.1 | met |
+| phase margin | ff_cold | ib = 1, code 15 | 86.7 deg | at least 55 | +31.7 | met |
+| phase margin | ff_cold | ib = 2, code 1 | 92.1 deg | at least 55 | +37.1 | met |
+| phase margin | ff_cold | ib = 3, code 1 | 94.8 deg | at least 55 | +39.8 | met |
+| noise at 100 kHz, code 8 | ff_cold |  | 91.3 nV/rtHz | at most 200 | +109 | met |
 | tree switch leakage | ff_cold | code 1 | 5.95e-06 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ff_cold | code 2 | 9.76e-06 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ff_cold | code 4 | 1.29e-05 LSB | at most 0.05 | +0.05 | met |
 | tree switch leakage | ff_cold | code 8 | 1.03e-05 LSB | at most 0.05 | +0.05 | met |
 | bias-line slew, bypass closed | ff_cold |  | 3.44 us | at most 4 | +0.555 | met |
 | settle flag over bias-line slew | ff_cold | ib = 3 | 2.71 | at least 2 | +0.709 | met |
-| bias line's share of the noise power | ff_cold |  | 0.00319 | at most 0.02 | +0.0168 | met |
-| offset with one pair finger halved | ff_cold | shift +9.5 mV | 9.28 mV | at least 6 | +3.28 | met |
+| bias line's share of the noise power | ff_cold |  | 0.00311 | at most 0.02 | +0.0169 | met |
+| offset with one pair finger halved | ff_cold | shift +9.5 mV | 9.29 mV | at least 6 | +3.29 | met |
 | settling from code 0 | ff_hot |  | 2.56 us | at most 5 | +2.44 | met |
 | supply current | ff_hot |  | 4.71 uA | at most 6.5 | +1.79 | met |
 | out at code 0 | ff_hot |  | 0.00991 mV | at most 1 | +0.99 | met |
 | output-device leakage over I2 | ff_hot |  | 0.00188 | at most 0.1 | +0.0981 | met |
 | mirror drain voltage | ff_hot | m3, m4 (load diodes) | 0.153 V | at least 0.13724 | +0.0155 | met |
 | mirror drain voltage | ff_hot | m5, m6 (cascoded mirrors) | 0.197 V | at least 0.13724 | +0.0598 | met |
-| mirror drain voltage | ff_hot | m7 (PMOS diode) | 0.396 V | at least 0.13724 | +0.259 | met |
+| mirror drain voltage | ff_hot | m7 (PMOS diode) | 0.41 V | at least 0.13724 | +0.273 | met |
 | mirror drain voltage | ff_hot | m8 (PMOS mirror, code 1 or the parked o1) | 0.913 V | at least 0.13724 | +0.776 | met |
 | mirror drain voltage | ff_hot | mt (tail, code 15) | 0.661 V | at least 0.13724 | +0.524 | met |
 | mirror drain voltage | ff_hot | ml (output load, code 15) | 0.851 V | at least 0.13724 | +0.714 | met |
 | load diode VGS | ff_hot |  | 0.153 V | at least 0.14 | +0.0127 | met |
 | pair drain-source voltage | ff_hot | ib = 3, code 1 | 0.0759 V | at least 0.13724 | -0.0613 | NOT MET |
-| open-loop gain, codes 2 to 15 | ff_hot | code 2 | 59 dB | at least 60 | -1.01 | NOT MET |
-| systematic offset | ff_hot | code 1, -0.63 mV | 0.634 mV | at most 2.5 | +1.87 | met |
-| systematic offset | ff_hot | code 8, -0.68 mV | 0.676 mV | at most 1.3 | +0.624 | met |
-| systematic offset | ff_hot | code 15, -0.75 mV | 0.748 mV | at most 1.3 | +0.552 | met |
-| offset sigma | ff_hot |  | 0.927 mV | at most 0.95 | +0.0227 | met |
-| 3.7 sigma plus systematic | ff_hot |  | 4.18 mV | at most 6 | +1.82 | met |
-| phase margin | ff_hot | ib = 0, code 15 | 69.2 deg | at least 55 | +14.2 | met |
-| phase margin | ff_hot | ib = 1, code 15 | 74.4 deg | at least 55 | +19.4 | met |
-| phase margin | ff_hot | ib = 2, code 15 | 80 deg | at least 55 | +25 | met |
-| phase margin | ff_hot | ib = 3, code 15 | 85.4 deg | at least 55 | +30.4 | met |
+| open-loop gain, codes 2 to 15 | ff_hot | code 2 | 59.1 dB | at least 60 | -0.947 | NOT MET |
+| systematic offset | ff_hot | code 1, -0.62 mV | 0.617 mV | at most 2.5 | +1.88 | met |
+| systematic offset | ff_hot | code 8, -0.66 mV | 0.66 mV | at most 1.3 | +0.64 | met |
+| systematic offset | ff_hot | code 15, -0.73 mV | 0.732 mV | at most 1.3 | +0.568 | met |
+| offset sigma | ff_hot |  | 0.928 mV | at most 0.95 | +0.0217 | met |
+| 3.7 sigma plus systematic | ff_hot |  | 4.17 mV | at most 6 | +1.83 | met |
+| phase margin | ff_hot | ib = 0, code 15 | 69.5 deg | at least 55 | +14.5 | met |
+| phase margin | ff_hot | ib = 1, code 15 | 74.7 deg | at least 55 | +19.7 | met |
+| phase margin | ff_hot | ib = 2, code 15 | 80.4 deg | at least 55 | +25.4 | met |
+| phase margin | ff_hot | ib = 3, code 15 | 85.9 deg | at least 55 | +30.9 | met |
 | noise at 100 kHz, code 8 | ff_hot |  | 149 nV/rtHz | at most 200 | +51.2 | met |
 | tree switch leakage | ff_hot | code 1 | 0.0097 LSB | at most 0.05 | +0.0403 | met |
 | tree switch leakage | ff_hot | code 2 | 0.0154 LSB | at most 0.05 | +0.0346 | met |
@@ -312,12 +312,12 @@ Each bound of the plan at every corner, default setting unless a setting is name
 | tree switch leakage | ff_hot | code 8 | 0.0147 LSB | at most 0.05 | +0.0353 | met |
 | bias-line slew, bypass closed | ff_hot |  | 3.53 us | at most 4 | +0.47 | met |
 | settle flag over bias-line slew | ff_hot | ib = 3 | 3.28 | at least 2 | +1.28 | met |
-| bias line's share of the noise power | ff_hot |  | 0.02 | at most 0.02 | +4.74e-05 | met |
-| offset with one pair finger halved | ff_hot | shift +14.5 mV | 13.8 mV | at least 6 | +7.79 | met |
+| bias line's share of the noise power | ff_hot |  | 0.0195 | at most 0.02 | +0.00054 | met |
+| offset with one pair finger halved | ff_hot | shift +14.5 mV | 13.8 mV | at least 6 | +7.8 | met |
 
 ## Offset sigma
 
-The model's largest sigma over the corners is 0.949 mV, from the kit's threshold and current-factor mismatch of the pair, the four NMOS mirror devices and the PMOS mirror, each referred to the input by its gm over the pair's. If a Monte Carlo run estimated that sigma, the 95 % upper confidence bound of its estimate would be:
+The model's largest sigma over the corners is 0.950 mV, from the kit's threshold and current-factor mismatch of the pair, the four NMOS mirror devices and the PMOS mirror, each referred to the input by its gm over the pair's. If a Monte Carlo run estimated that sigma, the 95 % upper confidence bound of its estimate would be:
 
 | samples | upper bound (mV) |
 |---|---|
@@ -330,4 +330,4 @@ The model's largest sigma over the corners is 0.949 mV, from the kit's threshold
 - pair drain-source voltage at ss_hot ib = 3, code 1: 0.0933 V, at least 0.13724 asked
 - open-loop gain, codes 2 to 15 at ss_hot code 2: 57.5 dB, at least 60 asked
 - pair drain-source voltage at ff_hot ib = 3, code 1: 0.0759 V, at least 0.13724 asked
-- open-loop gain, codes 2 to 15 at ff_hot code 2: 59 dB, at least 60 asked
+- open-loop gain, codes 2 to 15 at ff_hot code 2: 59.1 dB, at least 60 asked

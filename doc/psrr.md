@@ -1,0 +1,91 @@
+# Ripple rejection
+
+The PA's gate follows out, so ripple on the 1.2 V supply that reaches out modulates the PA. The stretch row psrr_1m asks for 30 dB of rejection at 1 MHz, and we aim for 33 dB on the schematic so that the 5 fF wiring budget below still leaves the row met after layout. Two changes get there. The PMOS bias line is filtered with its MIM and its strips' body on vdd (doc/bias_filter.md), and the input pair sits in an n-well of its own tied to the pair's common source cs. With the well on vdd, the pair's gate capacitance to its well (about 0.5 pF a side in weak inversion) coupled vdd into dac, whose source is the ladder tap of up to 250 kOhm, and out followed dac.
+
+## The bench
+
+benches/psrr.sp puts 1 V of AC on vdd, loads out with 2 pF and runs every code from 1 to 15. Logic on the same supply carries the ripple too, so each high code input, en and each high ib input is a copy of vdd (an ideal VCVS of gain 1 from vdd in the bench), and each low input sits at vss. The bench prints psrr_1m and psrr_100k at every code, and the row's figure psrr_1m is the least of the fifteen, with psrr_1m_code naming the code. The stretch row psrr_1m_settings prints the same figure at ib = 0 to 3 for the datasheet and gates nothing.
+
+## Figures on the schematic
+
+Before is `signoff sim signoff/gatebias.toml psrr --schematic` with the bench above on the schematic of commit dfdca27, where the pair's well is on vdd. After is `signoff run signoff/gatebias.toml` on commit e0cdae9 plus the documents of the change, 2026-12-21. The worst code is 9 at every corner after the change. The row holds 33.8 dB at its worst corner (ff_cold), within the aim of 33 dB, and every setting keeps at least 33.0 dB (ff_cold, ib = 3).
+
+| psrr_1m, least over codes 1 to 15 (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| before, pair's well on vdd | 20.4 | 18.3 | 21.7 | 19.6 | 28.0 |
+| after, pair's well on cs | 35.4 | 34.0 | 37.7 | 33.8 | 41.4 |
+
+| psrr_1m_settings after (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ib = 0 | 41.3 | 37.6 | 45.9 | 38.2 | 48.1 |
+| ib = 1 (the row) | 35.4 | 34.0 | 37.6 | 33.8 | 41.4 |
+| ib = 2 | 34.0 | 39.8 | 36.9 | 33.2 | 37.1 |
+| ib = 3 | 33.5 | 35.4 | 45.3 | 33.0 | 35.3 |
+
+## Where the ripple comes from
+
+`make psrr` (python -m jonlay.analysis.psrr) splits vdd of the schematic by device group. Every device of the buffer and of ladder_dac with a terminal on vdd is moved onto a supply net of its group, and a device on vdd that no group names stops the study. benches/studies/psrr_paths.sp then feeds each group from its own source and puts the AC on one group at a time, and finally on all of them. The last run equals the psrr bench at that code, and tests/test_psrr.py holds the two within 0.1 dB at tt. Each cell below gives the rejection from that group alone and its share of out, the part of the group's phasor in phase with the total, so that the shares add up to 100%.
+
+Code 8, before (commit dfdca27, pair's well on vdd):
+
+| Group | tt 100k | tt 1m | ss_cold 100k | ss_cold 1m |
+|---|---|---|---|---|
+| pair well | 35.7 dB, +85% | 22.0 dB, +83% | 34.8 dB, +88% | 19.7 dB, +86% |
+| PMOS mirror | 59.5 dB, -3% | 49.1 dB, -4% | 55.6 dB, -4% | 45.6 dB, -4% |
+| tail | 29.6 dB, +171% | 14.9 dB, +189% | 30.2 dB, +151% | 14.0 dB, +167% |
+| output load and its switch | 19.1 dB, +578% | 5.7 dB, +541% | 19.9 dB, +493% | 7.0 dB, +370% |
+| bias diode, filter and settle flag | 18.2 dB, -636% | 4.7 dB, -613% | 18.9 dB, -552% | 5.2 dB, -456% |
+| cascode bias | 66.6 dB, -2% | 52.8 dB, -2% | 66.8 dB, -1% | 71.5 dB, +0% |
+| parking replica and its switches | 33.8 dB, -106% | 19.8 dB, -107% | 35.1 dB, -85% | 21.0 dB, -74% |
+| bias line together (the five groups above it) | 58.8 dB, +6% | 42.1 dB, +8% | 57.9 dB, +6% | 41.7 dB, +7% |
+| reference and start-up | 82.4 dB, +0% | 81.1 dB, -0% | 57.5 dB, -2% | 70.7 dB, +0% |
+| decode | 99.5 dB, -0% | 83.3 dB, -0% | 101.7 dB, -0% | 84.2 dB, -0% |
+| code inverters and code inputs | 52.4 dB, +12% | 38.3 dB, +12% | 52.0 dB, +12% | 36.8 dB, +12% |
+| en, ib0 and ib1 inputs | 88.4 dB, -0% | 103.7 dB, +0% | 89.3 dB, -0% | 109.9 dB, +0% |
+| all groups (the bench) | 34.3 dB | 20.4 dB | 33.8 dB | 18.4 dB |
+
+Code 8, after (commit e0cdae9):
+
+| Group | tt 100k | tt 1m | ss_cold 100k | ss_cold 1m |
+|---|---|---|---|---|
+| pair well | none | none | none | none |
+| PMOS mirror | 59.4 dB, -12% | 48.6 dB, -21% | 57.7 dB, -26% | 47.5 dB, -20% |
+| tail | 27.6 dB, +1309% | 12.5 dB, +1418% | 28.1 dB, +1490% | 11.4 dB, +1372% |
+| output load and its switch | 20.1 dB, +3131% | 6.5 dB, +2766% | 21.2 dB, +3302% | 8.2 dB, +1986% |
+| bias diode, filter and settle flag | 18.5 dB, -3753% | 4.5 dB, -3528% | 19.3 dB, -4111% | 5.0 dB, -2858% |
+| cascode bias | 69.4 dB, -11% | 58.8 dB, -6% | 69.2 dB, -13% | 59.8 dB, -3% |
+| parking replica and its switches | 34.2 dB, -639% | 19.8 dB, -605% | 35.7 dB, -625% | 21.0 dB, -455% |
+| bias line together (the five groups above it) | 59.3 dB, +37% | 42.2 dB, +44% | 58.6 dB, +43% | 41.8 dB, +40% |
+| reference and start-up | 81.7 dB, +0% | 77.9 dB, -1% | 56.9 dB, -13% | 66.9 dB, -1% |
+| decode | 99.5 dB, -0% | 82.8 dB, -0% | 101.8 dB, -0% | 83.7 dB, -0% |
+| code inverters and code inputs | 52.4 dB, +76% | 37.6 dB, +78% | 52.0 dB, +96% | 36.0 dB, +81% |
+| en, ib0 and ib1 inputs | 87.7 dB, -1% | 100.5 dB, -0% | 88.6 dB, -1% | 106.0 dB, -0% |
+| all groups (the bench) | 50.6 dB | 35.5 dB | 51.6 dB | 34.1 dB |
+
+The split cannot separate the PMOS sources from the filtered line that biases them. With only the sources' supply rippling, their gates stand still and each source turns the full ripple into current, and with only the line's supply rippling the opposite happens. Those groups therefore carry shares of thousands of percent with opposite signs, and the row "bias line together" gives their sum, which is what the circuit sees. Before the change the pair's well carried 83 to 88% of out. After it, no device couples vdd into dac through a well, and the closed tree switches carry 76 to 96%. Their gates sit at vdd through the code inverters and the code inputs, and each gate's capacitance to its channel puts ripple onto the ladder. The bias line carries most of the rest, and the PMOS mirror takes a little away.
+
+## The model of the paths
+
+The sizing model (`ripple_paths` in jonlay/sizing/buffer.py) adds four paths as phasors.
+
+- Tree gates into dac. Every closed switch has its gate at vdd and puts s x C_gate x v(vdd) onto the cluster of taps and tree nodes that it joins. That current reaches dac through the ladder's transfer resistance from the cluster's tap to the selected one, unit x min(k, code) x (16 - max(k, code)) / 16, and out follows dac through the follower's closed-loop gain T / (1 + T). At code 8 the fifteen closed switches give 32 unit resistances of weight, twice the 16 of the four switches on the selected path alone, because the closed switches off the path put their ripple into the ladder at taps 2 to 14. C_gate is cgg plus both overlaps from the gm/ID tables (about 2 fF for a 1/0.13 um switch).
+- Capacitance from vdd into dac (the layout's wiring, none on the schematic), through the same source resistance.
+- The output load ml. Above the filter's corner the filtered line follows vdd through its capacitance, except for the source row's gate-drain overlap, so ml's gate lags vdd by that fraction. ml turns gds x v(vdd) plus gm times the lag into current, and its drain junctions and those of its switch add s x C x v(vdd). The current meets out's closed-loop impedance from the model's own node equations.
+- The tail mt, by the same lag and its gds, into cs, where the lag of the mirrored side turns it into a current at o1; and the PMOS mirror's gds into o1.
+
+At tt, code 8, 1 MHz (same commit):
+
+| Path | Model (dB) | Study (dB) |
+|---|---|---|
+| tree gates into dac | 38.0 | 37.6 (code inverters and code inputs) |
+| output load into out, and tail into o1 | 49.3 and 58.9 | 42.2 (bias line together) |
+| PMOS mirror into o1 | 70.3 | 48.6 |
+| all paths | 35.4 | 35.5 (psrr bench, psrr_1m_8) |
+
+The model finds the tree's path within 0.4 dB, and the whole within 3 dB as tests/test_psrr.py requires. It reads the bias line 7 dB low and the mirror 22 dB low. It leaves out the cascode bias, the parking replica and the junctions on o1 of m8 and of the parking switches, whose wells are on vdd. In the study the bias line together is 4.6 dB below the tree's path at tt and the mirror 11 dB below, so the total is set by the tree and the model's misses move it little.
+
+## The layout's budget
+
+With the pair's well on cs, dac is guarded only by how little else couples into it. The model puts 5 fF more from vdd into dac at 2.1 dB less rejection at ss_cold (34.3 to 32.2 dB at code 8) and 10 fF at 3.8 dB less, where the review's probe measured about 4 dB. The budget is therefore 5 fF from dac and the tree's nodes to vdd. dac runs shielded by vss, no vdd rail or strap crosses it, and the extracted figure is printed beside the rejection once the block is laid out.
+
+The kit's extraction rules do not extract n-well capacitance, and the MOS model has no well junction, so the quad's well capacitance to the substrate (about 0.1 to 0.15 pF, estimated from its area) appears neither in the schematic nor in the extracted netlist. A psrr run with 150 fF from cs to vss added to the schematic moved the rejection by 0.08 to 0.18 dB at the five corners, so it is left out.
