@@ -41,7 +41,7 @@ First review
      - major
      - Offset sized as 3.1 sigma plus 1.3 mV fails make mc in about a third of the draws.
      - Sigma bound of 0.95 mV and the 3.7 sigma plus systematic bound of 6 mV.
-     - Sizing bounds "offset sigma" (from the kit's mismatch, with its confidence bounds for 40 and 500 samples) and "3.7 sigma plus systematic"; row offset_mc (40 samples) on the gatebias schematic and ``make mc`` (500 samples, doc/mc.md). The sigma bound is not met (jonlay:sizing:offset_sigma).
+     - Sizing bounds "offset sigma" (from the kit's mismatch, with its confidence bounds for 40 and 500 samples) and "3.7 sigma plus systematic"; row offset_mc (40 samples) on the gatebias schematic and ``make mc`` (500 samples, doc/mc.md). The sizing model meets the sigma bound and make mc does not, with 0.969 mV at code 8 (jonlay:sizing:offset_sigma).
    * - DR6
      - major
      - With four or eight fingers a side, halving one finger shifts the offset by only 2.4 to 5.3 mV.
@@ -111,7 +111,7 @@ First review
      - serious
      - A phase-margin point at 0 V input can never be printed.
      - The loop bench's lowest input is 31.25 mV (code 1).
-     - Row phase_margin through the loop bench, whose inputs are at codes 1, 8 and 15 at every setting; its least figure is 70.1 degrees at ff_cold, ib = 0, through the ladder through the ladder (RR4).
+     - Row phase_margin through the loop bench, whose inputs are at codes 1, 8 and 15 at every setting; its least figure is 70.5 degrees at ff_hot, ib = 0, through the ladder (RR4).
 
 Second review
 -------------
@@ -182,7 +182,7 @@ The first runs of the benches on the ``gatebias`` schematic found one fault that
      - Covered by
    * - GB1
      - The psrr bench gives 18.5 dB at 1 MHz at tt and 10.0 dB at ss_cold, against the 30 dB stretch row. A probe of the same schematic at tt put the vdd ripple on dac at -14.4 dB at 1 MHz and on out at -18.5 dB, so out follows a disturbed input. The dac node is the ladder tap (about 250 kOhm at code 8), and the input pair's n-well on vdd and its common source couple vdd into it. With the pair's n-well moved onto its common source the probe gave -27.4 dB at out at tt, but still -12.0 dB at ss_cold, where o1 carries the ripple too (-10.3 dB).
-     - The bias-line filter with its MIM to vdd (BF1, BF2) raised the rejection at 1 MHz to 18.5 dB at ss_cold and 20.6 dB at tt. The input pair then moved into an n-well of its own on cs, and the rejection at the worst code rose to 35.4, 34.0, 37.6, 33.8 and 41.4 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (doc/psrr.md, RR1 to RR5).
+     - The bias-line filter with its MIM to vdd (BF1, BF2) raised the rejection at 1 MHz to 18.5 dB at ss_cold and 20.6 dB at tt. The input pair then moved into an n-well of its own on cs, and the rejection at the worst code rose to 35.3, 34.2, 37.6, 33.8 and 41.2 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot (doc/psrr.md, RR1 to RR5).
      - Stretch row psrr_1m on the gatebias schematic, now the least over codes 1 to 15 with the logic inputs from vdd; tests/test_psrr.py holds the path model to the bench at tt, code 8. After extraction it waits for the layout (jonlay:stretch:psrr_1m, jonlay:review:RR2).
 
 Layout review
@@ -222,7 +222,7 @@ The review of the block layout plan found five faults before any block cell was 
    * - LR5
      - minor
      - The sizing gives m3 to m6 one finger each, and four single fingers cannot share centroids.
-     - Each of m3 to m6 is split into two 1.55/10 um fingers in one common-centroid group (for example 3 5 4 6 6 4 5 3 with dummies).
+     - Each of m3 to m6 is split into two fingers of half its width (2.2/10 um since the loads were widened to 4.4 um, RR3) in one common-centroid group (for example 3 5 4 6 6 4 5 3 with dummies).
      - Not yet. The centroid check on the ota's load group (jonlay:review:LR5).
 
 Bias noise filter review
@@ -253,7 +253,7 @@ A second simulation of the sized buffer found the reference's noise, mirrored th
 Ripple rejection review
 -----------------------
 
-Moving the input pair into an n-well of its own on cs (doc/psrr.md) was reviewed before it was made, and the review found five faults. The runs named here are ``signoff run signoff/gatebias.toml`` on commit e0cdae9 with this page's change, 2026-12-21, and the study runs that doc/psrr.md names.
+The review of the plan's ripple rejection section, which moves the input pair into an n-well of its own on cs (doc/psrr.md), found five faults. The runs named here are ``signoff run signoff/gatebias.toml`` on commit 496330e, 2026-12-21, the study runs that doc/psrr.md names, and benches/studies/pair_vds.sp and the offset bench at every setting on the same schematic, run by jonlay.sizing.benchrun.
 
 .. list-table::
    :header-rows: 1
@@ -268,7 +268,7 @@ Moving the input pair into an n-well of its own on cs (doc/psrr.md) was reviewed
      - serious
      - A plain filter of 10 MOhm and 1 pF to vdd holds the filtered line at vdd while en is low or vdd ramps, and after en it falls only through 10 MOhm. The review measured 23.3 us from en and 30.3 us from the 1 us ramp at ss_cold, and 34.1 us at ib = 0, against the 20 us rows.
      - The filter's bypass from the quiet-bias change stays (BF1): a PMOS across the strips, closed while en is low and opened by a settle flag of the line itself, which draws only the reset switch's leakage once rdy is high.
-     - Rows startup, startup_from_en and startup_slow_ramp on the gatebias schematic: 5.90, 8.98, 6.84, 5.10 and 5.41 us from the 1 us ramp, 4.25, 5.53, 4.90, 3.45 and 3.96 us from en at tt, ss_cold, ss_hot, ff_cold and ff_hot, and settled before the end of the slow ramp at every corner. Rows startup_ib0 and startup_from_en_ib0 print the lowest setting: 9.31, 12.1, 10.5, 8.08 and 8.07 us from the ramp and 7.23, 8.79, 7.92, 6.09 and 5.16 us from en.
+     - Rows startup, startup_from_en and startup_slow_ramp on the gatebias schematic: 5.89, 8.96, 6.83, 5.09 and 5.40 us from the 1 us ramp, 4.24, 5.52, 4.89, 3.45 and 3.94 us from en at tt, ss_cold, ss_hot, ff_cold and ff_hot, and settled before the end of the slow ramp at every corner. Rows startup_ib0 and startup_from_en_ib0 print the lowest setting: 9.30, 12.0, 10.5, 8.07 and 8.05 us from the ramp and 7.22, 8.79, 7.90, 6.08 and 5.16 us from en.
    * - RR2
      - serious
      - With the pair's well off vdd, dac is guarded only by its own coupling. 10 fF from dac to vdd gave 31.7 dB at ss_cold in the review's probe, and 20 fF gave 28.8 dB.
@@ -278,14 +278,14 @@ Moving the input pair into an n-well of its own on cs (doc/psrr.md) was reviewed
      - major
      - Without the body effect the pair's drain-source voltage at code 1 falls to 54 to 122 mV (1.6 to 1.9 UT at ff_hot). The open-loop gain at code 2 at ff_hot falls from 61.4 to 59.4 dB, and the systematic offset at code 1 at ss_hot and ib = 3 rises from 1.15 to 2.14 mV against its 2.5 mV budget.
      - The sizing step bounds the pair's drain-source voltage at 4 UT at codes 1 and 2, every corner and setting, and the loads are widened from 3.1 to 4.4 um, which lowers their VGS to 0.144 V at ff_hot on the schematic, just over the 0.14 V bound. The bound is still missed at the hot corners. Closing it takes about 40 mV more pair VSG, and a narrower or longer pair that gives it costs 20 to 30% of output noise and 1.2 mV of offset sigma in the model (jonlay:sizing:pair_vsd).
-     - Sizing bound "pair drain-source voltage" (doc/sizing.md), with tests/test_sizing.py just under and just over 4 UT. benches/studies/pair_vds.sp on the schematic: the least over the four settings at codes 1 and 2 is 111, 135, 101, 104 and 79 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 4 UT of 103, 80, 137, 80 and 137 mV, so tt, ss_cold and ff_cold meet it and both hot corners miss it at code 1 (ss_hot also at code 2, ib = 2 and 3). Offset at code 1 at every setting, offset bench with ``--at ib=0,1,2,3``: at most 0.93 mV at code 1 (ff_hot, ib = 0), and 0.80 mV at ss_hot, ib = 3, where the review saw 2.14 mV.
+     - Sizing bound "pair drain-source voltage" (doc/sizing.md), with tests/test_sizing.py just under and just over 4 UT. benches/studies/pair_vds.sp on the schematic: the least over the four settings at codes 1 and 2 is 111, 135, 101, 104 and 79 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 4 UT of 103, 80, 137, 80 and 137 mV, so tt, ss_cold and ff_cold meet it and both hot corners miss it at code 1 (ss_hot also at code 2, ib = 2 and 3). Offset at code 1 at every setting, offset bench with ``--at ib=0,1,2,3``: at most 1.02 mV at code 1 (ss_hot, ib = 3, where the review saw 2.14 mV).
    * - RR4
      - major
      - The pair's gate capacitance ties the 250 kOhm dac node into the loop. The review's gatebias-level loop gave up to 7.8 degrees less than the buffer's loop bench with its ideal input (68.8 degrees at ff_cold, ib = 0).
      - The loop bench drives inp through ladder_dac as gatebias does, and the phase_margin row is held there.
-     - Row phase_margin at five corners and four settings: least 70.1 degrees at ff_cold, ib = 0, and 70.2 degrees at ff_hot, ib = 0. The buffer's loop from an ideal input (benches/studies/loop_ideal_input.sp) gives 71.3 degrees at its least on the same schematic, and up to 12.9 degrees more than the ladder-driven loop at other points (ff_cold, ib = 3). doc/benches.md gives both at every corner and setting.
+     - Row phase_margin at five corners and four settings: least 70.5 degrees at ff_hot, ib = 0, and 70.6 degrees at ff_cold, ib = 0. The buffer's loop from an ideal input (benches/studies/loop_ideal_input.sp) gives 71.6 degrees at its least on the same schematic, and up to 12.8 degrees more than the ladder-driven loop at other points (ff_cold, ib = 3). doc/benches.md gives both at every corner and setting.
    * - RR5
      - minor
      - The plan said the quad's well capacitance would appear in the extracted netlist. The kit's extraction rules do not extract n-well capacitance, and the MOS model has no well junction.
-     - The plan and doc/psrr.md say so. 150 fF from cs to vss on the schematic moved psrr_1m by 0.08 to 0.18 dB at the five corners, so it is left out.
+     - The plan and doc/psrr.md say so. 150 fF from cs to vss on the schematic moved psrr_1m by 0.08 to 0.17 dB at the five corners, so it is left out.
      - The psrr run with 150 fF on cs that doc/psrr.md names.

@@ -76,12 +76,24 @@ def test_systematic_offset_against_ngspice(tmp_path, sizes, netlist):
     assert 0.5 < point["offset"] / found["offset"] < 2
 
 
+@pytest.mark.parametrize("corner", ["tt", "ff_hot"])
+def test_pair_drain_source_voltage_against_ngspice(tmp_path, sizes, block, corner):
+    """The pair's drain-source voltage at code 1 and ib = 3, its least point, against the schematic."""
+    _tables, point = model(sizes, corner, code=1, setting=3)
+    found = benchrun.run_bench(BENCHES / "studies" / "pair_vds.sp", block, corner, {"ib": 3}, tmp_path)
+    assert point["vsd_pair"] == pytest.approx(found["pair_vsd_1"], rel=0.25)
+
+
 def test_settling_against_the_step_bench(tmp_path, sizes, block):
     _tables, point = model(sizes, "ss_cold", code=15)
     bench = benchrun.run_bench(BENCHES / "step.sp", block, "ss_cold", {"cload": "2p"}, tmp_path)
     assert buffer.settling_us(point) == pytest.approx(bench["t_settle"], rel=0.25)
 
 
+# Listed miss: seeds 1 to 40 give 0.68 mV at code 8 on the schematic of commit 496330e, 30% under the 0.97 mV of
+# all 500 seeds in doc/mc.md, so the model's 0.94 mV is outside the 35% asked of this case.
+@pytest.mark.xfail(reason="listed miss: the 40-sample sigma of seeds 1 to 40 reads 30% under the 500-sample one",
+                   strict=False)
 def test_offset_sigma_against_forty_samples(tmp_path, sizes, block):
     _tables, point = model(sizes, "tt")
     samples = benchrun.run_samples(BENCHES / "offset.sp", block, "tt", {}, tmp_path, 40)

@@ -85,7 +85,7 @@ def markdown(sizes, bounds, references, chosen, folder):
         "from the tables, the kit's model files and the locked corners. The schematic benches measure the same "
         "circuit, and doc/design_review.rst names where the two are compared.",
         "",
-        "The buffer is a symmetrical (current-mirror) OTA with a PMOS input pair in an n-well on vdd, NMOS "
+        "The buffer is a symmetrical (current-mirror) OTA with a PMOS input pair in its own n-well on cs, NMOS "
         "load diodes, cascoded NMOS mirrors and a PMOS mirror, followed by an NMOS common-source output stage "
         "with a switched PMOS load, Miller-compensated by Cc with an rppd nulling resistor. Both NMOS mirrors "
         "are cascoded from one stacked-replica gate. The output device is of minimum length, where this kit's "

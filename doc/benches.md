@@ -39,43 +39,43 @@ Each time is the instant from which out stays within 0.5 LSB of the value named,
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/gatebias.toml` on commit e0cdae9 (the pair's own n-well on cs and the loads of 4.4 um), 2026-12-21, on 8 cores. All rows on the `gatebias` schematic, and phase_margin on ladder_dac and the buffer wired as gatebias. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and psrr_1m_settings and over the 40 mismatch samples at tt for the two Monte Carlo rows. doc/bias_filter.md gives the rows before the bias-line filter, and doc/psrr.md the rejection before the pair's well moved.
+Run: `signoff run signoff/gatebias.toml` on commit 496330e, 2026-12-21, on 8 cores. All rows on the `gatebias` schematic, and phase_margin on ladder_dac and the buffer wired as gatebias. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and psrr_1m_settings and over the 40 mismatch samples at tt for the two Monte Carlo rows. doc/bias_filter.md gives the rows before the bias-line filter, and doc/psrr.md the rejection before the pair's well moved.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
 | supply_current | uA | at most 8 | 6.34 | 6.52 | 6.33 | 6.22 | 4.94 |
-| dnl | LSB | at most 0.25 | 3.0e-03 | 5.4e-03 | 2.4e-03 | 6.4e-03 | 0.0273 |
-| dnl_mc | LSB | at most 0.25 | 0.0593 |  |  |  |  |
-| offset | mV | at most 6 | 0.192 | 0.175 | 0.082 | 0.302 | 0.713 |
-| offset_mc | mV | at most 6 | 2.01 |  |  |  |  |
-| noise_100k | nV/rtHz | at most 200 | 108.7 | 90.6 | 138.6 | 88.3 | 153 |
-| phase_margin | deg | at least 55 | 75.4 | 82.4 | 78.5 | 70.1 | 70.2 |
-| settling | us | at most 5 | 1.82 | 1.83 | 2.28 | 1.62 | 2.49 |
-| startup | us | at most 20 | 5.9 | 8.98 | 6.84 | 5.1 | 5.41 |
-| noise_integrated (stretch) | uVrms | at most 150 | 94.9 | 79.4 | 111.6 | 83.3 | 123.7 |
-| psrr_1m (stretch) | dB | at least 30 | 35.4 | 34.0 | 37.6 | 33.8 | 41.4 |
-| inl (stretch) | LSB | none | 3.5e-03 | 5.4e-03 | 2.4e-03 | 6.4e-03 | 0.0356 |
-| settling_end_value | LSB | at most 0.25 | 6.7e-03 | 2.6e-03 | 3.5e-03 | 9.8e-03 | 0.0232 |
-| startup_end_value | LSB | at most 0.25 | 5.2e-03 | 4.3e-03 | 2.8e-03 | 7.0e-03 | 0.0473 |
-| startup_from_en | us | at most 20 | 4.25 | 5.53 | 4.9 | 3.45 | 3.96 |
+| dnl | LSB | at most 0.25 | 2.5e-03 | 5.7e-03 | 3.2e-03 | 6.0e-03 | 0.0273 |
+| dnl_mc | LSB | at most 0.25 | 0.059 |  |  |  |  |
+| offset | mV | at most 6 | 0.176 | 0.185 | 0.0933 | 0.287 | 0.686 |
+| offset_mc | mV | at most 6 | 2 |  |  |  |  |
+| noise_100k | nV/rtHz | at most 200 | 108.3 | 90.4 | 138.1 | 88.1 | 152.3 |
+| phase_margin | deg | at least 55 | 75.8 | 82.8 | 78.8 | 70.6 | 70.5 |
+| settling | us | at most 5 | 1.82 | 1.83 | 2.3 | 1.62 | 2.49 |
+| startup | us | at most 20 | 5.89 | 8.96 | 6.83 | 5.09 | 5.4 |
+| noise_integrated (stretch) | uVrms | at most 150 | 94.4 | 79.1 | 111 | 82.7 | 123.1 |
+| psrr_1m (stretch) | dB | at least 30 | 35.3 | 34.2 | 37.6 | 33.8 | 41.2 |
+| inl (stretch) | LSB | none | 3.1e-03 | 5.7e-03 | 3.2e-03 | 6.0e-03 | 0.0352 |
+| settling_end_value | LSB | at most 0.25 | 6.2e-03 | 3.0e-03 | 2.8e-03 | 9.3e-03 | 0.0224 |
+| startup_end_value | LSB | at most 0.25 | 4.7e-03 | 4.6e-03 | 2.0e-03 | 6.6e-03 | 0.0465 |
+| startup_from_en | us | at most 20 | 4.24 | 5.52 | 4.89 | 3.45 | 3.94 |
 | startup_slow_ramp | us | at most 20 | 0 | 0 | 0 | 0 | 0 |
 | en_low_hold | mV | at most 1 | 1.6e-05 | 1.2e-06 | 2.7e-04 | 4.0e-05 | 1.9e-03 |
-| startup_ib0 (stretch) | us | none | 9.31 | 12.1 | 10.5 | 8.08 | 8.07 |
-| startup_from_en_ib0 (stretch) | us | none | 7.23 | 8.79 | 7.92 | 6.09 | 5.16 |
-| psrr_1m_settings (stretch) | dB | none | 33.5 | 34.0 | 36.9 | 33.0 | 35.3 |
+| startup_ib0 (stretch) | us | none | 9.3 | 12.0 | 10.5 | 8.07 | 8.05 |
+| startup_from_en_ib0 (stretch) | us | none | 7.22 | 8.79 | 7.9 | 6.08 | 5.16 |
+| psrr_1m_settings (stretch) | dB | none | 33.5 | 34.2 | 37.6 | 33.0 | 35.3 |
 
 Every binding row is met on the schematic, and so are the noise_integrated and psrr_1m stretch rows. psrr_1m is the least over codes 1 to 15, at code 9 at every corner. The rows startup_ib0, startup_from_en_ib0 and psrr_1m_settings gate nothing and print figures for the datasheet.
 
-Against the same rows on the schematic of commit dfdca27, before the pair's well moved, the noise at 100 kHz rose by 0.4 to 3.0% (108.7 against 107.8 nV/rtHz at tt, 153.0 against 148.5 at ff_hot). With the old sizes the well's move alone gave 152.8 nV/rtHz at ff_hot, and the wider loads add the rest. The integrated noise moved by -0.5 to +1.1%, and the supply current by at most 0.01 uA.
+Against the same rows on the schematic of commit dfdca27, before the pair's well moved (the table of the previous version of this page), the noise at 100 kHz is 0.1 to 2.6% higher (152.3 against 148.5 nV/rtHz at ff_hot), the integrated noise moved by -1.0 to +0.8%, and the supply current by at most 0.02 uA. A noise run of the noise bench on the schematic of dfdca27 with only the pair's bulk moved to cs gave 152.8 nV/rtHz at ff_hot, and the narrower PMOS mirror of commit 496330e takes some of that back.
 
-Phase margin in degrees through the ladder, the row's bench, with the buffer's loop from an ideal input (benches/studies/loop_ideal_input.sp, run by jonlay.sizing.benchrun on the buffer schematic of the same commit) in brackets. The ladder's tap and the pair's gate capacitance cost up to 12.9 degrees (ff_cold, ib = 3), and the least falls from 71.3 to 70.1 degrees.
+Phase margin in degrees through the ladder, the row's bench, with the buffer's loop from an ideal input (benches/studies/loop_ideal_input.sp on the buffer schematic of the same commit, run by jonlay.sizing.benchrun) in brackets. The ladder's tap and the pair's gate capacitance cost up to 12.8 degrees (ff_cold, ib = 3), and the least falls from 71.6 to 70.5 degrees.
 
 | Setting | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ib = 0 | 75.4 (78.1) | 82.4 (86.3) | 78.5 (80.4) | 70.1 (73.4) | 70.2 (71.3) |
-| ib = 1 | 83.0 (89.0) | 91.3 (94.1) | 85.9 (89.7) | 76.8 (84.3) | 72.7 (75.4) |
-| ib = 2 | 87.0 (92.3) | 90.2 (98.0) | 90.8 (91.9) | 79.8 (91.0) | 75.5 (80.0) |
-| ib = 3 | 86.9 (94.4) | 85.5 (95.8) | 92.4 (93.4) | 79.4 (92.3) | 77.8 (84.1) |
+| ib = 0 | 75.8 (78.5) | 82.8 (86.7) | 78.8 (80.7) | 70.6 (73.9) | 70.5 (71.6) |
+| ib = 1 | 83.5 (89.4) | 91.8 (94.3) | 86.3 (89.8) | 77.4 (84.8) | 73.1 (75.9) |
+| ib = 2 | 87.5 (92.5) | 90.8 (98.1) | 91.2 (92.0) | 80.4 (91.3) | 76.0 (80.5) |
+| ib = 3 | 87.4 (94.5) | 85.9 (96.0) | 92.9 (93.6) | 79.8 (92.6) | 78.3 (84.6) |
 
 ## Noise cross-check
 

@@ -8,19 +8,19 @@ benches/psrr.sp puts 1 V of AC on vdd, loads out with 2 pF and runs every code f
 
 ## Figures on the schematic
 
-Before is `signoff sim signoff/gatebias.toml psrr --schematic` with the bench above on the schematic of commit dfdca27, where the pair's well is on vdd. After is `signoff run signoff/gatebias.toml` on commit e0cdae9 plus the documents of the change, 2026-12-21. The worst code is 9 at every corner after the change. The row holds 33.8 dB at its worst corner (ff_cold), within the aim of 33 dB, and every setting keeps at least 33.0 dB (ff_cold, ib = 3).
+Before is `signoff sim signoff/gatebias.toml psrr --schematic` with the bench above on the schematic of commit dfdca27, where the pair's well is on vdd. After is `signoff run signoff/gatebias.toml` on commit 496330e, 2026-12-21. The worst code is 9 at every corner after the change, at the default setting. The row holds 33.8 dB at its worst corner (ff_cold), within the aim of 33 dB, and every setting keeps at least 33.0 dB (ff_cold, ib = 3).
 
 | psrr_1m, least over codes 1 to 15 (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
 | before, pair's well on vdd | 20.4 | 18.3 | 21.7 | 19.6 | 28.0 |
-| after, pair's well on cs | 35.4 | 34.0 | 37.7 | 33.8 | 41.4 |
+| after, pair's well on cs | 35.3 | 34.2 | 37.6 | 33.8 | 41.2 |
 
 | psrr_1m_settings after (dB) | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| ib = 0 | 41.3 | 37.6 | 45.9 | 38.2 | 48.1 |
-| ib = 1 (the row) | 35.4 | 34.0 | 37.6 | 33.8 | 41.4 |
-| ib = 2 | 34.0 | 39.8 | 36.9 | 33.2 | 37.1 |
-| ib = 3 | 33.5 | 35.4 | 45.3 | 33.0 | 35.3 |
+| ib = 0 | 41.1 | 37.5 | 45.7 | 38.1 | 48.1 |
+| ib = 1 (the row) | 35.3 | 34.2 | 37.6 | 33.8 | 41.2 |
+| ib = 2 | 34.0 | 44.7 | 38.3 | 33.2 | 37.1 |
+| ib = 3 | 33.5 | 35.6 | 41.2 | 33.0 | 35.3 |
 
 ## Where the ripple comes from
 
@@ -44,25 +44,25 @@ Code 8, before (commit dfdca27, pair's well on vdd):
 | en, ib0 and ib1 inputs | 88.4 dB, -0% | 103.7 dB, +0% | 89.3 dB, -0% | 109.9 dB, +0% |
 | all groups (the bench) | 34.3 dB | 20.4 dB | 33.8 dB | 18.4 dB |
 
-Code 8, after (commit e0cdae9):
+Code 8, after (commit 496330e):
 
 | Group | tt 100k | tt 1m | ss_cold 100k | ss_cold 1m |
 |---|---|---|---|---|
 | pair well | none | none | none | none |
-| PMOS mirror | 59.4 dB, -12% | 48.6 dB, -21% | 57.7 dB, -26% | 47.5 dB, -20% |
-| tail | 27.6 dB, +1309% | 12.5 dB, +1418% | 28.1 dB, +1490% | 11.4 dB, +1372% |
-| output load and its switch | 20.1 dB, +3131% | 6.5 dB, +2766% | 21.2 dB, +3302% | 8.2 dB, +1986% |
-| bias diode, filter and settle flag | 18.5 dB, -3753% | 4.5 dB, -3528% | 19.3 dB, -4111% | 5.0 dB, -2858% |
-| cascode bias | 69.4 dB, -11% | 58.8 dB, -6% | 69.2 dB, -13% | 59.8 dB, -3% |
-| parking replica and its switches | 34.2 dB, -639% | 19.8 dB, -605% | 35.7 dB, -625% | 21.0 dB, -455% |
-| bias line together (the five groups above it) | 59.3 dB, +37% | 42.2 dB, +44% | 58.6 dB, +43% | 41.8 dB, +40% |
-| reference and start-up | 81.7 dB, +0% | 77.9 dB, -1% | 56.9 dB, -13% | 66.9 dB, -1% |
-| decode | 99.5 dB, -0% | 82.8 dB, -0% | 101.8 dB, -0% | 83.7 dB, -0% |
-| code inverters and code inputs | 52.4 dB, +76% | 37.6 dB, +78% | 52.0 dB, +96% | 36.0 dB, +81% |
-| en, ib0 and ib1 inputs | 87.7 dB, -1% | 100.5 dB, -0% | 88.6 dB, -1% | 106.0 dB, -0% |
-| all groups (the bench) | 50.6 dB | 35.5 dB | 51.6 dB | 34.1 dB |
+| PMOS mirror | 59.5 dB, -11% | 48.8 dB, -20% | 56.8 dB, -27% | 46.6 dB, -23% |
+| tail | 28.0 dB, +1250% | 12.8 dB, +1363% | 28.4 dB, +1482% | 11.7 dB, +1367% |
+| output load and its switch | 20.1 dB, +3134% | 6.6 dB, +2748% | 21.2 dB, +3405% | 8.2 dB, +2035% |
+| bias diode, filter and settle flag | 18.6 dB, -3704% | 4.7 dB, -3466% | 19.4 dB, -4192% | 5.2 dB, -2897% |
+| cascode bias | 68.3 dB, -13% | 57.6 dB, -7% | 69.0 dB, -11% | 62.4 dB, -1% |
+| parking replica and its switches | 34.3 dB, -631% | 20.0 dB, -594% | 35.7 dB, -640% | 21.1 dB, -462% |
+| bias line together (the five groups above it) | 59.4 dB, +36% | 42.3 dB, +43% | 58.7 dB, +45% | 42.0 dB, +41% |
+| reference and start-up | 81.8 dB, +0% | 78.1 dB, -1% | 57.0 dB, -15% | 67.0 dB, -1% |
+| decode | 99.5 dB, -0% | 82.9 dB, -0% | 101.8 dB, -0% | 83.7 dB, -0% |
+| code inverters and code inputs | 52.4 dB, +76% | 37.6 dB, +78% | 52.0 dB, +99% | 36.0 dB, +84% |
+| en, ib0 and ib1 inputs | 87.8 dB, -1% | 100.7 dB, -0% | 88.7 dB, -1% | 106.2 dB, -0% |
+| all groups (the bench) | 50.6 dB | 35.5 dB | 51.9 dB | 34.4 dB |
 
-The split cannot separate the PMOS sources from the filtered line that biases them. With only the sources' supply rippling, their gates stand still and each source turns the full ripple into current, and with only the line's supply rippling the opposite happens. Those groups therefore carry shares of thousands of percent with opposite signs, and the row "bias line together" gives their sum, which is what the circuit sees. Before the change the pair's well carried 83 to 88% of out. After it, no device couples vdd into dac through a well, and the closed tree switches carry 76 to 96%. Their gates sit at vdd through the code inverters and the code inputs, and each gate's capacitance to its channel puts ripple onto the ladder. The bias line carries most of the rest, and the PMOS mirror takes a little away.
+The split cannot separate the PMOS sources from the filtered line that biases them. With only the sources' supply rippling, their gates stand still and each source turns the full ripple into current, and with only the line's supply rippling the opposite happens. Those groups therefore carry shares of thousands of percent with opposite signs, and the row "bias line together" gives their sum, which is what the circuit sees. Before the change the pair's well carried 83 to 88% of out. After it, no device couples vdd into dac through a well, and the closed tree switches carry 76 to 99%. Their gates sit at vdd through the code inverters and the code inputs, and each gate's capacitance to its channel puts ripple onto the ladder. The bias line carries most of the rest, and the PMOS mirror takes a little away.
 
 ## The model of the paths
 
@@ -78,14 +78,14 @@ At tt, code 8, 1 MHz (same commit):
 | Path | Model (dB) | Study (dB) |
 |---|---|---|
 | tree gates into dac | 38.0 | 37.6 (code inverters and code inputs) |
-| output load into out, and tail into o1 | 49.3 and 58.9 | 42.2 (bias line together) |
-| PMOS mirror into o1 | 70.3 | 48.6 |
+| output load into out, and tail into o1 | 49.3 and 59.3 | 42.3 (bias line together) |
+| PMOS mirror into o1 | 70.5 | 48.8 |
 | all paths | 35.4 | 35.5 (psrr bench, psrr_1m_8) |
 
-The model finds the tree's path within 0.4 dB, and the whole within 3 dB as tests/test_psrr.py requires. It reads the bias line 7 dB low and the mirror 22 dB low. It leaves out the cascode bias, the parking replica and the junctions on o1 of m8 and of the parking switches, whose wells are on vdd. In the study the bias line together is 4.6 dB below the tree's path at tt and the mirror 11 dB below, so the total is set by the tree and the model's misses move it little.
+The model finds the tree's path within 0.4 dB, and the whole within 3 dB as tests/test_psrr.py requires. It reads the bias line 7 dB low and the mirror 22 dB low. It leaves out the cascode bias, the parking replica and the junctions on o1 of m8 and of the parking switches, whose wells are on vdd. In the study the bias line together is 4.7 dB below the tree's path at tt and the mirror 11 dB below, so the total is set by the tree. The model's total lands within 0.1 dB of the bench partly because its low bias line is made up for elsewhere, but a tree path off by a factor of 2 would take it outside the 3 dB.
 
 ## The layout's budget
 
 With the pair's well on cs, dac is guarded only by how little else couples into it. The model puts 5 fF more from vdd into dac at 2.1 dB less rejection at ss_cold (34.3 to 32.2 dB at code 8) and 10 fF at 3.8 dB less, where the review's probe measured about 4 dB. The budget is therefore 5 fF from dac and the tree's nodes to vdd. dac runs shielded by vss, no vdd rail or strap crosses it, and the extracted figure is printed beside the rejection once the block is laid out.
 
-The kit's extraction rules do not extract n-well capacitance, and the MOS model has no well junction, so the quad's well capacitance to the substrate (about 0.1 to 0.15 pF, estimated from its area) appears neither in the schematic nor in the extracted netlist. A psrr run with 150 fF from cs to vss added to the schematic moved the rejection by 0.08 to 0.18 dB at the five corners, so it is left out.
+The kit's extraction rules do not extract n-well capacitance, and the MOS model has no well junction, so the quad's well capacitance to the substrate (about 0.1 to 0.15 pF by the plan's estimate) appears neither in the schematic nor in the extracted netlist. The psrr bench on the schematic of commit 496330e with 150 fF from cs to vss added (run by jonlay.sizing.benchrun) moved psrr_1m by 0.08 to 0.17 dB at the five corners, so it is left out.
