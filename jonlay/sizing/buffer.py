@@ -603,13 +603,19 @@ def pair_drain_bound(corner, points):
                  "V", where)
 
 
+def ladder_ohms(corner, tap, code):
+    """Transfer resistance of the ladder from tap to the selected tap code, both ends of the ladder held: the
+    Thevenin resistance at the tap itself when the two are one."""
+    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
+    return unit * min(tap, code) * (LADDER_UNITS - max(tap, code)) / LADDER_UNITS
+
+
 def tree_leak_lsb(sizes, tables, code):
     """Error at dac from the off tree switches that touch the selected path, through the tap's resistance."""
     corner = tables.corner
-    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
     switch = sizes.devices["tree"]
     lsb = corner.vref / LSB_CODES
-    thevenin = unit * code * (LADDER_UNITS - code) / LADDER_UNITS
+    thevenin = ladder_ohms(corner, code, code)
     current = 0.0
     for level in range(4):
         span = 1 << level
@@ -626,8 +632,7 @@ def noise_budget(sizes, tables, v):
     corner = tables.corner
     d = sizes.devices
     four_kt = 4 * kit.BOLTZMANN * corner.kelvin
-    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
-    tap = unit * 8 * 8 / LADDER_UNITS
+    tap = ladder_ohms(corner, 8, 8)
     switch = by_gate(tables.nmos, d["tree"].l, 0.03, corner.vdd - 0.25)
     switch_ohms = 0.03 / (switch.id_w * d["tree"].w)
     budget = {"ladder tap": four_kt * tap, "four tree switches": four_kt * 4 * switch_ohms}
@@ -852,22 +857,18 @@ def tree_ohm_farads(sizes, tables, v):
     """Sum over the closed switches of their gate capacitance times the ladder's transfer resistance from their
     tap to the selected one: the ripple that the gates put on every cluster of taps reaches dac through the
     ladder."""
-    corner = tables.corner
     code = round(v["vin"] / v["lsb"])
-    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
     farads = tree_switch_farads(sizes, tables, v)
-    return sum(farads * unit * min(tap, code) * (LADDER_UNITS - max(tap, code)) / LADDER_UNITS
-               for tap in tree_taps(code))
+    return sum(farads * ladder_ohms(tables.corner, tap, code) for tap in tree_taps(code))
 
 
 def dac_ohms(sizes, tables, v):
     """Source resistance at dac: the ladder's Thevenin resistance at the code's tap and four closed switches."""
     corner = tables.corner
     code = round(v["vin"] / v["lsb"])
-    unit = kit.rppd(corner.res).ohms(*STRIP, corner.temp)
     switch = sizes.devices["tree"]
     closed = by_gate(tables.nmos, switch.l, 0.03, corner.vdd - v["vin"])
-    return unit * code * (LADDER_UNITS - code) / LADDER_UNITS + 4 * 0.03 / (closed.id_w * switch.w)
+    return ladder_ohms(corner, code, code) + 4 * 0.03 / (closed.id_w * switch.w)
 
 
 def ripple_paths(sizes, tables, v, frequency, dac_vdd_farads=0.0):
