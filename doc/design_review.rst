@@ -277,8 +277,8 @@ The review of the plan's ripple rejection section, which moves the input pair in
    * - RR3
      - major
      - Without the body effect the pair's drain-source voltage at code 1 falls to 54 to 122 mV (1.6 to 1.9 UT at ff_hot). The open-loop gain at code 2 at ff_hot falls from 61.4 to 59.4 dB, and the systematic offset at code 1 at ss_hot and ib = 3 rises from 1.15 to 2.14 mV against its 2.5 mV budget.
-     - The sizing step bounds the pair's drain-source voltage at 4 UT at codes 1 and 2, every corner and setting, and the loads are widened from 3.1 to 4.4 um, which lowers their VGS to 0.144 V at ff_hot on the schematic, just over the 0.14 V bound. The bound is still missed at the hot corners. Closing it takes about 40 mV more pair VSG, and a narrower or longer pair that gives it costs 20 to 30% of output noise and 1.2 mV of offset sigma in the model (jonlay:sizing:pair_vsd).
-     - Sizing bound "pair drain-source voltage" (doc/sizing.md), with tests/test_sizing.py just under and just over 4 UT. benches/studies/pair_vds.sp on the schematic: the least over the four settings at codes 1 and 2 is 111, 135, 101, 104 and 79 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 4 UT of 103, 80, 137, 80 and 137 mV, so tt, ss_cold and ff_cold meet it and both hot corners miss it at code 1 (ss_hot also at code 2, ib = 2 and 3). Offset at code 1 at every setting, offset bench with ``--at ib=0,1,2,3``: at most 1.02 mV at code 1 (ss_hot, ib = 3, where the review saw 2.14 mV).
+     - The sizing step bounds the pair's drain-source voltage at 4 UT at codes 1 and 2, every corner and setting, and the loads are widened from 3.1 to 4.4 um, which lowers their VGS to 0.144 V at ff_hot on the schematic, just over the 0.14 V bound. The bound is still missed at the hot corners. Closing it takes up to 58 mV more pair VSG at ff_hot, and a narrower or longer pair that gives it costs 20 to 30% of output noise and 1.2 mV of offset sigma in the model (jonlay:sizing:pair_vsd).
+     - Sizing bound "pair drain-source voltage" (doc/sizing.md), with tests/test_sizing.py just under and just over 4 UT. benches/studies/pair_vds.sp on the schematic: the least over the four settings at codes 1 and 2 is 111, 135, 101, 104 and 79 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 4 UT of 103, 80, 137, 80 and 137 mV, so tt, ss_cold and ff_cold meet it and both hot corners miss it at code 1 (ss_hot also at code 2, ib = 2 and 3). Offset at code 1 at every setting, the offset bench at ib = 0 to 3: at most 1.02 mV at code 1 (ss_hot, ib = 3, where the review saw 2.14 mV).
    * - RR4
      - major
      - The pair's gate capacitance ties the 250 kOhm dac node into the loop. The review's gatebias-level loop gave up to 7.8 degrees less than the buffer's loop bench with its ideal input (68.8 degrees at ff_cold, ib = 0).
