@@ -47,14 +47,17 @@ class SplitError(ValueError):
     pass
 
 
+def _names(name, device):
+    """Whether a group's entry names the device: itself, or one of its numbered strips for an entry in *."""
+    if name.endswith("*"):
+        return device.startswith(name[:-1]) and device[len(name) - 1:].isdigit()
+    return name == device
+
+
 def _group_of(subcircuit, device):
     for key, (_label, owner, names) in GROUPS.items():
-        if owner != subcircuit:
-            continue
-        for name in names:
-            if name == device or (name.endswith("*") and device.startswith(name[:-1])
-                                  and device[len(name) - 1:].isdigit()):
-                return key
+        if owner == subcircuit and any(_names(name, device) for name in names):
+            return key
     return None
 
 
@@ -103,11 +106,7 @@ def split_supply(text):
     missing = []
     for _label, owner, names in GROUPS.values():
         for name in names:
-            devices = found.get(owner, set())
-            if name.endswith("*"):
-                if not any(device.startswith(name[:-1]) and device[len(name) - 1:].isdigit() for device in devices):
-                    missing.append(f"{owner}.{name}")
-            elif name not in devices:
+            if not any(_names(name, device) for device in found.get(owner, set())):
                 missing.append(f"{owner}.{name}")
     if missing:
         raise SplitError(f"the netlist has no {', '.join(missing)}")

@@ -633,7 +633,7 @@ def noise_budget(sizes, tables, v):
     d = sizes.devices
     four_kt = 4 * kit.BOLTZMANN * corner.kelvin
     tap = ladder_ohms(corner, 8, 8)
-    switch = by_gate(tables.nmos, d["tree"].l, 0.03, corner.vdd - 0.25)
+    switch = closed_switch(sizes, tables, 8 * corner.vref / LSB_CODES)
     switch_ohms = 0.03 / (switch.id_w * d["tree"].w)
     budget = {"ladder tap": four_kt * tap, "four tree switches": four_kt * 4 * switch_ohms}
 
@@ -831,11 +831,15 @@ def filtered_line_lag(sizes, tables, v):
     return other / total
 
 
+def closed_switch(sizes, tables, vin):
+    """Table row of a closed tree switch whose channel sits at vin, gate at vdd."""
+    return by_gate(tables.nmos, sizes.devices["tree"].l, 0.03, tables.corner.vdd - vin)
+
+
 def tree_switch_farads(sizes, tables, v):
     """Gate capacitance of one closed tree switch, gate at vdd, onto its channel."""
-    switch = sizes.devices["tree"]
-    row = by_gate(tables.nmos, switch.l, 0.03, tables.corner.vdd - v["vin"])
-    return (row.cgg_w + 2 * row.cgdo_w) * switch.w
+    row = closed_switch(sizes, tables, v["vin"])
+    return (row.cgg_w + 2 * row.cgdo_w) * sizes.devices["tree"].w
 
 
 def tree_taps(code, levels=4):
@@ -864,11 +868,9 @@ def tree_ohm_farads(sizes, tables, v):
 
 def dac_ohms(sizes, tables, v):
     """Source resistance at dac: the ladder's Thevenin resistance at the code's tap and four closed switches."""
-    corner = tables.corner
     code = round(v["vin"] / v["lsb"])
-    switch = sizes.devices["tree"]
-    closed = by_gate(tables.nmos, switch.l, 0.03, corner.vdd - v["vin"])
-    return ladder_ohms(corner, code, code) + 4 * 0.03 / (closed.id_w * switch.w)
+    closed = closed_switch(sizes, tables, v["vin"])
+    return ladder_ohms(tables.corner, code, code) + 4 * 0.03 / (closed.id_w * sizes.devices["tree"].w)
 
 
 def ripple_paths(sizes, tables, v, frequency, dac_vdd_farads=0.0):
