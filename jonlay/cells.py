@@ -4,8 +4,10 @@ from jonlay.blocks.buffer import buffer
 from jonlay.blocks import ladder_dac
 from jonlay.blocks.gatebias import gatebias
 from jonlay.blocks.ladder import ladder
+from jonlay.blocks.mim_test import mim_name, mim_test
 from jonlay.blocks.ring_test import ring_test
 from jonlay.blocks.route_test import route_test
+from jonlay.primitives.group import Device, group, unit_row
 from jonlay.primitives.mirror import mirror, mirror_name
 from jonlay.primitives.pair import pair, pair_name
 from jonlay.primitives.resistor_array import resistor_array
@@ -16,6 +18,19 @@ ARRAY_SWEEP = (
     (4, 0.5, 10.0, 0.86),
     (5, 0.8, 40.0, 1.7),
     (8, 1.0, 20.0, 1.36),
+)
+
+# rhigh arrays, as the bias-line filter draws its strips: units, width, length, pitch (um)
+RHIGH_SWEEP = (
+    (4, 0.5, 20.0, 0.86),
+    (3, 1.0, 10.0, 1.36),
+)
+
+# MIMs with both plates brought to Metal3: w and l (um), the flag's, the filter's and Cc's sizes among them
+MIM_SWEEP = (
+    (13.64, 13.64),
+    (27.74, 27.74),
+    (50.0, 53.0),
 )
 
 # guard-ring sweep: guarded box width and height, ring width (um)
@@ -64,6 +79,30 @@ MIRROR_SWEEP = (
     ("pmos", 4, 1.0, 4.0),
 )
 
+# matched-group sweep: name, kind, finger w and l (um), devices (key, name, gate, drain, source) and rows, bottom
+# first. The first is the ota's NMOS load group, the third its PMOS mirror.
+LOAD = (("3", "m3", "da", "da", "vss"), ("4", "m4", "db", "db", "vss"), ("5", "m5", "da", "dm", "vss"),
+        ("6", "m6", "db", "dn", "vss"))
+GROUP_SWEEP = (
+    ("group_nmos_load_w2p2_l10", "nmos", 2.2, 10.0, LOAD, ("3 5 4 6", "6 4 5 3")),
+    ("group_nmos_load_w0p5_l1", "nmos", 0.5, 1.0, LOAD, ("3 5 4 6 6 4 5 3",)),
+    ("group_pmos_mirror_w1p5_l10", "pmos", 1.5, 10.0, (("A", "m7", "pm", "pm", "vdd"), ("B", "m8", "pm", "o1", "vdd")),
+     ("ABBA",)),
+    ("group_pmos_three_w0p3_l0p13", "pmos", 0.3, 0.13,
+     (("A", "ma", "ga", "da", "s"), ("B", "mb", "gb", "db", "s"), ("C", "mc", "ga", "dc", "s")), ("ABC", "CBA")),
+)
+
+# unit-device row sweep: name, kind, unit w and l (um), devices (key, name, gate, drain, source, units). The first
+# is the ota's PMOS source row.
+UNIT_SWEEP = (
+    ("units_pmos_sources_w0p5_l4", "pmos", 0.5, 4.0,
+     (("b", "mpb", "ibias", "ibias", "vdd", 2), ("t", "mt", "pbias", "cs", "vdd", 8),
+      ("l", "ml", "pbias", "ld", "vdd", 20), ("c", "mcp", "pbias", "vcas", "vdd", 1),
+      ("r", "mrp", "pbias", "rpd", "vdd", 10))),
+    ("units_nmos_one_four_w0p3_l0p5", "nmos", 0.3, 0.5,
+     (("a", "ma", "g", "da", "vss", 1), ("b", "mb", "g", "db", "vss", 4))),
+)
+
 
 M1, M2, M3 = "Metal1", "Metal2", "Metal3"
 
@@ -85,8 +124,9 @@ ROUTE_SWEEP = (
 )
 
 
-def array_name(units, width, length, pitch):
-    return f"rarray_n{units}_w{width:g}_l{length:g}_p{pitch:g}".replace(".", "p")
+def array_name(units, width, length, pitch, kind="rppd"):
+    prefix = "rarray" if kind == "rppd" else f"{kind}_array"
+    return f"{prefix}_n{units}_w{width:g}_l{length:g}_p{pitch:g}".replace(".", "p")
 
 
 def ring_name(width, height, ring, well="p", device=None):
@@ -104,6 +144,12 @@ def catalogue():
         name = array_name(units, width, length, pitch)
         builders[name] = (lambda layout, args=(units, width, length, pitch), name=name:
                           resistor_array(*args, name=name, layout=layout))
+    for units, width, length, pitch in RHIGH_SWEEP:
+        name = array_name(units, width, length, pitch, "rhigh")
+        builders[name] = (lambda layout, args=(units, width, length, pitch), name=name:
+                          resistor_array(*args, name=name, layout=layout, kind="rhigh"))
+    for w, l in MIM_SWEEP:
+        builders[mim_name(w, l)] = lambda layout, args=(w, l): mim_test(*args, layout=layout)
     for width, height, ring in RING_SWEEP:
         name = ring_name(width, height, ring)
         builders[name] = (lambda layout, args=(width, height, ring), name=name:
@@ -125,10 +171,21 @@ def catalogue():
         name = mirror_name(kind, legs, w, l)
         builders[name] = (lambda layout, args=(kind, w, l, legs), name=name:
                           mirror(*args, name=name, layout=layout))
+    for name, kind, w, l, members, rows in GROUP_SWEEP:
+        builders[name] = (lambda layout, args=(kind, w, l, _members(members), rows), name=name:
+                          group(*args, name=name, layout=layout))
+    for name, kind, w, l, members in UNIT_SWEEP:
+        units = {key: count for key, *_nets, count in members}
+        builders[name] = (lambda layout, args=(kind, w, l, _members(member[:5] for member in members), units),
+                          name=name: unit_row(*args, name=name, layout=layout))
     for name, top, bottom, bottom_x in ROUTE_SWEEP:
         builders[name] = (lambda layout, args=(top, bottom), name=name, bottom_x=bottom_x:
                           route_test(*args, name=name, bottom_x=bottom_x, layout=layout))
     return builders
+
+
+def _members(entries):
+    return {key: Device(name, gate, drain, source) for key, name, gate, drain, source in entries}
 
 
 def matched():
@@ -138,7 +195,7 @@ def matched():
 
 def ringed():
     """Drawn cells that hold a guard ring, for the ring-closure check."""
-    return [name for name in catalogue() if not name.startswith("rarray_")]
+    return [name for name in catalogue() if not name.startswith(("rarray_", "rhigh_array_", "mim_"))]
 
 
 def schematics():

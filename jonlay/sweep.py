@@ -14,6 +14,7 @@ from jonlay.blocks.ring_test import DEVICES, ring_test
 from jonlay.blocks.route_test import route_test
 from jonlay.build import write
 from jonlay.cells import catalogue
+from jonlay.primitives.group import Device, group, unit_row
 from jonlay.primitives.mirror import mirror, mirror_name
 from jonlay.primitives.pair import PATTERNS, pair, pair_name, rows
 from jonlay.primitives.router import RouteError
@@ -28,6 +29,15 @@ MIRROR_SIZES = ((0.15, 10.0), (0.5, 2.0), (1.0, 1.0), (4.0, 4.0))
 # latch-up distance in x, in y or in both, so that a tie strip is placed where the device needs one
 RINGS = ((6.0, 6.0, 1.0), (10.0, 10.0, 1.0), (60.0, 8.0, 1.2), (8.0, 40.0, 2.0),
          (45.0, 12.0, 1.0), (12.0, 45.0, 0.6), (45.0, 45.0, 0.3), (90.0, 50.0, 2.0))
+
+# matched groups: rows of keys for four devices in the load group's shape, and three sharing a gate; unit rows:
+# units per device, the sources' shape among them
+GROUP_ROWS = (("3 5 4 6 6 4 5 3",), ("3 5 4 6", "6 4 5 3"), ("3 5 4 6 6 4 5 3", "6 4 5 3 3 5 4 6"))
+GROUP_SIZES = ((0.15, 0.13), (0.5, 1.0), (2.2, 10.0))
+LOAD = {"3": Device("m3", "da", "da", "vss"), "4": Device("m4", "db", "db", "vss"),
+        "5": Device("m5", "da", "dm", "vss"), "6": Device("m6", "db", "dn", "vss")}
+UNITS = ({"a": 1, "b": 4}, {"a": 2, "b": 4, "c": 10}, {"a": 2, "b": 8, "c": 20, "d": 1, "e": 10})
+UNIT_SIZES = ((0.3, 0.13), (0.5, 4.0), (1.0, 1.0))
 
 # random channels: how many, and the seed that draws them
 CHANNELS = 100
@@ -71,6 +81,18 @@ def variants():
                 name = f"sweep_{mirror_name(kind, legs, w, l)}"
                 found.append((name, lambda layout, args=(kind, w, l, legs), name=name:
                               mirror(*args, name=name, layout=layout), ("ringed",)))
+        for number, keys in enumerate(GROUP_ROWS):
+            for w, l in GROUP_SIZES:
+                name = f"sweep_group_{kind}_{number}_w{w:g}_l{l:g}".replace(".", "p")
+                found.append((name, lambda layout, args=(kind, w, l, LOAD, keys), name=name:
+                              group(*args, bulk="b", name=name, layout=layout), ("matched", "ringed")))
+        for units in UNITS:
+            members = {key: Device(f"m{key}", "g" if key != "a" else "ga", f"d{key}", "s") for key in units}
+            for w, l in UNIT_SIZES:
+                name = f"sweep_units_{kind}_{'_'.join(str(count) for count in units.values())}_w{w:g}_l{l:g}"
+                name = name.replace(".", "p")
+                found.append((name, lambda layout, args=(kind, w, l, members, units), name=name:
+                              unit_row(*args, name=name, layout=layout), ("matched", "ringed")))
     for well, device in ((well, device) for well, choices in DEVICES.items() for device in choices):
         for width, height, ring in RINGS:
             kind = "_nmos" if device == "nmos" else ""

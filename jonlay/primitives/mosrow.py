@@ -187,9 +187,9 @@ def column(cell, x, y1, y2):
     draw.box(cell, "Metal3", x - half, y1 - half, x + half, y2 + half)
 
 
-def ring_around(cell, fingers, dummies, ties, name, labels=True):
+def ring_around(cell, fingers, dummies, ties, name, labels=True, net="b"):
     """A guard ring round the devices and wiring drawn so far, PMOS in an n-well ring and NMOS in a substrate
-    ring, with each end dummy's tie reaching its side of the ring and the port b on its bottom side; returns
+    ring, with each end dummy's tie reaching its side of the ring and the port net on its bottom side; returns
     the ring. The ring refuses the cell if any part of a finger's diffusion lies past the kit's latch-up distance
     from it."""
     devices_box = db.Box()
@@ -201,7 +201,7 @@ def ring_around(cell, fingers, dummies, ties, name, labels=True):
     inner = tuple(snap(draw.um(value)) for value in (inner_box.left, inner_box.bottom,
                                                      inner_box.right, inner_box.top))
     well = "n" if fingers[0].kind == "pmos" else "p"
-    ring = guard_ring(*inner, width=RING_WIDTH, net="b", name=f"{name}_ring", layout=cell.layout(), labels=False,
+    ring = guard_ring(*inner, width=RING_WIDTH, net=net, name=f"{name}_ring", layout=cell.layout(), labels=False,
                       well=well, guarded=[finger.activ_box for finger in fingers + dummies])
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     for dummy, (x1, _y1, x2, _y2) in zip(dummies, ties):
@@ -210,5 +210,5 @@ def ring_around(cell, fingers, dummies, ties, name, labels=True):
         else:
             draw.box(cell, "Metal1", x1, dummy.y, inner[2], dummy.top)
     outer = ring.outer
-    draw.pin(cell, "Metal1", "b", outer[0], outer[1], outer[2], inner[1], labels)
+    draw.pin(cell, "Metal1", net, outer[0], outer[1], outer[2], inner[1], labels)
     return ring

@@ -1,12 +1,16 @@
-"""Series rppd array: N unit strips at one pitch, a vss dummy at each end, every junction a tap."""
+"""Series rppd or rhigh array: N unit strips at one pitch, a vss dummy at each end, every junction a tap."""
 
 from dataclasses import dataclass
+
+import klayout.db as db
 
 from jonlay import devices, draw, tech
 from jonlay.netlist import subcircuit
 
 # implant and marker layers of the rppd PCell whose neighbours must merge or keep their spacing
-NEIGHBOUR_RULES = (("pSD", "pSD_b"), ("SalBlock", "Sal_b"), ("EXTBlock", "EXTB_b"), ("GatPoly", "Gat_b"), ("Metal1", "M1_b"))
+NEIGHBOUR_RULES = (("pSD", "pSD_b"), ("SalBlock", "Sal_b"), ("EXTBlock", "EXTB_b"), ("GatPoly", "Gat_b"),
+                   ("Metal1", "M1_b"))
+KINDS = ("rppd", "rhigh")
 
 TAP_WIDTH = 0.3
 RAIL_WIDTH = 0.5
@@ -27,10 +31,10 @@ class Array:
     layout: object = None
 
 
-def strip_geometry(layout, width, length):
-    """Extents of one rppd strip, read from the PCell: layer boxes and its two Metal1 heads."""
-    probe = layout.create_cell("rppd_probe")
-    devices.place(probe, "rppd", "probe", ("p", "m", "b"), w=f"{width}u", l=f"{length}u")
+def strip_geometry(layout, width, length, kind="rppd"):
+    """Extents of one strip, read from the PCell: layer boxes and its two Metal1 heads."""
+    probe = layout.create_cell(f"{kind}_probe")
+    devices.place(probe, kind, "probe", ("p", "m", "b"), w=f"{width}u", l=f"{length}u")
     extents = {}
     for name, _rule in NEIGHBOUR_RULES:
         region = draw.merged_region(probe, name)
@@ -38,7 +42,7 @@ def strip_geometry(layout, width, length):
             extents[name] = region.bbox()
     heads = sorted(draw.merged_region(probe, "Metal1").each(), key=lambda polygon: polygon.bbox().bottom)
     if len(heads) != 2:
-        raise RuntimeError(f"rppd PCell drew {len(heads)} Metal1 heads, expected 2")
+        raise RuntimeError(f"{kind} PCell drew {len(heads)} Metal1 heads, expected 2")
     head_boxes = [polygon.bbox() for polygon in heads]
     bbox = probe.bbox()
     layout.delete_cell(probe.cell_index())
@@ -62,24 +66,31 @@ def check_pitch(extents, pitch):
                              f"({spacing} nm); draw the strips closer or further apart")
 
 
-def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout=None, labels=True):
-    """Draw the array; width, length, pitch and tap_reach in um. Ports t0 to tN, then vss."""
+def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout=None, labels=True, kind="rppd"):
+    """Draw the array of rppd or rhigh strips; width, length, pitch and tap_reach in um. Ports t0 to tN, then vss,
+    which is also every strip's body."""
+    if kind not in KINDS:
+        raise ValueError(f"kind {kind!r} is not one of {', '.join(KINDS)}")
     if not isinstance(units, int) or isinstance(units, bool) or units < 1:
         raise ValueError(f"units = {units!r} must be a whole number of at least 1")
     for label, value in (("width", width), ("length", length), ("pitch", pitch), ("tap_reach", tap_reach)):
         if not isinstance(value, (int, float)) or value <= 0:
             raise ValueError(f"{label} = {value!r} must be a positive length in um")
-    devices.on_grid("rppd", "pitch", pitch)
-    devices.on_grid("rppd", "tap_reach", tap_reach)
-    devices.check("rppd", {"w": f"{width}u", "l": f"{length}u"})
+    devices.on_grid(kind, "pitch", pitch)
+    devices.on_grid(kind, "tap_reach", tap_reach)
+    devices.check(kind, {"w": f"{width}u", "l": f"{length}u"})
 
     layout = layout or tech.new_layout()
-    extents, heads, strip_box = strip_geometry(layout, width, length)
+    extents, heads, strip_box = strip_geometry(layout, width, length, kind)
     check_pitch(extents, pitch)
-    if heads[0].height() < tech.to_dbu(tech.rule("V1_a") + 2 * tech.rule("V1_c1")):
-        raise RuntimeError("rppd head is too short for a Via1 with its Metal1 endcaps")
+    # rhigh's heads are shorter than a Via1 with its Metal1 endcaps, so each head grows outward to hold one
+    need = tech.to_dbu(tech.rule("V1_a") + 2 * tech.rule("V1_c1"))
+    grow = max(need - heads[0].height(), 0)
+    heads[0] = db.Box(heads[0].left, heads[0].bottom - grow, heads[0].right, heads[0].top)
+    heads[1] = db.Box(heads[1].left, heads[1].bottom, heads[1].right, heads[1].top + grow)
 
-    name = name or f"rarray_n{units}_w{devices.um_text(width)}_l{devices.um_text(length)}_p{devices.um_text(pitch)}"
+    prefix = "rarray" if kind == "rppd" else f"{kind}_array"
+    name = name or f"{prefix}_n{units}_w{devices.um_text(width)}_l{devices.um_text(length)}_p{devices.um_text(pitch)}"
     name = name.replace(".", "p")
     cell = layout.create_cell(name)
     lines = []
@@ -103,8 +114,11 @@ def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout
         else:
             nets = (f"t{unit + 1}", f"t{unit}", "vss")
             label = f"R{unit + 1}"
-        placed = devices.place(cell, "rppd", label, nets, x=strip * pitch, w=f"{width}u", l=f"{length}u")
+        placed = devices.place(cell, kind, label, nets, x=strip * pitch, w=f"{width}u", l=f"{length}u")
         lines.append(placed.spice)
+        if grow:
+            for top in (False, True):
+                draw.box(cell, "Metal1", *head(strip, top))
 
     bottom_head = head(1, False)
     top_head = head(1, True)
@@ -160,6 +174,6 @@ def resistor_array(units, width, length, pitch, tap_reach=1.0, name=None, layout
         tap_ends[f"t{junction}"] = (x, high if top else low)
 
     ports = [f"t{junction}" for junction in range(units + 1)] + ["vss"]
-    spice = subcircuit(name, ports, lines, title=f"{units}-unit rppd array, w={width} um, l={length} um, pitch {pitch} um")
+    spice = subcircuit(name, ports, lines, title=f"{units}-unit {kind} array, w={width} um, l={length} um, pitch {pitch} um")
     vss_bar = (rails[0][0], bar_bottom, rails[1][1], bar_top)
     return Array(cell, spice, ports, units, width, length, pitch, tap_ends, vss_bar, layout)

@@ -1,0 +1,70 @@
+"""The kit's cmim with both plates brought down to Metal3: the top plate through a TopMetal1 tab and TopVia1 at
+its right, the bottom plate through a Metal5 tab at its left, each by a Via4 and Via3 stack."""
+
+from dataclasses import dataclass
+
+from jonlay import devices, draw, tech
+from jonlay.primitives import router
+
+# Metal5 border of the PCell round the MIM, and the gap from the plate to the top plate's Metal5 pad
+PLATE_BORDER = 0.6
+TAB_GAP = 0.6
+# bottom plate's Metal5 tab beyond the border
+TAB_LENGTH = 1.0
+
+
+@dataclass
+class Mim:
+    spice: str
+    box: tuple
+    # Metal3 landing of each plate, (x, y) in um
+    top: tuple
+    bottom: tuple
+    outer: tuple
+
+
+def _stack(cell, x, y):
+    """Via3 and Via4 at (x, y) with Metal3 and Metal4 pads, each grown down to its least area."""
+    cut = tech.rule("Vn_a") / 2
+    half = router.width() / 2
+    for via in ("Via3", "Via4"):
+        draw.box(cell, via, x - cut, y - cut, x + cut, y + cut)
+    for metal in ("Metal3", "Metal4"):
+        draw.box(cell, metal, x - half, y + half - router.pad_length(), x + half, y + half)
+
+
+def _up(value):
+    return tech.snap_up(value) / tech.DBU_PER_UM
+
+
+def landings(w, l, x, y):
+    """Metal3 landings of the top and the bottom plate of a cmim placed at (x, y), as (x, y) in um."""
+    middle = tech.snap(y + l / 2) / tech.DBU_PER_UM
+    pad = _up(tech.rule("TV1_a") / 2 + tech.rule("TV1_c"))
+    top = _up(x + w + PLATE_BORDER + TAB_GAP + pad)
+    bottom = _up(x - PLATE_BORDER - TAB_LENGTH) + router.width() / 2
+    return (top, middle), (bottom, middle)
+
+
+def mim(cell, name, top, bottom, w, l, x, y):
+    """Place a w by l um cmim with its MIM's lower left at (x, y) um; the nets top and bottom name its plates."""
+    placed = devices.place(cell, "cmim", name, (top, bottom), x=x, y=y, w=devices.um_text(w), l=devices.um_text(l))
+    (centre, middle), (landing, _middle) = landings(w, l, x, y)
+
+    # top plate: TopMetal1 tab, TopVia1 onto a Metal5 pad clear of the plate
+    via = tech.rule("TV1_a")
+    pad = _up(via / 2 + tech.rule("TV1_c"))
+    cover = _up(via / 2 + tech.rule("TV1_d"))
+    band = _up(max(tech.rule("TM1_a") / 2, cover))
+    draw.box(cell, "TopMetal1", _up(x + w - band), middle - band, centre + cover, middle + band)
+    draw.box(cell, "TopVia1", centre - via / 2, middle - via / 2, centre + via / 2, middle + via / 2)
+    draw.box(cell, "Metal5", centre - pad, middle - pad, centre + pad, middle + pad)
+    _stack(cell, centre, middle)
+
+    # bottom plate: Metal5 tab out of the border
+    half = router.width() / 2
+    left = landing - half
+    draw.box(cell, "Metal5", left, middle - half, x - PLATE_BORDER + half, middle + half)
+    _stack(cell, landing, middle)
+    outer = (left, y - PLATE_BORDER, centre + cover, y + l + PLATE_BORDER)
+    return Mim(placed.spice, (x, y, x + w, y + l), (centre, middle), (landing, middle), outer)
