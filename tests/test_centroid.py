@@ -26,6 +26,11 @@ BUS_HALF = 0.15
 PAIR = {"A": ("ga", "s", "da"), "B": ("gb", "s", "db"), "C": ("gc", "s", "dc"), "D": ("vss", "vss", "vss"),
         "X": ("dummy", "vss", "vss")}
 MIRROR = {"A": ("g", "s", "g"), "B": ("g", "s", "out")}
+# NMOS load group: diodes 3 and 4, and mirrors 5 and 6 that share their gates
+LOADS = {"3": ("dm", "vss", "dm"), "4": ("dn", "vss", "dn"), "5": ("dm", "vss", "da"), "6": ("dn", "vss", "db"),
+         "D": ("vss", "vss", "vss")}
+# PMOS sources from one unit: the diode P, the tail T and the load L
+SOURCES = {"P": ("pb", "vdd", "pb"), "T": ("pb", "vdd", "cs"), "L": ("pb", "vdd", "out"), "D": ("vdd", "vdd", "vdd")}
 
 
 def grid(value):
@@ -141,18 +146,23 @@ def write(layout, path):
     return path
 
 
-def build(path, rows, nets=PAIR, kind="nmos", widths=None, shifts=None, label=("Metal2", "pin"), turn=False,
-          name="matched"):
-    """Single-finger devices from rows of letters, bottom row first."""
-    layout = tech.new_layout()
-    board = Board(layout, name, label)
+def place(board, rows, nets=PAIR, kind="nmos", widths=None, lengths=None, shifts=None):
     for row, letters in enumerate(rows):
         for index, letter in enumerate(letters):
             gate, source, drain = nets[letter]
             dx, dy = (shifts or {}).get((row, index), (0.0, 0.0))
             w = (widths or {}).get((row, index), 1.0)
-            board.device(row, grid(index * PITCH + dx), dy, [source, drain], [gate], kind=kind, w=w)
+            l = (lengths or {}).get((row, index), 0.5)
+            board.device(row, grid(index * PITCH + dx), dy, [source, drain], [gate], kind=kind, w=w, l=l)
     board.finish()
+
+
+def build(path, rows, nets=PAIR, kind="nmos", widths=None, lengths=None, shifts=None, label=("Metal2", "pin"),
+          turn=False, name="matched"):
+    """Single-finger devices from rows of letters, bottom row first."""
+    layout = tech.new_layout()
+    board = Board(layout, name, label)
+    place(board, rows, nets, kind, widths, lengths, shifts)
     if turn:
         top = layout.create_cell(f"{name}_turned")
         top.insert(db.CellInstArray(board.cell.cell_index(), db.Trans(1, False, 0, 0)))
@@ -240,6 +250,181 @@ def test_shared_diffusion_in_one_pcell(tmp_path):
     assert result.dx_nm == pytest.approx(pitch / 3)
 
 
+# groups of more than two devices
+
+def test_three_devices(tmp_path):
+    result = passed(build(tmp_path / "three.gds", ["ABCCBA"]))
+    assert [group.gate for group in result.groups] == ["ga", "gb", "gc"]
+    assert "3 devices of 1/0.5 um unit fingers, 2:2:2" in result.line
+    assert "at the worst of 3 pairs" in result.line
+    failed(build(tmp_path / "three_abcabc.gds", ["ABCABC"]))
+
+
+def test_load_group(tmp_path):
+    result = passed(build(tmp_path / "loads.gds", ["D35466453D"], nets=LOADS))
+    assert result.dummies == 2
+    assert [(group.gate, group.diffusions) for group in result.groups] == [
+        ("dm", ("dm", "vss")), ("dm", ("da", "vss")), ("dn", ("dn", "vss")), ("dn", ("db", "vss"))]
+    assert [len(group.fingers) for group in result.groups] == [2, 2, 2, 2]
+    assert result.dx_nm == 0 and result.dy_nm == 0
+    assert "4 devices of 1/0.5 um unit fingers, 2:2:2:2" in result.line
+    assert "at the worst of 6 pairs" in result.line
+
+
+# Each swap leaves the two letters swapped a whole number of pitches apart, and every other pair
+# at most half of that.
+@pytest.mark.parametrize("first, second, pitches", [(1, 2, 1), (0, 3, 3), (6, 7, 1), (2, 3, 1)])
+def test_load_group_with_two_letters_swapped(tmp_path, first, second, pitches):
+    letters = list("35466453")
+    letters[first], letters[second] = letters[second], letters[first]
+    result = failed(build(tmp_path / "swapped.gds", ["D" + "".join(letters) + "D"], nets=LOADS))
+    gate_and_drain = {(group.gate, *(set(group.diffusions) - {"vss"})) for group in result.worst}
+    assert gate_and_drain == {LOADS[letters[first]][0::2], LOADS[letters[second]][0::2]}
+    assert abs(result.dx_nm) == pytest.approx(pitches * PITCH * 1000)
+    assert result.dy_nm == 0
+
+
+# One finger of the two-finger device 5 moves, and its centroid moves by half the shift. 10 nm gives
+# exactly 5 nm, and 15 nm, the next step of the kit's 5 nm grid, gives 7.5 nm.
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift, ok", [(0.010, True), (-0.010, True), (0.015, False), (-0.015, False)])
+def test_load_group_limit(tmp_path, axis, shift, ok):
+    move = (shift, 0.0) if axis == "x" else (0.0, shift)
+    result = centroid.check(build(tmp_path / "limit.gds", ["D35466453D"], nets=LOADS, shifts={(0, 7): move}))
+    assert result.passed == ok, result.line
+    assert ("da", "vss") in [group.diffusions for group in result.worst]
+    moved, still = (result.dx_nm, result.dy_nm) if axis == "x" else (result.dy_nm, result.dx_nm)
+    assert abs(moved) == abs(shift) * 1000 / 2
+    assert still == 0
+
+
+def test_one_to_four(tmp_path):
+    result = passed(build(tmp_path / "sources.gds", ["DTTPTTD"], nets=SOURCES, kind="pmos"))
+    assert [(group.gate, group.diffusions, group.units) for group in result.groups] == [
+        ("pb", ("cs", "vdd"), 4), ("pb", ("pb", "vdd"), 1)]
+    assert "2 devices of 1/0.5 um unit fingers, 4:1" in result.line
+
+
+# P one unit to the side: P sits at 2 (or 4) and T at 3.25 (or 2.75) unit pitches
+@pytest.mark.parametrize("letters, sense", [("DTPTTTD", 1), ("DTTTPTD", -1)])
+def test_one_to_four_shifted_by_a_unit(tmp_path, letters, sense):
+    result = failed(build(tmp_path / "shifted.gds", [letters], nets=SOURCES, kind="pmos"))
+    assert [group.diffusions for group in result.worst] == [("cs", "vdd"), ("pb", "vdd")]
+    assert result.dx_nm == pytest.approx(-sense * 1.25 * PITCH * 1000)
+    assert result.dy_nm == 0
+
+
+ROW_1_4_10 = "DLLLLLTTPTTLLLLLD"
+
+
+def test_one_four_ten(tmp_path):
+    result = passed(build(tmp_path / "sources.gds", [ROW_1_4_10], nets=SOURCES, kind="pmos"))
+    assert [group.units for group in result.groups] == [10, 4, 1]
+    assert "3 devices of 1/0.5 um unit fingers, 10:4:1" in result.line
+    assert "W 10 um (10 units)" in result.line and "W 1 um (1 unit)" in result.line
+
+
+# one finger of the ten-finger load moves, and the load's centroid by a tenth of that
+@pytest.mark.parametrize("axis", ["x", "y"])
+@pytest.mark.parametrize("shift, ok", [(0.050, True), (-0.050, True), (0.060, False), (-0.060, False)])
+def test_one_four_ten_limit(tmp_path, axis, shift, ok):
+    move = (shift, 0.0) if axis == "x" else (0.0, shift)
+    result = centroid.check(build(tmp_path / "limit.gds", [ROW_1_4_10], nets=SOURCES, kind="pmos",
+                                  shifts={(0, 13): move}))
+    assert result.passed == ok, result.line
+    moved, still = (result.dx_nm, result.dy_nm) if axis == "x" else (result.dy_nm, result.dx_nm)
+    assert abs(moved) == pytest.approx(abs(shift) * 1000 / 10)
+    assert still == 0
+
+
+# B moves by 2.5 or 5 nm and C by 5 or 7.5 nm, so the worst pair is A and C, whichever device is
+# placed first
+@pytest.mark.parametrize("letters", ["ABCCBA", "CBAABC"])
+@pytest.mark.parametrize("b_shift, c_shift, ok", [(0.005, 0.010, True), (0.010, 0.015, False)])
+def test_worst_pair_in_either_order(tmp_path, letters, b_shift, c_shift, ok):
+    shifts = {(0, letters.index("B")): (b_shift, 0.0), (0, letters.index("C")): (c_shift, 0.0)}
+    result = centroid.check(build(tmp_path / "worst.gds", [letters], shifts=shifts))
+    assert result.passed == ok, result.line
+    assert [group.gate for group in result.worst] == ["ga", "gc"]
+    assert result.dx_nm == pytest.approx(c_shift * 1000 / 2)
+    assert result.dy_nm == 0
+    first, second = (result.groups.index(group) + 1 for group in result.worst)
+    assert f"from group {first} to group {second}" in result.line
+
+
+# Each B finger is twice the unit wide and moved down by half a unit so that its centre stays level
+# with the A finger.
+def test_wide_fingers_count_as_units(tmp_path):
+    widths = {(0, 0): 2.0, (0, 2): 2.0}
+    shifts = {(0, 0): (0.0, -0.5), (0, 2): (0.0, -0.5)}
+    result = passed(build(tmp_path / "wide.gds", ["BAB"], widths=widths, shifts=shifts))
+    assert [group.units for group in result.groups] == [4, 1]
+    assert "2 devices of 1/0.5 um unit fingers, 4:1" in result.line
+
+
+@pytest.mark.parametrize("letters, odd", [("AB", 0), ("AB", 1), ("BA", 0), ("BA", 1)])
+def test_finger_of_no_whole_units(tmp_path, letters, odd):
+    result = failed(build(tmp_path / "odd.gds", [letters], widths={(0, odd): 1.5}))
+    assert "has a finger of W 1.5 um" in result.line
+    assert "not a whole number of 1 um unit fingers" in result.line
+    assert result.dx_nm is None
+
+
+@pytest.mark.parametrize("long", [0, 3])
+def test_fingers_of_two_lengths(tmp_path, long):
+    result = failed(build(tmp_path / "lengths.gds", ["ABBA"], lengths={(0, long): 1.0}))
+    assert "fingers of 2 lengths (0.5, 1 um), expected one" in result.line
+    assert result.dx_nm is None
+
+
+# one matched subcell beside an unmatched device, with no net labelled
+
+def block(path):
+    layout = tech.new_layout()
+    loads = Board(layout, "loads", label=None)
+    place(loads, ["D35466453D"], nets=LOADS)
+    lonely = Board(layout, "lonely", label=None)
+    place(lonely, ["A"])
+    top = layout.create_cell("block")
+    top.insert(db.CellInstArray(loads.cell.cell_index(), db.Trans(0, 0)))
+    top.insert(db.CellInstArray(lonely.cell.cell_index(), db.Trans(tech.to_dbu(30.0), 0)))
+    return write(layout, path)
+
+
+def test_subcell(tmp_path):
+    path = block(tmp_path / "block.gds")
+    result = passed(path, cell="loads")
+    assert len(result.groups) == 4
+    assert all(group.gate.startswith("$") for group in result.groups)
+    assert failed(path, cell="lonely").line.startswith("lonely: centroid check failed: 1 group")
+    assert failed(path).line.startswith("block: centroid check failed: centroids apart")
+
+
+def test_command_line_subcells(tmp_path):
+    path = block(tmp_path / "block.gds")
+    done = run(path, "--cell", "loads")
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert done.stdout.startswith("loads: centroid check passed: ")
+
+    for arguments in ([f"{path}:loads", f"{path}:lonely"], [path, "--cell", "loads", "--cell", "lonely"]):
+        done = run(*arguments)
+        assert done.returncode == 1
+        lines = done.stdout.splitlines()
+        assert len(lines) == 2
+        assert lines[0].startswith("loads: centroid check passed: ")
+        assert lines[1].startswith("lonely: centroid check failed: ")
+
+    done = run(f"{path}:nosuch", f"{path}:loads")
+    assert done.returncode == 1
+    lines = done.stdout.splitlines()
+    assert lines[0] == f"{path}:nosuch: centroid check failed: file has no cell nosuch"
+    assert lines[1].startswith("loads: centroid check passed: ")
+
+    done = run(f"{tmp_path / 'missing.gds'}:loads")
+    assert done.returncode == 1
+    assert "file does not exist" in done.stdout
+
+
 # faults
 
 def test_one_row_aabb(tmp_path):
@@ -271,16 +456,10 @@ def test_limit(tmp_path, finger, axis, shift, ok):
     assert still == 0
 
 
-def test_three_groups(tmp_path):
-    result = failed(build(tmp_path / "three.gds", ["ABCCBA"]))
-    assert len(result.groups) == 3
-    assert "3 groups, expected exactly 2" in result.line
-
-
 def test_one_group(tmp_path):
     result = failed(build(tmp_path / "one.gds", ["AAAA"]))
     assert len(result.groups) == 1
-    assert "1 group, expected exactly 2" in result.line
+    assert "1 group, expected 2 or more" in result.line
 
 
 def test_dummies_only(tmp_path):
@@ -301,7 +480,7 @@ def test_unequal_width(tmp_path, letters, finger, half):
 def test_broken_dummy_tie(tmp_path):
     result = failed(build(tmp_path / "broken.gds", ["DABBAX"]))
     assert result.dummies == 1
-    assert "3 groups" in result.line
+    assert "3 devices" in result.line
     assert any(group.gate == "dummy" for group in result.groups)
 
 

@@ -55,6 +55,7 @@ class Group:
     diffusions: tuple
     nm_per_dbu: Fraction
     fingers: list = field(default_factory=list)
+    unit_dbu: int | None = None
 
     @property
     def width_dbu(self):
@@ -63,6 +64,17 @@ class Group:
     @property
     def width(self):
         return float(self.width_dbu * self.nm_per_dbu) / 1000
+
+    @property
+    def units(self):
+        """Total width in unit fingers, once judge() has set the unit."""
+        if self.unit_dbu is None:
+            return None
+        return Fraction(self.width_dbu, self.unit_dbu)
+
+    @property
+    def key(self):
+        return (self.kind, self.gate, self.diffusions)
 
     def centroid_nm(self):
         """Width-weighted centroid, exact, in nm."""
@@ -80,8 +92,12 @@ class Group:
     def describe(self):
         x, y = self.centroid
         count = len(self.fingers)
+        units = ""
+        if self.units is not None:
+            units = f" ({nm_text(self.units)} unit{'s' if self.units != 1 else ''})"
         return (f"{self.kind} gate {self.gate}, diffusions {self.diffusions[0]} and {self.diffusions[1]}: "
-                f"{count} finger{'s' if count != 1 else ''}, W {self.width:g} um, centroid ({x:.4f}, {y:.4f}) um")
+                f"{count} finger{'s' if count != 1 else ''}, W {self.width:g} um{units}, "
+                f"centroid ({x:.4f}, {y:.4f}) um")
 
 
 @dataclass
@@ -93,6 +109,7 @@ class Result:
     dummies: int = 0
     dx_nm: float | None = None
     dy_nm: float | None = None
+    worst: tuple | None = None
 
     @property
     def line(self):
@@ -200,8 +217,13 @@ def fingers(cell):
     return found
 
 
+def um_text(dbu_value, nm_per_dbu):
+    return nm_text(Fraction(dbu_value) * nm_per_dbu / 1000)
+
+
 def judge(name, found, dbu):
-    """Group the live fingers by gate and diffusion nets and compare the two centroids."""
+    """Group the live fingers into devices by gate and diffusion nets, and compare every device's
+    centroid with every other's."""
     nm_per_dbu = Fraction(repr(dbu)) * 1000
     live = [finger for finger in found if not finger.dummy]
     dummies = len(found) - len(live)
@@ -215,23 +237,70 @@ def judge(name, found, dbu):
         groups[key].fingers.append(finger)
     groups = list(groups.values())
 
+    # unit finger
+    unit = min((finger.w for finger in live), default=None)
+    for group in groups:
+        group.unit_dbu = unit
+
     listing = "; ".join(f"group {index}: {group.describe()}" for index, group in enumerate(groups, 1))
     left_out = f"{dummies} dumm{'ies' if dummies != 1 else 'y'} left out"
-    if len(groups) != 2:
-        reason = f"{len(groups)} group{'s' if len(groups) != 1 else ''}, expected exactly 2"
-        if listing:
-            reason += f"; {listing}"
-        return Result(name, False, f"{reason}; {left_out}", groups, dummies)
 
-    (x1, y1), (x2, y2) = (group.centroid_nm() for group in groups)
-    dx, dy = x2 - x1, y2 - y1
+    def failure(reason):
+        return Result(name, False, f"{reason}; {listing}; {left_out}" if listing else f"{reason}; {left_out}",
+                      groups, dummies)
+
+    if len(groups) < 2:
+        return failure(f"{len(groups)} group{'s' if len(groups) != 1 else ''}, expected 2 or more")
+
+    # A ratio only means something between fingers of one length, and the unit-device row draws
+    # every finger at one width, so a finger that is no whole number of units is refused.
+    lengths = sorted({finger.l for finger in live})
+    if len(lengths) > 1:
+        shown = ", ".join(um_text(length, nm_per_dbu) for length in lengths)
+        return failure(f"fingers of {len(lengths)} lengths ({shown} um), expected one")
+    odd = [(index, finger) for index, group in enumerate(groups, 1) for finger in group.fingers
+           if finger.w % unit]
+    if odd:
+        index, finger = odd[0]
+        centre = finger.box.center()
+        where = f"({um_text(centre.x, nm_per_dbu)}, {um_text(centre.y, nm_per_dbu)}) um"
+        others = f" and {len(odd) - 1} more" if len(odd) > 1 else ""
+        return failure(f"group {index} has a finger of W {um_text(finger.w, nm_per_dbu)} um at {where}{others}, "
+                       f"not a whole number of {um_text(unit, nm_per_dbu)} um unit fingers")
+
+    # worst pair
+    # Each pair is taken in the order of its nets' names, so the pair found and the sign of its
+    # dx and dy do not depend on where the devices sit in the row.
+    ordered = sorted(groups, key=lambda group: group.key)
+    centroids = {id(group): group.centroid_nm() for group in groups}
+    worst = None
+    for position, first in enumerate(ordered):
+        for second in ordered[position + 1:]:
+            (x1, y1), (x2, y2) = centroids[id(first)], centroids[id(second)]
+            dx, dy = x2 - x1, y2 - y1
+            if worst is None or max(abs(dx), abs(dy)) > max(abs(worst[2]), abs(worst[3])):
+                worst = (first, second, dx, dy)
+    first, second, dx, dy = worst
+
     passed = abs(dx) <= LIMIT_NM and abs(dy) <= LIMIT_NM
     apart = f"dx {nm_text(dx)} nm, dy {nm_text(dy)} nm"
     if passed:
         reason = f"centroids coincide ({apart}, limit {LIMIT_NM} nm)"
     else:
         reason = f"centroids apart ({apart}, over the limit of {LIMIT_NM} nm on an axis)"
-    return Result(name, passed, f"{reason}; {listing}; {left_out}", groups, dummies, float(dx), float(dy))
+    pairs = len(groups) * (len(groups) - 1) // 2
+    if pairs > 1:
+        reason += (f" at the worst of {pairs} pairs, from group {groups.index(first) + 1} "
+                   f"to group {groups.index(second) + 1}")
+    ratio = ":".join(nm_text(group.units) for group in groups)
+    reason += (f"; {len(groups)} devices of {um_text(unit, nm_per_dbu)}/{um_text(lengths[0], nm_per_dbu)} um "
+               f"unit fingers, {ratio}")
+    return Result(name, passed, f"{reason}; {listing}; {left_out}", groups, dummies, float(dx), float(dy),
+                  (first, second))
+
+
+def target_name(path, cell):
+    return f"{path}:{cell}" if cell else str(path)
 
 
 def check(path, cell=None):
@@ -240,7 +309,7 @@ def check(path, cell=None):
         layout = gds.read(path)
         top = gds.top_cell(layout, cell)
     except gds.GdsError as error:
-        return Result(str(path), False, str(error))
+        return Result(target_name(path, cell), False, str(error))
     try:
         found = fingers(top)
     except (CheckError, tech.KitError) as error:
@@ -248,20 +317,35 @@ def check(path, cell=None):
     return judge(top.name, found, layout.dbu)
 
 
+def targets(files, cells):
+    """(path, cell) for each file argument; FILE.gds:CELL names its own cell, else every --cell applies."""
+    found = []
+    for text in files:
+        path, colon, cell = text.rpartition(":")
+        if colon and cell and "/" not in cell and path.lower().endswith(".gds"):
+            found.append((Path(path), cell))
+        else:
+            found.extend((Path(text), cell) for cell in cells or [None])
+    return found
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jonlay.checks.centroid",
                                      description="Common-centroid check of matched groups in GDS files.")
-    parser.add_argument("files", nargs="+", type=Path, metavar="FILE.gds")
-    parser.add_argument("--cell", help="check this cell instead of the top cell")
+    parser.add_argument("files", nargs="+", metavar="FILE.gds[:CELL]",
+                        help="a GDS file, judged at its top cell or at the cell named after a colon")
+    parser.add_argument("--cell", action="append", metavar="NAME",
+                        help="judge this cell instead of the top cell, in every file given without a cell; "
+                             "may be repeated")
     arguments = parser.parse_args(argv)
 
     passed = True
-    for path in arguments.files:
+    for path, cell in targets(arguments.files, arguments.cell):
         # a check that stops is a failure with its own line
         try:
-            result = check(path, arguments.cell)
+            result = check(path, cell)
         except Exception as error:
-            result = Result(str(path), False, f"check stopped: {type(error).__name__}: {error}")
+            result = Result(target_name(path, cell), False, f"check stopped: {type(error).__name__}: {error}")
         print(result.line, flush=True)
         passed = passed and result.passed
     return 0 if passed else 1
