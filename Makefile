@@ -6,7 +6,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 SOURCES := $(shell find jonlay -name '*.py' -o -name '*.j2' -o -name '*.toml')
 
-.PHONY: all test signoff tables sizing edges mc noise psrr centroid rings antenna sweep clean
+.PHONY: all test signoff tables sizing edges mc noise psrr centroid rings antenna sweep pictures clean
 
 all: build/.built
 
@@ -33,6 +33,10 @@ centroid: build/.built
 
 rings: build/.built
 	$(PYTHON) -m jonlay.checks.rings $$($(PYTHON) -m jonlay.build --list ringed | sed 's|.*|build/gds/&.gds|')
+
+# pictures of drawn cells for the documents (committed)
+pictures: build/.built
+	$(PYTHON) -m jonlay.render build/gds/ladder_dac.gds doc/ladder_dac.png --width 300
 
 # the kit's antenna deck on every cell with a layout in the sign-off configuration, one run folder per cell
 antenna: build/.built
