@@ -2,6 +2,10 @@
 
 The ladder DAC is one cell, 23.9 um wide and 158.0 um tall (3,776 um2, signoff's area figure). The 16-unit rppd ladder sits at the top, the 30-switch tree in four rows below it, and the four code inverters at the lower left. `jonlay/blocks/ladder_dac.py` draws it from the resistor array, single MOS fingers, the guard rings and the channel router. The schematic that LVS compares is the one the gatebias schematic uses (jonlay/templates/ladder_dac.sp.j2 with the sizes file), so it is written apart from the layout.
 
+![ladder_dac, the ladder at the top and the tree and inverters below it](ladder_dac.png)
+
+The picture comes from `make pictures` on commit 44db16a (`python -m jonlay.render`, 300 px wide).
+
 ## Floorplan
 
 From the bottom up:

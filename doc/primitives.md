@@ -116,7 +116,11 @@ Both checks read a GDS file, judge its one top cell flattened, and print one lin
 
 The ring-closure check (`python -m jonlay.checks.rings`) takes as tap diffusion every Activ that no GatPoly touches, as ptap under pSD outside NWell and as ntap inside NWell outside pSD. Every piece of tap diffusion must be a ring with at least one hole, one for each bay between its tie strips, and its outer edge must be one rectangle, so that a side opened into an empty bay fails, as do two rings of different heights that touch. The Metal1 over it must be one piece with as many holes, and every device (GatPoly and the remaining Activ) must lie inside a hole. A gap of one grid step fails. Two rings of one height that abut form one rectangle with two bays and pass, as a ring with one column would.
 
-The centroid check (`python -m jonlay.checks.centroid`) extracts the nets from the GDS and finds each finger, a piece of GatPoly over Activ, with its gate net and the two nets of its diffusion sides. A finger whose gate and both sides are one net is a dummy and is left out. The others are grouped by type, gate net and pair of diffusion nets, which tells a mirror's diode from its leg although both share the gate. The check passes only with exactly two groups whose width-weighted centroids lie within 5 nm of each other in x and in y. AABB over BBAA passes, and AABB in one row fails. The check does not compare the two groups' total widths, so a 1:2 ratioed pair whose centroids coincide would pass it.
+The centroid check (`python -m jonlay.checks.centroid`) extracts the nets from the GDS and finds each finger, a piece of GatPoly over Activ, with its gate net and the two nets of its diffusion sides. A finger whose gate and both sides are one net is a dummy and is left out. The others are grouped into devices by type, gate net and pair of diffusion nets, which tells a mirror's diode from its leg although both share the gate. The check needs two devices or more, and it passes when every device's width-weighted centroid lies within 5 nm of every other's in x and in y. Its line gives dx and dy of the worst pair, the two devices furthest apart on either axis. The pair is taken in the order of its nets' names, so the same layout drawn mirrored names the same pair. AABB over BBAA passes and AABB in one row fails. Four devices drawn 3 5 4 6 6 4 5 3, as in the NMOS load group, pass, and fail with any two different letters swapped.
+
+Devices of different total width are judged per unit device. We take the narrowest live finger as the unit, and every finger must be a whole number of units wide and all of one length, or the check fails and says which finger or lengths broke the rule. A greatest common width would accept any mix of fingers, whereas the unit-device row draws every finger at one width. The line then gives each device's width in units in the order of placement, so a row with ten units of the load, four of the tail and the diode reads 10:4:1. Ratioed devices whose centroids coincide pass, and the check does not compare their ratio with the schematic.
+
+A cell that holds several groups and other devices is judged one subcell at a time, with `--cell NAME` (which may be repeated and applies to every file given without a cell) or with `FILE.gds:CELL` (`python -m jonlay.checks.centroid FILE.gds:GROUP1 FILE.gds:GROUP2`). Only the subcell's own shapes are read, so an unlabelled net is shown by its extraction id ($12), and two fingers that the parent alone joins count as two devices.
 
 ## Sweeps
 
