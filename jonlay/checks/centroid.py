@@ -268,7 +268,6 @@ def judge(name, found, dbu):
         return failure(f"group {index} has a finger of W {um_text(finger.w, nm_per_dbu)} um at {where}{others}, "
                        f"not a whole number of {um_text(unit, nm_per_dbu)} um unit fingers")
 
-    # worst pair
     # Each pair is taken in the order of its nets' names, so the pair found and the sign of its
     # dx and dy do not depend on where the devices sit in the row.
     ordered = sorted(groups, key=lambda group: group.key)
