@@ -1,6 +1,6 @@
 """Every cell that the build draws and signoff judges, by name."""
 
-from jonlay.blocks.buffer import buffer
+from jonlay.blocks.buffer import bias, buffer, decode, ota
 from jonlay.blocks import ladder_dac
 from jonlay.blocks.gatebias import gatebias
 from jonlay.blocks.ladder import ladder
@@ -143,4 +143,5 @@ def ringed():
 
 def schematics():
     """Name to builder of the cells that have a schematic and no layout yet; a builder returns SPICE text."""
-    return {"buffer": lambda: buffer().spice, "gatebias": lambda: gatebias().spice}
+    return {"decode": lambda: decode().spice, "bias": lambda: bias().spice, "ota": lambda: ota().spice,
+            "buffer": lambda: buffer().spice, "gatebias": lambda: gatebias().spice}

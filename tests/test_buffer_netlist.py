@@ -1,9 +1,12 @@
 import re
+from pathlib import Path
 
 import pytest
 
 from jonlay import devices
 from jonlay.blocks import buffer
+
+ROOT = Path(__file__).resolve().parents[1]
 
 MODELS = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh", "cap_cmim"}
 
@@ -15,14 +18,72 @@ def test_ports_in_their_fixed_order():
     assert text.rstrip().endswith(".ends buffer")
 
 
+PARTITION = {
+    "decode": {"len_n", "len_p", "lnor_n0", "lnor_n1", "lnor_n2", "lnor_n3", "lnor_p0", "lnor_p1", "lnor_p2",
+               "lnor_p3", "lany_n", "lany_p", "lzero_n0", "lzero_n1", "lzero_p0", "lzero_p1", "lrun_n", "lrun_p"},
+    "bias": {"rr*", "mr1", "mr2", "mr3", "mr4", "mrc", "me1", "me2", "me3", "ms1", "ms2", "ms3", "ms4", "ma0", "mw0",
+             "ma1", "mw1", "ma2", "mw2"},
+    "ota": {"mpb", "rf*", "cf", "mbp", "mfl", "mfr", "cfl", "lrdy_n", "lrdy_p", "lbyp_n", "lbyp_p", "mt", "m1a1",
+            "m1a2", "m1b1", "m1b2", "m3", "m4", "m5", "m5c", "m6", "m6c", "m7", "m8", "mcp", "mcb2", "mcb1", "mo",
+            "ml", "mls", "rz*", "cc", "mz", "mrp", "mrs", "mrd", "mps", "mpsp"},
+}
+SUBCIRCUITS = {"decode": (buffer.decode, ["vdd", "vss", "en", "d0", "d1", "d2", "d3", "enb", "zero", "run"]),
+               "bias": (buffer.bias, ["vdd", "vss", "en", "enb", "ib0", "ib1", "ibias"]),
+               "ota": (buffer.ota, ["vdd", "vss", "inp", "inn", "out", "ibias", "enb", "zero", "run"])}
+
+
+def subcircuits(text):
+    found = {}
+    for match in re.finditer(r"(?ms)^\.subckt (\S+) ([^\n]*)\n(.*?)^\.ends \1$", text):
+        lines = [line.split() for line in match.group(3).splitlines() if line.strip() and not line.startswith("*")]
+        found[match.group(1)] = (match.group(2).split(), lines)
+    return found
+
+
+def device_names(lines):
+    """Instance names without their X, a resistor string's numbered strips as one NAME*."""
+    names = [re.sub(r"^(r[a-z])\d+$", r"\1*", line[0][1:]) for line in lines]
+    single = [name for name in names if not name.endswith("*")]
+    assert len(set(single)) == len(single)
+    return set(names)
+
+
+@pytest.mark.parametrize("name", SUBCIRCUITS)
+def test_each_subcircuit_holds_its_partition_and_ports(name):
+    build, ports = SUBCIRCUITS[name]
+    schematic = build()
+    found = subcircuits(schematic.spice)
+    assert list(found) == [name]
+    assert found[name][0] == ports == schematic.ports
+    assert device_names(found[name][1]) == PARTITION[name]
+
+
+def test_buffer_holds_the_three_calls_and_their_subcircuits():
+    found = subcircuits(buffer.buffer().spice)
+    assert list(found) == ["decode", "bias", "ota", "buffer"]
+    assert found["buffer"][1] == [
+        "Xdecode vdd vss en d0 d1 d2 d3 enb zero run decode".split(),
+        "Xbias vdd vss en enb ib0 ib1 ibias bias".split(),
+        "Xota vdd vss inp inn out ibias enb zero run ota".split(),
+    ]
+    for name, (build, _ports) in SUBCIRCUITS.items():
+        assert subcircuits(build().spice)[name] == found[name]
+
+
+def test_the_built_files_are_the_subcircuits():
+    for name, (build, _ports) in SUBCIRCUITS.items():
+        path = ROOT / "build" / "spice" / f"{name}.spice"
+        assert path.read_text() == build().spice, f"{path} is out of date; make writes it"
+
+
 def test_every_element_is_a_kit_device():
-    body = buffer.buffer().spice.split(".subckt buffer", 1)[1]
-    elements = [line for line in body.splitlines()[1:] if line.strip() and not line.startswith(("*", ".ends"))]
-    assert elements
-    for line in elements:
-        fields = line.split()
-        assert fields[0].startswith("X"), f"not a subcircuit call: {line}"
-        assert len(MODELS & set(fields[1:])) == 1, f"not a kit device: {line}"
+    found = subcircuits(buffer.buffer().spice)
+    for name in SUBCIRCUITS:
+        lines = found[name][1]
+        assert lines
+        for fields in lines:
+            assert fields[0].startswith("X"), f"not a subcircuit call: {' '.join(fields)}"
+            assert len(MODELS & set(fields[1:])) == 1, f"not a kit device: {' '.join(fields)}"
 
 
 def test_reference_resistor_is_a_string_of_strips():
@@ -70,14 +131,40 @@ def test_garbled_sizes_file_fails(tmp_path):
         buffer.buffer(path)
 
 
-def test_sizes_file_without_a_device_fails(tmp_path):
+def without(tmp_path, table):
     text = buffer.SIZES.read_text()
-    start = text.index("[device.m6c]")
+    start = text.index(f"[{table}]")
     end = text.index("[", start + 1)
     path = tmp_path / "sizes.toml"
     path.write_text(text[:start] + text[end:])
+    return path
+
+
+def test_sizes_file_without_a_device_fails(tmp_path):
     with pytest.raises(buffer.SizesError, match="m6c"):
-        buffer.buffer(path)
+        buffer.buffer(without(tmp_path, "device.m6c"))
+
+
+# Each entry is refused by the subcircuits that use it, and the others still build.
+@pytest.mark.parametrize("table, users", [
+    ("device.mr1", {"bias"}),
+    ("device.me3", {"bias"}),
+    ("device.mpb", {"ota"}),
+    ("device.mfr", {"ota"}),
+    ("device.logic_n", {"decode", "ota"}),
+    ("resistor.rr", {"bias"}),
+    ("resistor.rz", {"ota"}),
+    ("capacitor.cc", {"ota"}),
+])
+def test_a_missing_entry_is_refused_by_the_subcircuit_that_needs_it(tmp_path, table, users):
+    path = without(tmp_path, table)
+    entry = table.split(".")[1]
+    for name, (build, _ports) in SUBCIRCUITS.items():
+        if name in users:
+            with pytest.raises(buffer.SizesError, match=rf"no (sizes for|resistor|capacitor) {entry}\b"):
+                build(path)
+        else:
+            assert build(path).spice.startswith("*")
 
 
 def test_size_that_cannot_be_drawn_fails(tmp_path):

@@ -42,7 +42,7 @@ def test_follower_closed_and_probe_nets_named(netlist):
 
 def test_no_ideal_element(netlist):
     cells = subcircuits(netlist)
-    assert set(cells) == {"gatebias", "ladder_dac", "ladder", "ladder_array", "buffer"}
+    assert set(cells) == {"gatebias", "ladder_dac", "ladder", "ladder_array", "buffer", "ota", "bias", "decode"}
     for name, (_ports, lines) in cells.items():
         for line in lines:
             fields = line.split()
