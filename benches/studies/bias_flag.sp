@@ -18,10 +18,10 @@ set num_threads=1
 tran 10n 80u
 
 * the line falls from vdd by the diode's gate-source voltage
-meas tran settled find v(xdut.xbuffer.pbias) at=79u
+meas tran settled find v(xdut.xbuffer.xota.pbias) at=79u
 let drop = vdd_level - settled
 echo "line_drop = $&drop"
-let fallen = (vdd_level - v(xdut.xbuffer.pbias))/drop
+let fallen = (vdd_level - v(xdut.xbuffer.xota.pbias))/drop
 meas tran half when fallen=0.5 rise=1 from=20u
 meas tran most when fallen=0.9 rise=1 from=20u
 let t_half = 1e6*(half - 20u)
@@ -30,7 +30,7 @@ echo "t_half = $&t_half"
 echo "t_slew = $&t_slew"
 
 * the bypass opens where byp crosses half of vdd
-meas tran opened when v(xdut.xbuffer.byp)={vdd/2} rise=1 from=20u
+meas tran opened when v(xdut.xbuffer.xota.byp)={vdd/2} rise=1 from=20u
 let t_bypass = 1e6*(opened - 20u)
 echo "t_bypass = $&t_bypass"
 let t_charge = t_bypass - t_half

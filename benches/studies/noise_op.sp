@@ -20,25 +20,25 @@ echo "kelvin = $&kelvin"
 
 * buffer devices
 foreach name m1a1 m1a2 m1b1 m1b2 m7 m8 ml
-  let gm = @n.xdut.xbuffer.x{$name}.nsg13_lv_pmos[gm]
-  let id = @n.xdut.xbuffer.x{$name}.nsg13_lv_pmos[ids]
-  let sfl = @n.xdut.xbuffer.x{$name}.nsg13_lv_pmos[sfl]
+  let gm = @n.xdut.xbuffer.xota.x{$name}.nsg13_lv_pmos[gm]
+  let id = @n.xdut.xbuffer.xota.x{$name}.nsg13_lv_pmos[ids]
+  let sfl = @n.xdut.xbuffer.xota.x{$name}.nsg13_lv_pmos[sfl]
   echo "{$name}.gm = $&gm"
   echo "{$name}.id = $&id"
   echo "{$name}.sfl = $&sfl"
 end
 foreach name m3 m4 m5 m6 mo
-  let gm = @n.xdut.xbuffer.x{$name}.nsg13_lv_nmos[gm]
-  let id = @n.xdut.xbuffer.x{$name}.nsg13_lv_nmos[ids]
-  let sfl = @n.xdut.xbuffer.x{$name}.nsg13_lv_nmos[sfl]
+  let gm = @n.xdut.xbuffer.xota.x{$name}.nsg13_lv_nmos[gm]
+  let id = @n.xdut.xbuffer.xota.x{$name}.nsg13_lv_nmos[ids]
+  let sfl = @n.xdut.xbuffer.xota.x{$name}.nsg13_lv_nmos[sfl]
   echo "{$name}.gm = $&gm"
   echo "{$name}.id = $&id"
   echo "{$name}.sfl = $&sfl"
 end
 
 * compensation
-let cc = @c.xdut.xbuffer.xcc.c1[capacitance]
-let rz = @n.xdut.xbuffer.xrz0.nr1[r_ac]
+let cc = @c.xdut.xbuffer.xota.xcc.c1[capacitance]
+let rz = @n.xdut.xbuffer.xota.xrz0.nr1[r_ac]
 echo "cc = $&cc"
 echo "rz.r = $&rz"
 

@@ -20,8 +20,8 @@ foreach code 1 2
   op
 
 * the two sides carry the same current, so the lower drain-source voltage is on the side whose load sits higher
-  let vsd_a = v(xdut.xbuffer.cs) - v(xdut.xbuffer.da)
-  let vsd_b = v(xdut.xbuffer.cs) - v(xdut.xbuffer.db)
+  let vsd_a = v(xdut.xbuffer.xota.cs) - v(xdut.xbuffer.xota.da)
+  let vsd_b = v(xdut.xbuffer.xota.cs) - v(xdut.xbuffer.xota.db)
   let vsd = vsd_a
   if vsd_b < vsd_a
     let vsd = vsd_b

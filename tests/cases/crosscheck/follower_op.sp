@@ -12,11 +12,11 @@ Vd3 d3 0 {vdd}
 .control
 set num_threads=1
 op
-let gm1 = @n.xdut.xm1a1.nsg13_lv_pmos[gm] + @n.xdut.xm1a2.nsg13_lv_pmos[gm]
-let gm_load = @n.xdut.xm3.nsg13_lv_nmos[gm]
-let gm_out = @n.xdut.xmo.nsg13_lv_nmos[gm]
-let vload = v(xdut.da)
-let vo1 = v(xdut.o1)
+let gm1 = @n.xdut.xota.xm1a1.nsg13_lv_pmos[gm] + @n.xdut.xota.xm1a2.nsg13_lv_pmos[gm]
+let gm_load = @n.xdut.xota.xm3.nsg13_lv_nmos[gm]
+let gm_out = @n.xdut.xota.xmo.nsg13_lv_nmos[gm]
+let vload = v(xdut.xota.da)
+let vo1 = v(xdut.xota.o1)
 let idd = -i(vdd)
 let offset = v(out) - v(inp)
 echo "gm1 = $&gm1"

@@ -14,10 +14,10 @@ set num_threads=1
 op
 
 * the flag source charges rdy and the bypass sits between ibias and the filtered line
-let flag = abs(@n.xdut.xbuffer.xmfl.nsg13_lv_pmos[ids])
-let bypass = abs(@n.xdut.xbuffer.xmbp.nsg13_lv_pmos[ids])
-let ready = v(xdut.xbuffer.rdy)
-let gate = v(xdut.xbuffer.byp)
+let flag = abs(@n.xdut.xbuffer.xota.xmfl.nsg13_lv_pmos[ids])
+let bypass = abs(@n.xdut.xbuffer.xota.xmbp.nsg13_lv_pmos[ids])
+let ready = v(xdut.xbuffer.xota.rdy)
+let gate = v(xdut.xbuffer.xota.byp)
 let supply = v(vdd)
 echo "flag = $&flag"
 echo "bypass = $&bypass"

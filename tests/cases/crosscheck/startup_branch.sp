@@ -14,9 +14,9 @@ set num_threads=1
 op
 
 * the injector ms1 and the release leg ms2 both draw from vdd
-let injector = abs(@n.xdut.xbuffer.xms1.nsg13_lv_pmos[ids])
-let release = abs(@n.xdut.xbuffer.xms2.nsg13_lv_pmos[ids])
-let reference = abs(@n.xdut.xbuffer.xmr3.nsg13_lv_pmos[ids])
+let injector = abs(@n.xdut.xbuffer.xbias.xms1.nsg13_lv_pmos[ids])
+let release = abs(@n.xdut.xbuffer.xbias.xms2.nsg13_lv_pmos[ids])
+let reference = abs(@n.xdut.xbuffer.xbias.xmr3.nsg13_lv_pmos[ids])
 let vout = v(out)
 echo "injector = $&injector"
 echo "release = $&release"
