@@ -2,6 +2,7 @@
 the bench."""
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -52,9 +53,13 @@ def test_every_vdd_terminal_moves_to_its_group(block):
         tokens = line.split()
         if tokens and tokens[0] == ".subckt":
             inside = tokens[1]
-        elif inside in ("buffer", "ladder_dac") and tokens and tokens[0].startswith("X"):
+        elif inside in ("ota", "bias", "decode", "ladder_dac") and tokens and tokens[0].startswith("X"):
             assert "vdd" not in tokens, line
     assert "Xmt cs pbias vdd_tail vdd_tail " in split
+    assert "Xmpb ibias ibias vdd_filter vdd_filter " in split
+    assert "Xme3 ibias en vdd_filter vdd_filter " in split
+    assert "Xms1 rb st vdd_reference vdd_reference " in split
+    assert "Xlrun_p run zero vdd_decode vdd_decode " in split
     assert "Xrf0 ibias rf_1 vdd_filter rhigh " in split
     assert "Xinv_p3 d3b d3 vdd_codes vdd_codes " in split
     assert "Xm1a1 da inp cs cs " in split
@@ -62,13 +67,28 @@ def test_every_vdd_terminal_moves_to_its_group(block):
 
 def test_a_device_on_vdd_in_no_group_is_refused(block):
     text = block.replace("Xmcp ", "Xmextra nx pbias vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1\nXmcp ", 1)
+    with pytest.raises(psrr.SplitError, match="ota.mextra"):
+        psrr.split_supply(text)
+
+
+def test_a_device_on_vdd_beside_the_buffer_calls_is_refused(block):
+    text = block.replace("Xota ", "Xmextra nx en vdd vdd sg13_lv_pmos w=1u l=1u ng=1 m=1\nXota ", 1)
+    assert text != block
     with pytest.raises(psrr.SplitError, match="buffer.mextra"):
         psrr.split_supply(text)
 
 
+def test_grouped_devices_in_another_subcircuit_are_refused(block):
+    moved = re.sub(r"(?m)^(\.subckt|\.ends) ota\b", r"\1 ota_moved", block)
+    moved = re.sub(r"(?m)^(Xota .*) ota$", r"\1 ota_moved", moved)
+    assert moved.count("ota_moved") == 3
+    with pytest.raises(psrr.SplitError, match="ota.m1a1"):
+        psrr.split_supply(moved)
+
+
 def test_a_grouped_device_that_is_missing_is_refused(block):
     text = "\n".join(line for line in block.splitlines() if not line.startswith("Xmcp "))
-    with pytest.raises(psrr.SplitError, match="buffer.mcp"):
+    with pytest.raises(psrr.SplitError, match="ota.mcp"):
         psrr.split_supply(text)
 
 

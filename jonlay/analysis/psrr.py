@@ -4,6 +4,7 @@ each group's share of out, and the sizing model's paths beside the psrr bench.""
 import argparse
 import cmath
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -22,21 +23,25 @@ MODEL_TOLERANCE_DB = 3.0
 # Every device of these subcircuits with a terminal on vdd belongs to exactly one group. A name that ends in *
 # stands for the numbered strips of a resistor.
 GROUPS = {
-    "pair": ("pair well", "buffer", ("m1a1", "m1a2", "m1b1", "m1b2")),
-    "mirror": ("PMOS mirror", "buffer", ("m7", "m8")),
-    "tail": ("tail", "buffer", ("mt",)),
-    "load": ("output load and its switch", "buffer", ("ml", "mls")),
-    "filter": ("bias diode, filter and settle flag", "buffer",
-               ("mpb", "me3", "rf*", "cf", "mbp", "mfl", "lrdy_p", "lbyp_p")),
-    "cascode": ("cascode bias", "buffer", ("mcp",)),
-    "park": ("parking replica and its switches", "buffer", ("mrp", "mrs", "mpsp")),
-    "reference": ("reference and start-up", "buffer", ("mr3", "mr4", "me1", "ms1", "ms2")),
-    "decode": ("decode", "buffer", ("len_p", "lnor_p0", "lnor_p1", "lnor_p2", "lnor_p3", "lany_p", "lzero_p0",
-                                    "lzero_p1", "lrun_p")),
-    "codes": ("code inverters and code inputs", "ladder_dac", ("inv_p0", "inv_p1", "inv_p2", "inv_p3")),
-    "inputs": ("en, ib0 and ib1 inputs", None, ()),
+    "pair": ("pair well", {"ota": ("m1a1", "m1a2", "m1b1", "m1b2")}),
+    "mirror": ("PMOS mirror", {"ota": ("m7", "m8")}),
+    "tail": ("tail", {"ota": ("mt",)}),
+    "load": ("output load and its switch", {"ota": ("ml", "mls")}),
+    "filter": ("bias diode, filter and settle flag",
+               {"ota": ("mpb", "rf*", "cf", "mbp", "mfl", "lrdy_p", "lbyp_p"), "bias": ("me3",)}),
+    "cascode": ("cascode bias", {"ota": ("mcp",)}),
+    "park": ("parking replica and its switches", {"ota": ("mrp", "mrs", "mpsp")}),
+    "reference": ("reference and start-up", {"bias": ("mr3", "mr4", "me1", "ms1", "ms2")}),
+    "decode": ("decode", {"decode": ("len_p", "lnor_p0", "lnor_p1", "lnor_p2", "lnor_p3", "lany_p", "lzero_p0",
+                                     "lzero_p1", "lrun_p")}),
+    "codes": ("code inverters and code inputs", {"ladder_dac": ("inv_p0", "inv_p1", "inv_p2", "inv_p3")}),
+    "inputs": ("en, ib0 and ib1 inputs", {}),
 }
 
+
+# These hold only calls of the subcircuits above, which carry vdd down to the grouped devices, so a device of
+# their own on vdd has no group.
+WIRING = ("buffer", "gatebias")
 
 # The sources on the filtered bias line and the line itself move together, so their separate parts cancel; the
 # table also gives their sum.
@@ -55,8 +60,8 @@ def _names(name, device):
 
 
 def _group_of(subcircuit, device):
-    for key, (_label, owner, names) in GROUPS.items():
-        if owner == subcircuit and any(_names(name, device) for name in names):
+    for key, (_label, members) in GROUPS.items():
+        if any(_names(name, device) for name in members.get(subcircuit, ())):
             return key
     return None
 
@@ -74,8 +79,9 @@ def _nodes(tokens):
 def split_supply(text):
     """The netlist with every vdd terminal of the grouped subcircuits moved to its group's global supply net
     vdd_GROUP. A device on vdd in those subcircuits that no group names, or a named device that is missing, is an
-    error."""
-    owners = {owner for _label, owner, _names in GROUPS.values() if owner}
+    error, and so is one on vdd among the calls of a wiring subcircuit."""
+    owners = {owner for _label, members in GROUPS.values() for owner in members}
+    defined = set(re.findall(r"(?mi)^\.subckt\s+(\S+)", text))
     found = {owner: set() for owner in owners}
     unmatched = []
     lines = []
@@ -100,14 +106,19 @@ def split_supply(text):
                     tokens[first:last] = [f"vdd_{group}" if token == "vdd" else token
                                           for token in tokens[first:last]]
                     line = " ".join(tokens)
+        elif current in WIRING and tokens and tokens[0][0] in "XxRrCcMm":
+            first, last = _nodes(tokens)
+            if "vdd" in tokens[first:last] and tokens[last] not in defined:
+                unmatched.append(f"{current}.{tokens[0][1:]}")
         lines.append(line)
     if unmatched:
         raise SplitError(f"no supply group for {', '.join(unmatched)}")
     missing = []
-    for _label, owner, names in GROUPS.values():
-        for name in names:
-            if not any(_names(name, device) for device in found.get(owner, set())):
-                missing.append(f"{owner}.{name}")
+    for _label, members in GROUPS.values():
+        for owner, names in members.items():
+            for name in names:
+                if not any(_names(name, device) for device in found[owner]):
+                    missing.append(f"{owner}.{name}")
     if missing:
         raise SplitError(f"the netlist has no {', '.join(missing)}")
     return f".global {' '.join(f'vdd_{key}' for key in GROUPS)}\n" + "\n".join(lines) + "\n"
@@ -165,7 +176,7 @@ def table(results):
     corners = list(results)
     heading = ["Group"] + [f"{corner} {label}" for corner in corners for label in FREQUENCIES]
     rows = ["| " + " | ".join(heading) + " |", "|" + "---|" * len(heading)]
-    labels = {key: label for key, (label, _owner, _names) in GROUPS.items()}
+    labels = {key: label for key, (label, _members) in GROUPS.items()}
     labels["line"] = "bias line together (the five groups above it)"
     labels["all"] = "all groups (the bench)"
     order = list(GROUPS)
