@@ -208,7 +208,7 @@ The review of the block layout plan found five faults before any block cell was 
      - serious
      - mpb was listed in both the bias cell and the ota's source row. Drawn twice, two 1/4 um diodes on ibias fail LVS on size and halve the tail and I2.
      - mpb is drawn once, as the diode of the ota's PMOS source row, and the bias cell exports ibias from its leg switches.
-     - Not yet. LVS of ota and buffer (jonlay:review:LR2).
+     - In the schematic mpb stands once, in ota, and tests/test_buffer_netlist.py holds each of ota, bias and decode to its own devices. LVS of ota and buffer waits for their layouts (jonlay:review:LR2).
    * - LR3
      - serious
      - A decode cell drawn as a PMOS row in an n-well ring over an NMOS row has no substrate tie, so every NMOS in it fails LU.b when the cell is checked alone.

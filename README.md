@@ -31,13 +31,21 @@ The project imports klayout, jinja2, numpy and psutil (the last one because the 
 | `make noise` | the noise hand estimate at 100 kHz against the noise bench at tt |
 | `make psrr` | vdd ripple at out by supply group at tt and ss_cold, code 8, and the sizing model's ripple paths against the psrr bench at tt (doc/psrr.md) |
 
-The buffer's schematic comes from jonlay/templates/buffer.sp.j2 with the sizes file, and the ladder DAC's from jonlay/templates/ladder_dac.sp.j2 with the `ladder` cell's own netlist and the same sizes file. `make` writes build/spice/buffer.spice, ladder_dac.spice and gatebias.spice. Every element in them is a kit device. The gatebias ports are vdd, vss, vref, d0 to d3, ib0, ib1, en and out in that order, the follower's feedback is closed inside, and benches probe the nets dac and ibias as v(xdut.dac) and v(xdut.ibias). doc/sizing.md holds the sizes, the supply, noise and offset budgets and every bound of the plan at every corner, and doc/design_review.rst says which test or run covers each finding. `make test` reads the tables and the built schematic, so it runs `make tables` and `make` first. On the 8-core development machine `make tables` took 7 s (runs of 2026-12-20).
+The buffer's schematic is split into the three subcircuits that its layout will have, and the buffer subcircuit holds only their calls.
+
+| Subcircuit | Call | Ports in order | Contents |
+|---|---|---|---|
+| decode | Xdecode | vdd vss en d0 d1 d2 d3 enb zero run | enable and code-0 logic |
+| bias | Xbias | vdd vss en enb ib0 ib1 ibias | reference, start-up and the mirror array that sinks ibias |
+| ota | Xota | vdd vss inp inn out ibias enb zero run | op-amp, bias diode mpb, bias-line filter and code-0 switches |
+
+A probe inside the buffer goes through the call, for example v(xdut.xbuffer.xota.cs) or @n.xdut.xbuffer.xbias.xms1.nsg13_lv_pmos[ids] on gatebias. Each subcircuit comes from its own template in jonlay/templates with the sizes file, and the ladder DAC's from jonlay/templates/ladder_dac.sp.j2 with the `ladder` cell's own netlist and the same sizes file. `make` writes build/spice/ota.spice, bias.spice, decode.spice, buffer.spice (which holds all four subcircuits), ladder_dac.spice and gatebias.spice. Every element in them is a kit device. The gatebias ports are vdd, vss, vref, d0 to d3, ib0, ib1, en and out in that order, the follower's feedback is closed inside, and benches probe the nets dac and ibias as v(xdut.dac) and v(xdut.ibias). doc/sizing.md holds the sizes, the supply, noise and offset budgets and every bound of the plan at every corner, and doc/design_review.rst says which test or run covers each finding. `make test` reads the tables and the built schematic, so it runs `make tables` and `make` first. On the 8-core development machine `make tables` took 7 s (runs of 2026-12-20).
 
 ## Sign-off
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias and buffer schematics. The benches are supply, dc, offset, noise, step, startup and psrr on gatebias, loop on ladder_dac and the buffer wired as gatebias, and ladder_dnl on the extracted ladder_dac (doc/benches.md). Three stretch rows without a limit print figures for the datasheet: startup_ib0 and startup_from_en_ib0 the start-up at the lowest bias setting, and psrr_1m_settings the rejection at every setting. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias, buffer, ota, bias and decode schematics. The benches are supply, dc, offset, noise, step, startup and psrr on gatebias, loop on ladder_dac and the buffer wired as gatebias, and ladder_dnl on the extracted ladder_dac (doc/benches.md). Three stretch rows without a limit print figures for the datasheet: startup_ib0 and startup_from_en_ib0 the start-up at the lowest bias setting, and psrr_1m_settings the rejection at every setting. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac.
 
 ## Primitives and own checks
 

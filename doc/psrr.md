@@ -24,7 +24,7 @@ Before is `signoff sim signoff/gatebias.toml psrr --schematic` with the bench ab
 
 ## Where the ripple comes from
 
-`make psrr` (python -m jonlay.analysis.psrr) splits vdd of the schematic by device group. Every device of the buffer and of ladder_dac with a terminal on vdd is moved onto a supply net of its group, and a device on vdd that no group names stops the study. benches/studies/psrr_paths.sp then feeds each group from its own source and puts the AC on one group at a time, and finally on all of them. The last run equals the psrr bench at that code, and tests/test_psrr.py holds the two within 0.1 dB at tt. Each cell below gives the rejection from that group alone and its share of out, the part of the group's phasor in phase with the total, so that the shares add up to 100%.
+`make psrr` (python -m jonlay.analysis.psrr) splits vdd of the schematic by device group. Every device of the buffer's ota, bias and decode and of ladder_dac with a terminal on vdd is moved onto a supply net of its group, and a device on vdd that no group names stops the study, as does one placed in the buffer or gatebias beside their calls. benches/studies/psrr_paths.sp then feeds each group from its own source and puts the AC on one group at a time, and finally on all of them. The last run equals the psrr bench at that code, and tests/test_psrr.py holds the two within 0.1 dB at tt. Each cell below gives the rejection from that group alone and its share of out, the part of the group's phasor in phase with the total, so that the shares add up to 100%.
 
 Code 8, before (commit dfdca27, pair's well on vdd):
 
