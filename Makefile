@@ -29,7 +29,7 @@ signoff: all
 
 # own checks on the drawn cells that hold a common-centroid pair or a guard ring
 centroid: build/.built
-	$(PYTHON) -m jonlay.checks.centroid $$($(PYTHON) -m jonlay.build --list matched | sed 's|.*|build/gds/&.gds|')
+	$(PYTHON) -m jonlay.checks.centroid $$($(PYTHON) -m jonlay.build --list matched | sed -E 's|^([^:]*)|build/gds/\1.gds|')
 
 rings: build/.built
 	$(PYTHON) -m jonlay.checks.rings $$($(PYTHON) -m jonlay.build --list ringed | sed 's|.*|build/gds/&.gds|')

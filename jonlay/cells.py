@@ -1,7 +1,7 @@
 """Every cell that the build draws and signoff judges, by name."""
 
-from jonlay.blocks.buffer import bias, buffer, decode, ota
-from jonlay.blocks import ladder_dac
+from jonlay.blocks.buffer import bias, buffer, decode
+from jonlay.blocks import ladder_dac, ota as ota_block
 from jonlay.blocks.gatebias import gatebias
 from jonlay.blocks.ladder import ladder
 from jonlay.blocks.mim_test import mim_name, mim_test
@@ -139,7 +139,8 @@ def ring_name(width, height, ring, well="p", device=None):
 def catalogue():
     """Name to builder; a builder takes a layout and returns an object with cell and spice."""
     builders = {"ladder_dac": lambda layout: ladder_dac.ladder_dac(layout=layout),
-                "ladder": lambda layout: ladder(layout=layout)}
+                "ladder": lambda layout: ladder(layout=layout),
+                "ota": lambda layout: ota_block.ota(layout=layout)}
     for units, width, length, pitch in ARRAY_SWEEP:
         name = array_name(units, width, length, pitch)
         builders[name] = (lambda layout, args=(units, width, length, pitch), name=name:
@@ -189,8 +190,10 @@ def _members(entries):
 
 
 def matched():
-    """Cells whose devices form one common-centroid pair, for the centroid check."""
-    return [pair_name(*sweep) for sweep in PAIR_SWEEP]
+    """Cells whose devices form one common-centroid group, for the centroid check; CELL:SUBCELL names a matched
+    group drawn inside a larger cell."""
+    return ([pair_name(*sweep) for sweep in PAIR_SWEEP] + [sweep[0] for sweep in GROUP_SWEEP + UNIT_SWEEP]
+            + [f"ota:ota_{group}" for group in ("pair", "loads", "mirror", "sources")])
 
 
 def ringed():
@@ -200,5 +203,5 @@ def ringed():
 
 def schematics():
     """Name to builder of the cells that have a schematic and no layout yet; a builder returns SPICE text."""
-    return {"decode": lambda: decode().spice, "bias": lambda: bias().spice, "ota": lambda: ota().spice,
-            "buffer": lambda: buffer().spice, "gatebias": lambda: gatebias().spice}
+    return {"decode": lambda: decode().spice, "bias": lambda: bias().spice, "buffer": lambda: buffer().spice,
+            "gatebias": lambda: gatebias().spice}

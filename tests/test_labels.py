@@ -9,7 +9,7 @@ from jonlay import draw, tech
 from jonlay.build import write
 from jonlay.cells import catalogue
 
-METALS = ("Metal1", "Metal2", "Metal3")
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4")
 
 
 def read_ports(gds, spice, name):

@@ -19,14 +19,15 @@ ROOT = Path(__file__).resolve().parents[1]
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("sweep")
-    for name in sorted(set(matched()) | set(ringed())):
+    for name in sorted({name.split(":")[0] for name in matched()} | set(ringed())):
         build.write(name, catalogue()[name], folder)
     return folder
 
 
 @pytest.mark.parametrize("name", matched())
-def test_every_pair_passes_the_centroid_check(built, name):
-    result = centroid.check(built / "gds" / f"{name}.gds")
+def test_every_matched_group_passes_the_centroid_check(built, name):
+    cell, _colon, subcell = name.partition(":")
+    result = centroid.check(built / "gds" / f"{cell}.gds", subcell or None)
     assert result.passed, result.line
 
 

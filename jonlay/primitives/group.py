@@ -86,10 +86,12 @@ def _devices(members, keys):
 
 
 def group(kind, w, l, members, rows, bulk="b", name=None, layout=None, labels=True, title=None, order=(),
-          dummies=True):
+          dummies=True, mirrored=False):
     """Draw the group; w and l of one unit finger in um, members maps each key of the rows to its Device. Every
     row has a dummy at each end on bulk unless dummies is false. Ports: the nets named in order, then the other
-    nets of the devices in order of first use, then bulk; tracks follow the same order."""
+    nets of the devices in order of first use, then bulk; tracks follow the same order, and with mirrored every
+    second row takes its tracks in the reverse order, so that two nets of neighbouring tracks get the same
+    wire over two rows."""
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"kind {kind!r} is not nmos or pmos")
     keys = parse_rows(rows)
@@ -144,10 +146,11 @@ def group(kind, w, l, members, rows, bulk="b", name=None, layout=None, labels=Tr
             end_dummies += [placed[0], placed[-1]]
             placed = placed[1:-1]
         fingers += placed
-        for offset, net in enumerate(gate_tracks):
+        flip = mirrored and row % 2
+        for offset, net in enumerate(reversed(gate_tracks) if flip else gate_tracks):
             gate_y.setdefault(net, []).append(mosrow.snap(y - mosrow.GATE_TRACK_OFFSET - offset * pitch))
         top = max(finger.top for finger in placed)
-        for offset, net in enumerate(diffusion_tracks):
+        for offset, net in enumerate(reversed(diffusion_tracks) if flip else diffusion_tracks):
             diffusion_y.setdefault(net, []).append(mosrow.snap(top + mosrow.DIFFUSION_TRACK_OFFSET + offset * pitch))
         y = mosrow.snap(top + diffusion_band + gate_band)
 

@@ -1,0 +1,104 @@
+"""The ota layout: its devices, ports, matched groups and the drains routed alike."""
+
+from collections import Counter
+from pathlib import Path
+
+import pytest
+
+from jonlay import draw, tech
+from jonlay.blocks import buffer as buffer_block
+from jonlay.blocks import ota as block
+from jonlay.build import write
+from jonlay.checks import alike, centroid
+
+SIZES = Path(buffer_block.SIZES)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("ota")
+    result = write("ota", lambda layout: block.ota(layout=layout), folder)
+    return result, folder / "gds" / "ota.gds"
+
+
+def pcells(cell):
+    found = Counter()
+    iterator = cell.begin_instances_rec()
+    while not iterator.at_end():
+        child = iterator.inst_cell()
+        if child.is_pcell_variant():
+            found[child.pcell_declaration().name()] += 1
+        iterator.next()
+    return found
+
+
+def test_schematic_is_the_buffers_ota(built):
+    result, _path = built
+    assert result.spice == buffer_block.ota().spice
+    assert result.ports == buffer_block.ota().ports
+
+
+def test_devices_with_their_fingers_and_dummies(built):
+    result, _path = built
+    found = pcells(result.cell)
+    # 25 filter strips and Rz, each string with a dummy at each end; three MIMs
+    assert found["rhigh"] == 27 and found["rppd"] == 3 and found["cmim"] == 3
+    # pair 4 + 4 dummies, loads 8 + 4, mirror 4 + 2, sources 41 + 2, the PMOS row 7
+    assert found["pmos"] == 8 + 6 + 43 + 7
+    # loads 12, the NMOS row 11
+    assert found["nmos"] == 12 + 11
+
+
+def test_every_port_is_labelled_once_in_the_top_cell(built):
+    result, _path = built
+    labels = Counter()
+    for metal in ("Metal1", "Metal2", "Metal3", "Metal4"):
+        index = draw.layer_index(result.cell.layout(), metal, "text")
+        labels.update(shape.text_string for shape in result.cell.shapes(index).each() if shape.is_text())
+    assert labels == Counter(block.PORTS)
+
+
+@pytest.mark.parametrize("group", ["pair", "loads", "mirror", "sources"])
+def test_matched_groups_share_their_centroids(built, group):
+    _result, path = built
+    outcome = centroid.check(path, f"ota_{group}")
+    assert outcome.passed, outcome.line
+
+
+def test_pair_drains_are_routed_alike(built):
+    result, path = built
+    outcome = alike.check(path, result.probes)
+    assert outcome.passed, outcome.line
+    assert set(result.probes) == {"da", "db"}
+
+
+def sizes_with(tmp_path, device, key, value):
+    text = SIZES.read_text()
+    marker = f"[device.{device}]\n"
+    start = text.index(marker)
+    end = text.index("\n\n", start)
+    block_text = text[start:end]
+    changed = "\n".join(f"{key} = {value}" if line.startswith(f"{key} =") else line for line in block_text.split("\n"))
+    path = tmp_path / "sizes.toml"
+    path.write_text(text[:start] + changed + text[end:])
+    return path
+
+
+@pytest.mark.parametrize("device, key, value, why", [
+    ("m4", "w", 4.6, "one size"),
+    ("m8", "l", 8, "one size"),
+    ("mt", "w", 4.2, "whole number"),
+    ("mcp", "l", 5, "one length"),
+])
+def test_refuses_sizes_that_the_groups_cannot_draw(tmp_path, device, key, value, why):
+    path = sizes_with(tmp_path, device, key, value)
+    with pytest.raises(ValueError, match=why):
+        block.ota(layout=tech.new_layout(), sizes=path)
+
+
+def test_a_halved_pair_finger_is_drawn_and_fails_the_centroid_check(tmp_path):
+    path = sizes_with(tmp_path, "m1a1", "w", 5)
+    result = write("ota", lambda layout: block.ota(layout=layout, sizes=path), tmp_path)
+    assert "Xm1a1 da inp cs cs sg13_lv_pmos w=5u" in result.spice
+    outcome = centroid.check(tmp_path / "gds" / "ota.gds", "ota_pair")
+    assert not outcome.passed
