@@ -1,6 +1,6 @@
 # Benches
 
-The specification benches are plain ngspice decks in benches/, one a figure family. Each instantiates `gatebias` by name as Xdut, takes its supply from {vdd}, its ladder top from {vref} and its bias setting from {ib}, and drives the code and enable inputs at {vdd} levels. signoff runs them on the extracted block at every corner once the block is laid out. Until then it runs them on the `gatebias` schematic, the ladder_dac cell (ladder, switch tree and code inverters) driving the buffer, and judges each row as ROW/schematic. The loop bench is the exception, because it opens the loop at the buffer's inn port. It instantiates `ladder_dac` and `buffer` and wires them as `gatebias` does, so that inp is driven through the ladder and the tree, whose 250 kOhm tap meets the pair's gate capacitance inside the loop (design review, RR4). The ladder_dnl bench instantiates `ladder_dac` alone, which is laid out, so it runs on the extracted ladder_dac.
+The specification benches are plain ngspice decks in benches/, one a figure family. Each instantiates `gatebias` by name as Xdut, takes its supply from {vdd}, its ladder top from {vref} and its bias setting from {ib}, and drives the code and enable inputs at {vdd} levels. signoff runs them on the extracted block at every corner once the block is laid out. Until then it runs them on the `gatebias` schematic, the ladder_dac cell (ladder, switch tree and code inverters) driving the buffer, and judges each row as ROW/schematic. The loop bench is the exception, because it opens the loop at the buffer's inn port. It instantiates `ladder_dac` and `buffer` and wires them as `gatebias` does, so that inp is driven through the ladder and the tree, whose 250 kOhm tap meets the pair's gate capacitance inside the loop (design review, RR4). The ladder_dnl bench instantiates `ladder_dac` alone, which is laid out, so it runs on the extracted ladder_dac. The ota_loop bench instantiates the `ota` alone, with its bias current from an ideal source, so that its margin is known on the extracted ota before the buffer is whole.
 
 | Bench | Cell | Prints | How |
 |---|---|---|---|
@@ -13,6 +13,7 @@ The specification benches are plain ngspice decks in benches/, one a figure fami
 | startup | gatebias | t_ready, t_ready_en, t_ready_slow, vout_en_low, end_error, and each case's own end error | the three cases below at code 8, with {cload} on out |
 | psrr | gatebias | psrr_1m, psrr_1m_code, psrr_100k, psrr_1k, and psrr_1m and psrr_100k at each code | AC of 1 V on vdd at every code from 1 to 15, {cload} on out; every high logic input (code, en, ib) is a copy of vdd; -20 log10 of v(out), the least over the codes (doc/psrr.md) |
 | ladder_dnl | ladder_dac | dnl_max, and dnl_worst (signed), lsb_mv, v0_mv | operating point at each code with dac unloaded; the LSB is (V15 - V0)/15 at dac |
+| ota_loop | ota | pm, vos_abs, and pm, vos, a0 and ugf at codes 1, 8 and 15, ibias_ua | the ota as a follower from an ideal input, its bias current sunk from ibias by an ideal source (below); an operating point for vos = v(out) - v(inp) in mV, then the loop gain as in the loop bench |
 
 A bench prints no figure when an operating point fails at one of its codes, so the row fails rather than judging fewer codes.
 
@@ -120,3 +121,57 @@ The two were compared at tt on the same netlists. The fault is ladder_unit_half,
 The hand figure for the fault is 0.5/(14.5/15) - 1 = -0.483, and the rppd heads, which the half unit keeps whole, bring it to -0.482. On the clean schematic the bench's taps are bowed by up to 10 uV (a probe of the bench at code 0, tt). The rppd's own voltage dependence moves a unit by only 1.4e-6, so the bow most likely comes from the switch tree, which the script leaves out; that cause was inferred and not measured. On the extracted ladder the wiring of vss lengthens the first step, and both agree on it.
 
 On the extracted ladder_dac the same comparison gave -0.4815 (bench) against -0.4821 LSB (script) at code 8 on the ladder_unit_half copy, and under 0.001 LSB in both on the clean one. doc/ladder_dac.md names those runs.
+
+## The ota's own loop
+
+The ota_loop bench runs the `ota` cell alone as a follower with {cload} on out. vss is at 0, enb and zero are at 0 and run is at vdd, which is how the decode holds them in normal operation. The settle flag rdy then charges to vdd and byp is high, so the bypass mbp is open and the AC run sees the bias-line filter in place, as the buffer does in steady state (rdy at 1.19998 V and byp at 1.2 V in an operating point at tt, code 8). inp comes from an ideal source at code x vref/16 for codes 1, 8 and 15, and a 0 V source with an AC stimulus between out and inn gives the loop gain, as in the loop bench.
+
+The bias current comes from an ideal current source that sinks it from the ibias port, where the bias cell's mirror would. It is the sizing model's reference current (doc/sizing.md, "Operating point") times the mirror's ratio at the setting. The setting ib enables ib + 1 unit fingers (ma0 on en, ma1 on ib0 and the two of ma2 on ib1) against the two of mr1, all 0.15/10 um, so the ratio is (ib + 1)/2. The deck sees no corner name, so it tells the five corners apart by vdd and by the temperature that a first operating point at zero bias reports.
+
+| Corner | vdd (V) | Temperature (C) | ib = 0 (uA) | ib = 1 (uA) | ib = 2 (uA) | ib = 3 (uA) |
+|---|---|---|---|---|---|---|
+| tt | 1.2 | 27 | 0.1355 | 0.271 | 0.4065 | 0.542 |
+| ss_cold | 1.08 | -40 | 0.1555 | 0.311 | 0.4665 | 0.622 |
+| ss_hot | 1.08 | 125 | 0.1395 | 0.279 | 0.4185 | 0.558 |
+| ff_cold | 1.32 | -40 | 0.1265 | 0.253 | 0.3795 | 0.506 |
+| ff_hot | 1.32 | 125 | 0.095 | 0.19 | 0.285 | 0.38 |
+
+Any other pair of vdd and temperature, and any setting other than 0 to 3, gets no current, and the deck then prints no figure, so the row fails. Note that the deck cannot see the process, so a run at ff_cold with vdd forced to 1.08 V would take ss_cold's current. tests/test_ota_loop.py checks the current against the sizing model at every corner and setting, the refusals, the figures of a one-pole stand-in for the ota, and the ota against the buffer's own loop from an ideal input at tt.
+
+The row ota_phase_margin holds pm to the specification's 55 degrees at every setting. The ota has no layout yet, so signoff judges it as ota_phase_margin/schematic.
+
+### Figures on the schematic
+
+Run: `signoff sim signoff/gatebias.toml ota_loop --schematic` on commit 3bb1988, 2026-12-21, with build/spice/ota.spice cut by hand from build/spice/buffer.spice (the ota's devices as they stand in the buffer), because `make` does not write the ota's own schematic yet. Phase margin in degrees, with the buffer's loop from an ideal input in brackets (the table of the loop bench above).
+
+| Setting | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| ib = 0 | 78.5 (78.5) | 88.4 (86.7) | 81.0 (80.7) | 73.5 (73.9) | 71.4 (71.6) |
+| ib = 1 | 89.4 (89.4) | 95.4 (94.3) | 90.0 (89.8) | 84.3 (84.8) | 75.4 (75.9) |
+| ib = 2 | 92.5 (92.5) | 99.0 (98.1) | 92.2 (92.0) | 91.0 (91.3) | 79.9 (80.5) |
+| ib = 3 | 94.6 (94.5) | 91.0 (96.0) | 93.8 (93.6) | 92.9 (92.6) | 84.0 (84.6) |
+
+The row is met at every corner and setting, least 71.4 degrees at ff_hot and ib = 0. Away from ss_cold the ota alone is within 0.7 degrees of the buffer from an ideal input. At ss_cold the sizing model's reference current is 7% above the schematic's (0.311 against 0.290 uA in mr1 at code 8), and at ib = 3 the bench sinks 0.622 uA where the buffer's mpb carries 0.559 uA. A probe run of the deck at ss_cold with the schematic's current gave 96.0 degrees at ib = 3 and 94.7 at ib = 1, against the buffer's 96.0 and 94.3 (run.sp of the row's run with the current edited, not committed).
+
+Systematic offset in mV at the default setting, with the offset bench on the gatebias schematic in brackets (`signoff sim signoff/gatebias.toml offset --schematic --at ib=0,1,2,3` on commit 8af0102, 2026-12-21).
+
+| Code | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 1 | -0.099 (-0.100) | 0.216 (0.185) | 0.104 (0.093) | -0.250 (-0.244) | -0.683 (-0.671) |
+| 8 | -0.159 (-0.160) | 0.145 (0.122) | -0.023 (-0.031) | -0.281 (-0.278) | -0.663 (-0.649) |
+| 15 | -0.175 (-0.176) | 0.125 (0.104) | -0.052 (-0.059) | -0.290 (-0.287) | -0.700 (-0.686) |
+
+Over all four settings the two agree within 0.002 mV at tt, 0.006 mV at ff_cold and 0.046 mV at ff_hot. They differ by up to 0.14 mV at ss_hot and 0.28 mV at ss_cold, both at ib = 3 and code 1, where the pair's drain-source voltage is least and the offset follows the current closely. There the bench's current is 3% and 11% above the buffer's.
+
+## Extracted capacitance
+
+`python -m jonlay.analysis.extracted NETLIST --net NET [--net NET ...]` reads a flat extracted netlist, such as build/extracted/CELL.spice from `signoff extract`, and prints each named net's capacitance to ground (vss and 0), to vdd and to every other net, in fF. With "rc" parasitics the extraction splits a net at its wire resistors into pieces named NET__suffix, and the report sums every piece of a net. A capacitor between two pieces of the same net is printed apart and left out of the total. Only the extraction's capacitors count, because the devices (MOS junctions and overlaps, MIMs, resistor bodies) carry their own capacitance in their models. The report stops with an error on a missing file, a capacitor line that is not exactly two nodes and a value, an element it does not know, a second subcircuit, or a named net that does not appear.
+
+On the extracted ladder_dac (`signoff extract signoff/gatebias.toml ladder_dac` on commit 3bb1988) dac has 0.86 fF in all, 0.45 fF of it to vss and none to vdd, and none of the tree's nodes n1_0 to n3_1 has any capacitance to vdd. The 5 fF bound from dac and the tree's nodes to vdd is for the top level, where the buffer and the straps lie beside them.
+
+The sizing report's o1 node capacitance (9.2 to 9.7 fF over the corners) is device capacitance only, with no wiring. At ss_cold, where it is 9.63 fF, it is made of m6c's drain (2.52 fF junction and 3.91 fF overlap), m8's drain (0.99 and 1.45 fF), mps's drain (0.19 and 0.30 fF, taken at m6c's density) and mo's gate (0.27 fF). It leaves out mpsp's drain and the body of Rz's strip at its o1 end, which an ngspice AC run of one rppd strip puts at 5.9 fF at tt. Both are in the schematic's simulations through their models. The extracted capacitance of o1 is therefore all wiring, and it adds to the 9.6 fF. Once the ota is laid out, the figures of its extraction are made as follows.
+
+| Figure | Command |
+|---|---|
+| o1, and pbias to vss and to vdd | `signoff extract signoff/gatebias.toml ota`, then `python -m jonlay.analysis.extracted build/extracted/ota.spice --net o1 --net pbias` |
+| offset and margin after extraction | `signoff sim signoff/gatebias.toml ota_loop` (vos and pm at codes 1, 8 and 15) |
