@@ -27,14 +27,15 @@ def test_both_pieces_of_a_split_net_are_summed():
 
 
 def test_a_coupling_capacitor_counts_on_both_nets():
-    # out: 10 fF to ground 0 (written in capitals), 4.0 fF to o1 and 0.5 fF to pbias, largest first
+    # out: 10 fF to ground 0 (written in capitals), 4.0 fF to o1, 2 fF to cs and 0.5 fF to pbias, largest first
     result = capacitance("stub.spice", "out")
     assert result.ground == pytest.approx(10 * FF, rel=1e-12)
     assert result.supply == 0
-    assert list(result.others) == ["o1", "pbias"]
+    assert list(result.others) == ["o1", "cs", "pbias"]
     assert result.others["o1"] == pytest.approx(4.0 * FF, rel=1e-12)
+    assert result.others["cs"] == pytest.approx(2.0 * FF, rel=1e-12)
     assert result.others["pbias"] == pytest.approx(0.5 * FF, rel=1e-12)
-    assert result.total == pytest.approx(14.5 * FF, rel=1e-12)
+    assert result.total == pytest.approx(16.5 * FF, rel=1e-12)
 
 
 def test_capacitance_to_vdd_is_kept_apart_from_vss():
@@ -55,7 +56,7 @@ def test_a_ground_of_our_choice():
     # with vss alone as ground, out's capacitor to 0 is a capacitor to another net
     result = capacitance("stub.spice", "out", ground=("vss",))
     assert result.ground == 0
-    assert list(result.others) == ["0", "o1", "pbias"]
+    assert list(result.others) == ["0", "o1", "cs", "pbias"]
 
 
 @pytest.mark.parametrize("name, message", [

@@ -77,6 +77,19 @@ def test_figures_of_a_one_pole_stand_in(tmp_path):
     assert found["pm"] == min(found["pm_1"], found["pm_8"], found["pm_15"])
 
 
+@pytest.mark.parametrize("worst, name", [(1, "worst_at_code_1.spice"), (15, "worst_at_code_15.spice")])
+def test_least_margin_and_greatest_offset_in_both_orders(tmp_path, worst, name):
+    # with 0.5 mV at the input, code 1 gives (1000 x 0.5005 - 31.25)/1001 = 0.4688 mV; without, code 15 gives
+    # -468.75/1001 = -0.4683 mV
+    found = run(tmp_path, "tt", (CASES / "ota_loop" / name).read_text())
+    others = [code for code in (1, 8, 15) if code != worst]
+    assert found["pm"] == found[f"pm_{worst}"]
+    assert all(found[f"pm_{code}"] > found["pm"] + 10 for code in others)
+    assert found["vos_abs"] == abs(found[f"vos_{worst}"])
+    assert found["vos_abs"] == pytest.approx(0.4688, abs=1e-3)
+    assert all(abs(found[f"vos_{code}"]) < found["vos_abs"] - 0.2 for code in others)
+
+
 @pytest.mark.parametrize("setting", [1, 3])
 def test_real_ota_against_the_buffers_loop(tmp_path, setting):
     """At tt the sizing model's reference current is within 0.6% of the buffer schematic's bias diode current

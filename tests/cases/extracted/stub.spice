@@ -17,5 +17,6 @@ Cw8 o1 o1__a_1_2n0 0.2f
 Cw9 pbias out
 + 0.5f
 Cw10 o10 vss 9f
+Cw11 cs out__1 2f
 Rfloat0 o10 0 1e15
 .ends stub

@@ -136,7 +136,7 @@ The bias current comes from an ideal current source that sinks it from the ibias
 | ff_cold | 1.32 | -40 | 0.1265 | 0.253 | 0.3795 | 0.506 |
 | ff_hot | 1.32 | 125 | 0.095 | 0.19 | 0.285 | 0.38 |
 
-Any other pair of vdd and temperature, and any setting other than 0 to 3, gets no current, and the deck then prints no figure, so the row fails. Note that the deck cannot see the process, so a run at ff_cold with vdd forced to 1.08 V would take ss_cold's current. tests/test_ota_loop.py checks the current against the sizing model at every corner and setting, the refusals, the figures of a one-pole stand-in for the ota, and the ota against the buffer's own loop from an ideal input at tt.
+Any other pair of vdd and temperature, and any setting other than 0 to 3, gets no current, and the deck then prints no figure, so the row fails. Note that the deck cannot see the process, so a run at ff_cold with vdd forced to 1.08 V would take ss_cold's current. tests/test_ota_loop.py checks the current against the sizing model at every corner and setting, the refusals, the figures of stand-ins for the ota with one pole and with their worst code at either end, and the ota against the buffer's own loop from an ideal input at tt.
 
 The row ota_phase_margin holds pm to the specification's 55 degrees at every setting. The ota has no layout yet, so signoff judges it as ota_phase_margin/schematic.
 
