@@ -27,6 +27,14 @@ RING_WIDTH = 1.0
 EXIT_MARGIN = 1.0
 # length of a port pin at the cell's edge
 PIN_LENGTH = 1.0
+# room left and right of a MIM for its plates' tabs, Rz's ring below the load group's, and the height over Cc at
+# which zc crosses to its top plate
+PLATE_REACH = 3.0
+RZ_GAP = 1.0
+ZC_RISE = 5.0
+# Rz's right end past the NMOS row, and the width of the Metal1 bridges between its ring and the load group's
+RZ_REACH = 4.0
+BRIDGE = 1.0
 
 # the input quad: gate, drain and source of each finger, and its rows from the bottom
 PAIR = {"a1": ("inp", "da", "cs"), "b1": ("inn", "db", "cs"), "b2": ("inn", "cs", "db"), "a2": ("inp", "cs", "da")}
@@ -277,7 +285,7 @@ BANDS = (("loads", "nmos"), ("pair", "mirror", "pmos"), ("sources",))
 # Metal4 straps at the right: the channels that each joins (0 is the lowest), and whether it is a port, which
 # the strap brings to the cell's bottom edge
 STRAPS = (
-    ("vss", (0, 2), True), ("vdd", (2,), True), ("out", (0, 2), True), ("o1", (0, 2), False),
+    ("vss", (0, 2), True), ("vdd", (2,), True), ("out", (0, 2), True),
     ("rdy", (0, 2), False), ("vcas", (0, 1), False), ("zero", (0,), True), ("inp", (1,), True),
     ("inn", (1,), True), ("ibias", (1,), True),
 )
@@ -311,6 +319,7 @@ def ota(name="ota", layout=None, sizes=buffer_block.SIZES):
     offsets, exits, ties, centres = {}, {}, {}, {}
     right = 0.0
     wants = {}
+    band_ends = []
     for band in BANDS:
         x = 0.0
         for key in band:
@@ -334,6 +343,14 @@ def ota(name="ota", layout=None, sizes=buffer_block.SIZES):
                           + _ring_exits(key, result, dx, columns))
             x = _grid(x + draw.um(bbox.width()) + CELL_GAP)
         right = max(right, x)
+        band_ends.append(_grid(x - CELL_GAP))
+
+    # Rz under the load group, its o1 end just right of the NMOS row, so that o1 stays in the lowest channel
+    rz_array, rz_cell, rz_turn = _rz_plan(layout, name, table, _grid(band_ends[0] + RZ_REACH))
+    cell.insert(db.CellInstArray(rz_cell.cell_index(), _dbu(rz_turn)))
+    o1_end = rz_turn * db.DPoint(*rz_array.tap_ends["t0"])
+    zc_end = rz_turn * db.DPoint(*rz_array.tap_ends[f"t{rz_array.units}"])
+    rz_box = _um_box(rz_cell.bbox().transformed(_dbu(rz_turn)))
 
     # the passives' band: its exits' columns, from their place along x
     passives = _passive_plan(layout, name, table, cells)
@@ -372,6 +389,12 @@ def ota(name="ota", layout=None, sizes=buffer_block.SIZES):
             probes = {net: ("Metal3", x, _grid(band_top - router.width())) for net, x in wants.items()}
         upper = BANDS[index + 1] if index + 1 < len(BANDS) else None
         bottom_pins = [(item.net, item.x, item.metal) for key in band for item in exits[key] if item.edge == "up"]
+        if index == 0:
+            x_o1, y_o1 = _grid(o1_end.x), _grid(o1_end.y)
+            half = router.width() / 2
+            draw.via2(cell, x_o1, y_o1)
+            draw.box(cell, "Metal3", x_o1 - half, y_o1 - half, x_o1 + half, band_top)
+            bottom_pins.append(("o1", x_o1, "Metal3"))
         top_pins = ([(item.net, item.x, item.metal) for key in upper for item in exits[key] if item.edge == "down"]
                     if upper else [(item.net, item.x, item.metal) for item in passives.exits])
         top_pins += [(net, strap_x[net], "Metal3") for net, channels, _port in STRAPS if index in channels]
@@ -395,17 +418,34 @@ def ota(name="ota", layout=None, sizes=buffer_block.SIZES):
                  y_track + dy + half)
 
     # passives over the last channel
-    _passive_draw(cell, passives, y)
+    plates = _passive_draw(cell, passives, y)
+
+    # zc: from Rz's far end up the left side on Metal4, and over Cc to its top plate
+    half = router.width() / 2
+    x_zc, y_zc = _grid(zc_end.x), _grid(zc_end.y)
+    draw.via2(cell, x_zc, y_zc)
+    _via3(cell, x_zc, y_zc)
+    land_x, land_y = plates["cc"].top
+    rise = _grid(land_y + ZC_RISE)
+    draw.box(cell, "Metal4", x_zc - half, y_zc - half, x_zc + half, rise + half)
+    draw.box(cell, "Metal4", x_zc - half, rise - half, land_x + half, rise + half)
+    draw.box(cell, "Metal4", land_x - half, land_y - half, land_x + half, rise + half)
+
+    # Rz's substrate ring joined to the load group's ring above it
+    loads_x = offsets["loads"] + draw.um(cells["loads"].cell.bbox().left)
+    for x in (loads_x + BRIDGE, loads_x + draw.um(cells["loads"].cell.bbox().width()) - 2 * BRIDGE):
+        draw.box(cell, "Metal1", _grid(x), _grid(rz_box[3] - mosrow.RING_WIDTH), _grid(x + BRIDGE),
+                 _grid(mosrow.RING_WIDTH))
 
     # straps, and the ports at the bottom edge
-    half = router.width() / 2
+    bottom = rz_box[1]
     for net, _channels, port in STRAPS:
         ys = [point[1] for point in landings[net]]
         x = strap_x[net]
-        low = 0.0 if port else min(ys)
-        draw.box(cell, "Metal4", x - half, low - (0 if port else half), x + half, max(ys) + half)
+        low = bottom if port else min(ys) - half
+        draw.box(cell, "Metal4", x - half, low, x + half, max(ys) + half)
         if port:
-            draw.pin(cell, "Metal4", net, x - half, 0.0, x + half, PIN_LENGTH)
+            draw.pin(cell, "Metal4", net, x - half, bottom, x + half, bottom + PIN_LENGTH)
 
     box = cell.bbox()
     area = draw.um(box.width()) * draw.um(box.height())
@@ -458,35 +498,29 @@ def _um_box(box):
 
 
 def _passive_plan(layout, name, table, cells):
-    draws = []
+    """Cc and the flag's MIM at the left of the band, then the filter strips with cf over them."""
     columns = Columns(-1e6, 1e6)
     exits = []
     half = router.width() / 2
-
-    # filter strips in their n-well ring, turned to lie along the band
-    rf_array, rf_ring, rf_cell = _strips(layout, name, table, "rf", "n")
-    rf_box = _um_box(rf_cell.bbox())
-    rf_turn = _rotated(rf_box, 0.0, 0.0)
-    rf_left, rf_bottom, rf_right, rf_top = _um_box(rf_cell.bbox().transformed(_dbu(rf_turn)))
-
-    # Rz in its substrate ring above them, two pitches to the right so that the ends' exits miss each other
-    rz_array, rz_ring, rz_cell = _strips(layout, name, table, "rz", "p")
-    rz_box = _um_box(rz_cell.bbox())
-    rz_turn = _rotated(rz_box, _grid(2 * router.pitch()), _grid(rf_top + CELL_GAP))
-    rz_left, rz_bottom, rz_right, rz_top = _um_box(rz_cell.bbox().transformed(_dbu(rz_turn)))
-
-    # MIMs: cf over the filter strips, Cc and the flag's MIM to their right
     caps = {key: (float(entry["w"]), float(entry["l"])) for key, entry in table["capacitor"].items()}
     margin = 1.0
-    cf_w, cf_l = caps["cf"]
-    cf_at = (_grid(rf_left + 4.0), _grid(max((rf_bottom + rf_top - cf_l) / 2, margin)))
+
+    # MIMs at the left, each landing's column fixed by the MIM
     cc_w, cc_l = caps["cc"]
-    cc_at = (_grid(max(rf_right, rz_right) + CELL_GAP + 2.0), margin)
+    cc_at = (_grid(PLATE_REACH), margin)
     cfl_w, cfl_l = caps["cfl"]
-    cfl_at = (_grid(cc_at[0] + cc_w + 2 * CELL_GAP + 4.0), margin)
-    plates = {"cf": ("pbias", "vdd", cf_w, cf_l, cf_at), "cc": ("zc", "out", cc_w, cc_l, cc_at),
-              "cfl": ("rdy", "vss", cfl_w, cfl_l, cfl_at)}
-    # the landings' columns are fixed by the MIMs, so they are taken first
+    cfl_at = (_grid(cc_at[0] + cc_w + 2 * PLATE_REACH), margin)
+
+    # filter strips in their n-well ring, turned to lie along the band, with cf over them
+    rf_array, rf_ring, rf_cell = _strips(layout, name, table, "rf", "n")
+    rf_box = _um_box(rf_cell.bbox())
+    rf_turn = _rotated(rf_box, _grid(cfl_at[0] + cfl_w + PLATE_REACH), 0.0)
+    rf_left, rf_bottom, rf_right, rf_top = _um_box(rf_cell.bbox().transformed(_dbu(rf_turn)))
+    cf_w, cf_l = caps["cf"]
+    cf_at = (_grid(rf_left + PLATE_REACH), _grid(max((rf_bottom + rf_top - cf_l) / 2, margin)))
+
+    plates = {"cc": ("zc", "out", cc_w, cc_l, cc_at), "cfl": ("rdy", "vss", cfl_w, cfl_l, cfl_at),
+              "cf": ("pbias", "vdd", cf_w, cf_l, cf_at)}
     for key, (top, bottom, w, l, (x, y)) in plates.items():
         (top_x, middle), (bottom_x, _middle) = mim_landings(w, l, x, y)
         for net, x_land in ((bottom, bottom_x), (top, top_x)):
@@ -495,57 +529,45 @@ def _passive_plan(layout, name, table, cells):
             columns.taken.append(x_land)
             exits.append((net, x_land, "Metal3", middle, "landing"))
 
-    # the strings' ends: Metal2 stubs, carried to a free column and down on Metal3
-    def stub(array, turn, tap, net):
-        x, y = array.tap_ends[tap]
-        point = turn * db.DPoint(x, y)
+    # the filter's ends: Metal2 stubs, carried to a free column and down on Metal3
+    for tap, net in (("t0", "ibias"), (f"t{rf_array.units}", "pbias")):
+        point = rf_turn * db.DPoint(*rf_array.tap_ends[tap])
         column = columns.take(_grid(point.x))
         exits.append((net, column, "Metal3", _grid(point.y), ("stub", _grid(point.x))))
 
-    stub(rz_array, rz_turn, "t0", "o1")
-    stub(rf_array, rf_turn, "t0", "ibias")
-    stub(rf_array, rf_turn, f"t{rf_array.units}", "pbias")
-
-    # rings: the filter's well on its bottom side, and Rz's substrate ring through a stack on its bottom side
+    # the filter's well on the bottom side of its ring
     exits.append(("vdd", columns.take(_grid((rf_left + rf_right) / 2)), "Metal1", 0.0, "ring"))
-    exits.append(("vss", columns.take(_grid((rz_left + rz_right) / 2)), "Metal3", _grid(rz_bottom + RING_WIDTH / 2),
-                  "stack"))
-
-    zc = rz_turn * db.DPoint(*rz_array.tap_ends[f"t{rz_array.units}"])
 
     def draw_all(cell, y0):
-        for child, turn in ((rf_cell, rf_turn), (rz_cell, rz_turn)):
-            moved = db.DTrans(db.DVector(0, y0)) * turn
-            cell.insert(db.CellInstArray(child.cell_index(), _dbu(moved)))
-        landings = {}
-        for key, (top, bottom, w, l, (x, y)) in plates.items():
-            placed = mim(cell, key, top, bottom, w, l, x, _grid(y + y0))
-            landings[key] = placed
+        moved = db.DTrans(db.DVector(0, y0)) * rf_turn
+        cell.insert(db.CellInstArray(rf_cell.cell_index(), _dbu(moved)))
+        landings = {key: mim(cell, key, top, bottom, w, l, x, _grid(y + y0))
+                    for key, (top, bottom, w, l, (x, y)) in plates.items()}
         for net, x, metal, y, kind in exits:
             y = _grid(y + y0)
             if kind == "ring":
                 continue
-            if kind == "stack":
-                _ring_stack(cell, x, y)
             if isinstance(kind, tuple):
                 end = kind[1]
                 if abs(x - end) > 1e-9:
                     draw.box(cell, "Metal2", min(x, end) - half, y - half, max(x, end) + half, y + half)
                 draw.via2(cell, x, y)
             draw.box(cell, "Metal3", x - half, y0, x + half, y + half)
-
-        # zc: Rz's far end to Cc's top plate on Metal4
-        x_end, y_end = _grid(zc.x), _grid(zc.y + y0)
-        draw.via2(cell, x_end, y_end)
-        _via3(cell, x_end, y_end)
-        draw.box(cell, "Metal3", x_end - half, y_end - half, x_end + half, y_end - half + router.pad_length())
-        land_x, land_y = landings["cc"].top
-        draw.box(cell, "Metal4", x_end - half, y_end - half, land_x + half, y_end + half)
-        draw.box(cell, "Metal4", land_x - half, min(land_y, y_end) - half, land_x + half, max(land_y, y_end) + half)
         return landings
 
-    right = max(rf_right, rz_right, cfl_at[0] + cfl_w + 3.0)
+    right = rf_right
     return Passives([_Pin(net, x, metal) for net, x, metal, _y, _kind in exits], right, [draw_all])
+
+
+def _rz_plan(layout, name, table, right):
+    """Rz in its substrate ring, turned to lie along the bottom of the cell with its o1 end at x = right."""
+    array, _ring, rz_cell = _strips(layout, name, table, "rz", "p")
+    left, bottom, right_edge, top = _um_box(rz_cell.bbox())
+    # a quarter turn puts the string's first tap, o1, at the right end
+    length = top - bottom
+    height = right_edge - left
+    turn = db.DTrans(db.DTrans.R90, _grid(right - length) + top, -height - RZ_GAP - left)
+    return array, rz_cell, turn
 
 
 @dataclass
@@ -561,5 +583,7 @@ def _dbu(trans):
 
 
 def _passive_draw(cell, passives, y):
+    landings = {}
     for step in passives.draws:
-        step(cell, y)
+        landings.update(step(cell, y))
+    return landings
