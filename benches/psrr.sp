@@ -13,6 +13,11 @@ Ed1 d1 0 vdd 0 0
 Ed2 d2 0 vdd 0 0
 Ed3 d3 0 vdd 0 0
 
+* Each operating point starts with gmin stepping. Direct Newton iteration fails at every code, corner and setting,
+* and at ss_cold, ib = 0, code 13 the state it left sank gmin and source stepping too once the buffer's devices were
+* listed by subcircuit, which changed the order of mpb and me3.
+.option noopiter
+
 .control
 set num_threads=1
 let measured = 0
