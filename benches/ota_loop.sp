@@ -4,7 +4,9 @@ Vdd vdd 0 {vdd}
 Vin inp 0 {vref/16}
 Cload out 0 {cload}
 Vprobe inn out dc 0 ac 1
-Ibias ibias 0 dc 0
+* The first operating point only reads the temperature. It runs at a nominal 0.25 uA, because at zero bias the
+* ota's nodes float and ngspice falls back to a transient; the corner's own current is set before any figure.
+Ibias ibias 0 dc 0.25u
 
 .csparam vdd_level={vdd}
 .csparam lsb={vref/16}
@@ -12,6 +14,9 @@ Ibias ibias 0 dc 0
 
 .control
 set num_threads=1
+* KLU, because with ngspice's default solver some operating points fell back to a transient that stopped before
+* the settle flag had charged, and so measured with the bias-line filter bypassed.
+option klu
 let celsius = -300
 let iref = 0
 let legs = 0
@@ -24,7 +29,7 @@ let found = 0
 
 * corner from the supply and the temperature
 * The deck sees no corner name, so it tells the five corners apart by vdd and by the temperature that a first
-* operating point at zero bias reports. Any other pair gives no current and so no figure.
+* operating point reports. Any other pair gives no current and so no figure.
 op
 let celsius = @cload[temp]
 destroy
@@ -64,6 +69,12 @@ if iref > 0 & legs > 0
     op
     let vos_code = 1e3*(v(out) - v(inp))
     let found = 1 + 0*v(out)
+* The filter's bypass must be open, as in the buffer once the settle flag has charged; else the code gives no
+* figure.
+    if v(xdut.byp) < vdd_level/2
+      echo "code $code: the filter's bypass is closed at the operating point"
+      let found = 0
+    end
     destroy
 
     ac dec 40 10 1e9

@@ -5,6 +5,8 @@ from pathlib import Path
 
 import pytest
 
+import klayout.db as db
+
 from jonlay import draw, tech
 from jonlay.blocks import buffer as buffer_block
 from jonlay.blocks import ota as block
@@ -67,9 +69,46 @@ def test_matched_groups_share_their_centroids(built, group):
 
 def test_pair_drains_are_routed_alike(built):
     result, path = built
-    outcome = alike.check(path, result.probes)
+    probes = {net: result.probes[net] for net in ("da", "db")}
+    outcome = alike.check(path, probes)
     assert outcome.passed, outcome.line
-    assert set(result.probes) == {"da", "db"}
+
+
+def port_nets(path):
+    """Net name, by label on Metal1 to Metal4, of every point that the layout connects on metal and vias."""
+    layout = db.Layout()
+    layout.read(str(path))
+    cell = layout.top_cell()
+    netlist = db.LayoutToNetlist(cell.name, layout.dbu)
+    metals = ("Metal1", "Metal2", "Metal3", "Metal4")
+    regions = {}
+    for name in metals + ("Via1", "Via2", "Via3"):
+        index = layout.find_layer(*tech.layer(name))
+        regions[name] = db.Region(cell.begin_shapes_rec(index)) if index is not None else db.Region()
+        netlist.register(regions[name], name)
+        netlist.connect(regions[name])
+    for lower, via, upper in zip(metals, ("Via1", "Via2", "Via3"), metals[1:]):
+        netlist.connect(regions[lower], regions[via])
+        netlist.connect(regions[via], regions[upper])
+    for metal in metals:
+        index = layout.find_layer(*tech.layer(metal, "text"))
+        texts = db.Texts(cell.begin_shapes_rec(index)) if index is not None else db.Texts()
+        netlist.register(texts, f"{metal}_text")
+        netlist.connect(regions[metal], texts)
+    netlist.extract_netlist()
+
+    def name(metal, x, y):
+        net = netlist.probe_net(regions[metal], db.Point(tech.to_dbu(x), tech.to_dbu(y)))
+        return None if net is None else net.expanded_name()
+    return name
+
+
+@pytest.mark.parametrize("probe", ["vdd filter well", "vss Rz ring"])
+def test_resistor_bodies_reach_their_supply_port(built, probe):
+    # LVS compares no resistor body, so the ties of the strips' well and ring are followed here
+    result, path = built
+    metal, x, y = result.probes[probe]
+    assert port_nets(path)(metal, x, y) == probe.split()[0]
 
 
 def sizes_with(tmp_path, device, key, value):

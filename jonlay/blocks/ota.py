@@ -437,6 +437,10 @@ def ota(name="ota", layout=None, sizes=buffer_block.SIZES):
         draw.box(cell, "Metal1", _grid(x), _grid(rz_box[3] - mosrow.RING_WIDTH), _grid(x + BRIDGE),
                  _grid(mosrow.RING_WIDTH))
 
+    # points on the resistors' bodies' ties, whose nets LVS does not compare, for the tests
+    probes["vdd filter well"] = ("Metal1", passives.ring[0], _grid(y + passives.ring[1] - RING_WIDTH / 2))
+    probes["vss Rz ring"] = ("Metal1", _grid((rz_box[0] + rz_box[2]) / 2), _grid(rz_box[3] - RING_WIDTH / 2))
+
     # straps, and the ports at the bottom edge
     bottom = rz_box[1]
     for net, _channels, port in STRAPS:
@@ -484,6 +488,8 @@ class Passives:
     exits: list
     right: float
     draws: list
+    # x of the filter ring's pin, and the top of its Metal1 stub over the band's edge
+    ring: tuple = None
 
 
 def _rotated(cell_box, x, y):
@@ -535,8 +541,10 @@ def _passive_plan(layout, name, table, cells):
         column = columns.take(_grid(point.x))
         exits.append((net, column, "Metal3", _grid(point.y), ("stub", _grid(point.x))))
 
-    # the filter's well on the bottom side of its ring
-    exits.append(("vdd", columns.take(_grid((rf_left + rf_right) / 2)), "Metal1", 0.0, "ring"))
+    # the filter's well on the bottom side of its ring, which sits above the band's edge by the well's border
+    ring_bottom = db.DBox(*rf_ring.outer).transformed(rf_turn).bottom
+    exits.append(("vdd", columns.take(_grid((rf_left + rf_right) / 2)), "Metal1", _grid(ring_bottom + RING_WIDTH),
+                  "ring"))
 
     def draw_all(cell, y0):
         moved = db.DTrans(db.DVector(0, y0)) * rf_turn
@@ -546,6 +554,7 @@ def _passive_plan(layout, name, table, cells):
         for net, x, metal, y, kind in exits:
             y = _grid(y + y0)
             if kind == "ring":
+                draw.box(cell, "Metal1", x - half, y0, x + half, y)
                 continue
             if isinstance(kind, tuple):
                 end = kind[1]
@@ -556,7 +565,8 @@ def _passive_plan(layout, name, table, cells):
         return landings
 
     right = rf_right
-    return Passives([_Pin(net, x, metal) for net, x, metal, _y, _kind in exits], right, [draw_all])
+    ring = next((x, y) for _net, x, _metal, y, kind in exits if kind == "ring")
+    return Passives([_Pin(net, x, metal) for net, x, metal, _y, _kind in exits], right, [draw_all], ring)
 
 
 def _rz_plan(layout, name, table, right):

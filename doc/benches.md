@@ -126,7 +126,7 @@ On the extracted ladder_dac the same comparison gave -0.4815 (bench) against -0.
 
 The ota_loop bench runs the `ota` cell alone as a follower with {cload} on out. vss is at 0, enb and zero are at 0 and run is at vdd, which is how the decode holds them in normal operation. The settle flag rdy then charges to vdd and byp is high, so the bypass mbp is open and the AC run sees the bias-line filter in place, as the buffer does in steady state (rdy at 1.19998 V and byp at 1.2 V in an operating point at tt, code 8). inp comes from an ideal source at code x vref/16 for codes 1, 8 and 15, and a 0 V source with an AC stimulus between out and inn gives the loop gain, as in the loop bench.
 
-The bias current comes from an ideal current source that sinks it from the ibias port, where the bias cell's mirror would. It is the sizing model's reference current (doc/sizing.md, "Operating point") times the mirror's ratio at the setting. The setting ib enables ib + 1 unit fingers (ma0 on en, ma1 on ib0 and the two of ma2 on ib1) against the two of mr1, all 0.15/10 um, so the ratio is (ib + 1)/2. The deck sees no corner name, so it tells the five corners apart by vdd and by the temperature that a first operating point at zero bias reports.
+The bias current comes from an ideal current source that sinks it from the ibias port, where the bias cell's mirror would. It is the sizing model's reference current (doc/sizing.md, "Operating point") times the mirror's ratio at the setting. The setting ib enables ib + 1 unit fingers (ma0 on en, ma1 on ib0 and the two of ma2 on ib1) against the two of mr1, all 0.15/10 um, so the ratio is (ib + 1)/2. The deck sees no corner name, so it tells the five corners apart by vdd and by the temperature that a first operating point reports (at a nominal 0.25 uA, so that no node floats).
 
 | Corner | vdd (V) | Temperature (C) | ib = 0 (uA) | ib = 1 (uA) | ib = 2 (uA) | ib = 3 (uA) |
 |---|---|---|---|---|---|---|
