@@ -37,6 +37,7 @@ rings: build/.built
 # pictures of drawn cells for the documents (committed)
 pictures: build/.built
 	$(PYTHON) -m jonlay.render build/gds/ladder_dac.gds doc/ladder_dac.png --width 300
+	$(PYTHON) -m jonlay.render build/gds/ota.gds doc/ota.png --width 900
 
 # the kit's antenna deck on every cell with a layout in the sign-off configuration, one run folder per cell
 antenna: build/.built

@@ -46,7 +46,7 @@ First review
      - major
      - With four or eight fingers a side, halving one finger shifts the offset by only 2.4 to 5.3 mV.
      - Input pair of two 10 um fingers a side.
-     - Sizing bound "offset with one pair finger halved", with the predicted shift at every corner. The fault pair_finger_halved halves m1a1 in the sizes file and fails the offset row on the gatebias schematic (8.96 to 14.9 mV over the corners). Its second entry against the centroid check waits for the buffer's layout (jonlay:review:DR6).
+     - Sizing bound "offset with one pair finger halved", with the predicted shift at every corner. The fault pair_finger_halved halves m1a1 in the sizes file and fails the offset row on the gatebias schematic (8.96 to 14.9 mV over the corners). Its second entry, pair_finger_halved_centroid, draws the halved finger into the ota's input quad and fails ``make centroid`` on ota_pair (dx 648 nm, dy 1458 nm); both entries are caught in ``signoff run`` on commit d55ab0a.
    * - DR7
      - major
      - A centroid check that groups by gate net passes a mirror drawn AABB and an AABB over BBAA pair fault.
@@ -188,7 +188,7 @@ The first runs of the benches on the ``gatebias`` schematic found one fault that
 Layout review
 -------------
 
-The review of the block layout plan found five faults before any block cell was drawn. LR3 and the antenna half of LR4 are covered now, by the ladder_dac layout and by ``make antenna``. The others wait for the cells that carry them, and each stays in signoff/pending as a jonlay:review row.
+The review of the block layout plan found five faults before any block cell was drawn. LR3, LR5 and the antenna half of LR4 are covered now, by the ladder_dac and ota layouts and by ``make antenna``. The others wait for the cells that carry them, and each stays in signoff/pending as a jonlay:review row.
 
 .. list-table::
    :header-rows: 1
@@ -208,7 +208,7 @@ The review of the block layout plan found five faults before any block cell was 
      - serious
      - mpb was listed in both the bias cell and the ota's source row. Drawn twice, two 1/4 um diodes on ibias fail LVS on size and halve the tail and I2.
      - mpb is drawn once, as the diode of the ota's PMOS source row, and the bias cell exports ibias from its leg switches.
-     - In the schematic mpb stands once, in ota, and tests/test_buffer_netlist.py holds each of ota, bias and decode to its own devices. LVS of ota and buffer waits for their layouts (jonlay:review:LR2).
+     - In the schematic mpb stands once, in ota, and tests/test_buffer_netlist.py holds each of ota, bias and decode to its own devices. The ota draws mpb as two units of its PMOS source row and passes LVS. The buffer's LVS waits for its layout (jonlay:review:LR2).
    * - LR3
      - serious
      - A decode cell drawn as a PMOS row in an n-well ring over an NMOS row has no substrate tie, so every NMOS in it fails LU.b when the cell is checked alone.
@@ -223,7 +223,7 @@ The review of the block layout plan found five faults before any block cell was 
      - minor
      - The sizing gives m3 to m6 one finger each, and four single fingers cannot share centroids.
      - Each of m3 to m6 is split into two fingers of half its width (2.2/10 um since the loads were widened to 4.4 um, RR3) in one common-centroid group (for example 3 5 4 6 6 4 5 3 with dummies).
-     - Not yet. The centroid check on the ota's load group (jonlay:review:LR5).
+     - The ota draws m3 to m6 as two 2.2/10 um fingers each, in 3 5 4 6 over 6 4 5 3, and the centroid check on ota_loads finds all four centroids coincide (``make centroid`` and tests/test_ota.py, commit d55ab0a).
 
 Bias noise filter review
 ------------------------
@@ -248,7 +248,7 @@ A second simulation of the sized buffer found the reference's noise, mirrored th
      - major
      - An rppd string on the substrate puts about 0.4 pF from the filtered gates to vss. In the review's probe that dropped the rejection at 100 kHz at ff_hot to 39 dB, against 58 dB with an ideal filter and 50 dB with none.
      - The strips' body terminal and the MIM's bottom plate are on vdd in the schematic. In layout the strips need an n-well under them, or a shield, on vdd, and the filtered net must stay short.
-     - Row psrr_1m on the gatebias schematic: 20.6, 18.5, 21.9, 19.7 and 28.2 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 18.5, 10.0, 17.7, 18.5 and 23.7 dB without the filter. The rejection after extraction waits for the ota layout (jonlay:review:BF2).
+     - Row psrr_1m on the gatebias schematic: 20.6, 18.5, 21.9, 19.7 and 28.2 dB at tt, ss_cold, ss_hot, ff_cold and ff_hot, against 18.5, 10.0, 17.7, 18.5 and 23.7 dB without the filter. The ota draws the strips over an n-well on vdd and cf's bottom plate on vdd, and its extracted pbias net has 13.0 fF to vss and 64.5 fF to vdd (doc/ota.md). The rejection after extraction waits for the gatebias layout (jonlay:review:BF2).
 
 Ripple rejection review
 -----------------------

@@ -55,6 +55,16 @@ def _via(cell, cut, metals, size, enclosure, x, y):
         box(cell, metal, x - pad, y - pad, x + pad, y + pad)
 
 
+def grid(value):
+    """value rounded to the manufacturing grid, in um."""
+    return tech.snap(value) / tech.DBU_PER_UM
+
+
+def grid_up(value):
+    """value rounded up to the manufacturing grid, in um."""
+    return tech.snap_up(value) / tech.DBU_PER_UM
+
+
 def merged_region(cell, name, purpose="drawing"):
     index = layer_index(cell.layout(), name, purpose)
     return db.Region(cell.begin_shapes_rec(index)).merged()

@@ -4,6 +4,7 @@ from collections import Counter
 
 import klayout.db as db
 import pytest
+from conftest import pcells
 
 from jonlay import draw, tech
 from jonlay.blocks import ladder_dac as block
@@ -18,17 +19,6 @@ from jonlay.primitives.resistor_array import resistor_array
 def drawn():
     layout = tech.new_layout()
     return block.ladder_dac(layout=layout)
-
-
-def pcells(cell):
-    found = Counter()
-    iterator = cell.begin_instances_rec()
-    while not iterator.at_end():
-        child = iterator.inst_cell()
-        if child.is_pcell_variant():
-            found[child.pcell_declaration().name()] += 1
-        iterator.next()
-    return found
 
 
 def text_box(cell, metal, text):

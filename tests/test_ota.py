@@ -3,9 +3,9 @@
 from collections import Counter
 from pathlib import Path
 
-import pytest
-
 import klayout.db as db
+import pytest
+from conftest import pcells
 
 from jonlay import draw, tech
 from jonlay.blocks import buffer as buffer_block
@@ -21,17 +21,6 @@ def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("ota")
     result = write("ota", lambda layout: block.ota(layout=layout), folder)
     return result, folder / "gds" / "ota.gds"
-
-
-def pcells(cell):
-    found = Counter()
-    iterator = cell.begin_instances_rec()
-    while not iterator.at_end():
-        child = iterator.inst_cell()
-        if child.is_pcell_variant():
-            found[child.pcell_declaration().name()] += 1
-        iterator.next()
-    return found
 
 
 def test_schematic_is_the_buffers_ota(built):

@@ -64,6 +64,12 @@ def test_an_unknown_corner_or_setting_gives_no_figure(tmp_path, corner, params):
     assert "no figures: no bias current" in (tmp_path / "run.log").read_text()
 
 
+def test_a_closed_bypass_gives_no_margin_or_offset(tmp_path):
+    found = run(tmp_path, "tt", (CASES / "ota_loop" / "bypass_closed.spice").read_text())
+    assert not {"pm", "vos_abs", "pm_1", "pm_8", "pm_15", "vos_1", "vos_8", "vos_15"} & set(found)
+    assert "the filter's bypass is closed" in (tmp_path / "run.log").read_text()
+
+
 def test_figures_of_a_one_pole_stand_in(tmp_path):
     # A gain of 1000 through 1 kOhm into 1 nF and the 2 pF load: the loop gain crosses 0 dB at
     # 1000 / (2 pi x 1 kOhm x 1.002 nF) = 158.8 MHz with 90 degrees of margin, and the follower's out sits

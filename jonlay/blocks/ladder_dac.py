@@ -1,13 +1,13 @@
 """The ladder DAC laid out: the rppd ladder over its switch tree, with the code inverters at the lower left."""
 
-from dataclasses import dataclass
-
 import klayout.db as db
 
 from jonlay import draw, tech
 from jonlay.blocks import buffer as buffer_block
+from jonlay.blocks.block import Block
 from jonlay.blocks.gatebias import BITS, LADDER_DAC_PORTS, ladder_dac as ladder_dac_schematic, tree
 from jonlay.blocks.ladder import UNIT_LENGTH, UNIT_PITCH, UNIT_WIDTH, UNITS
+from jonlay.draw import grid as _grid, grid_up as _up
 from jonlay.primitives import mosrow, router
 from jonlay.primitives.guard_ring import guard_ring
 from jonlay.primitives.resistor_array import RAIL_WIDTH, TAP_WIDTH, resistor_array
@@ -28,22 +28,6 @@ RING_GAP = 0.6
 PIN_LENGTH = 1.0
 
 
-@dataclass
-class Block:
-    cell: object
-    spice: str
-    ports: list
-    area: float = 0.0
-    tracks: dict = None
-    layout: object = None
-
-
-def _grid(value):
-    return tech.snap(value) / tech.DBU_PER_UM
-
-
-def _up(value):
-    return tech.snap_up(value) / tech.DBU_PER_UM
 
 
 def _half():

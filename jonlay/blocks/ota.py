@@ -8,6 +8,8 @@ import klayout.db as db
 
 from jonlay import draw, tech
 from jonlay.blocks import buffer as buffer_block
+from jonlay.blocks.block import Block
+from jonlay.draw import grid as _grid, grid_up as _up
 from jonlay.primitives import mosrow, router
 from jonlay.primitives.capacitor import landings as mim_landings, mim
 from jonlay.primitives.group import Device, group, unit_row
@@ -94,24 +96,6 @@ class Placed:
         return (self.x, self.y, self.x + draw.um(bbox.width()), self.y + draw.um(bbox.height()))
 
 
-@dataclass
-class Block:
-    cell: object
-    spice: str
-    ports: list
-    area: float = 0.0
-    tracks: dict = None
-    layout: object = None
-    # a point on Metal3 of each net that must be routed alike, as (metal, x, y) in um
-    probes: dict = None
-
-
-def _grid(value):
-    return tech.snap(value) / tech.DBU_PER_UM
-
-
-def _up(value):
-    return tech.snap_up(value) / tech.DBU_PER_UM
 
 
 def _place(cell, name, result, x, y):

@@ -4,6 +4,7 @@ its right, the bottom plate through a Metal5 tab at its left, each by a Via4 and
 from dataclasses import dataclass
 
 from jonlay import devices, draw, tech
+from jonlay.draw import grid_up as _up
 from jonlay.primitives import router
 
 # Metal5 border of the PCell round the MIM, and the gap from the plate to the top plate's Metal5 pad
@@ -31,10 +32,6 @@ def _stack(cell, x, y):
         draw.box(cell, via, x - cut, y - cut, x + cut, y + cut)
     for metal in ("Metal3", "Metal4"):
         draw.box(cell, metal, x - half, y + half - router.pad_length(), x + half, y + half)
-
-
-def _up(value):
-    return tech.snap_up(value) / tech.DBU_PER_UM
 
 
 def landings(w, l, x, y):

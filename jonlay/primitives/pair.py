@@ -1,27 +1,11 @@
 """Common-centroid MOS pair in one row (ABBA) or two (AB over BA, ABBA over BAAB), inside its own guard ring."""
 
-from dataclasses import dataclass
-
 from jonlay import devices
 from jonlay.primitives.group import Device, group
 
 PATTERNS = ("abba", "ab_ba", "abba_baab")
 MAX_FINGERS = 32
 PORTS = ["ga", "gb", "da", "db", "s", "b"]
-
-
-@dataclass
-class Pair:
-    cell: object
-    spice: str
-    ports: list
-    rows: tuple
-    fingers: list
-    inner: tuple
-    # the layout that holds the cell, kept alive with it
-    layout: object = None
-    # every Metal2 track by net, as (y, x1, x2) in um, first row first
-    tracks: dict = None
 
 
 def rows(pattern, fingers):
@@ -60,7 +44,5 @@ def draw_rows(kind, w, l, letters, name, layout=None, labels=True):
     """The pair from explicit rows of A and B letters."""
     members = {"A": Device("A", "ga", "da", "s"), "B": Device("B", "gb", "db", "s")}
     layout_text = " over ".join(reversed(letters))
-    drawn = group(kind, w, l, members, letters, name=name, layout=layout, labels=labels, order=PORTS[:-1],
-                  title=f"{kind} common-centroid pair {layout_text}, w={w} um l={l} um a finger")
-    return Pair(drawn.cell, drawn.spice, list(PORTS), tuple(letters), drawn.fingers, drawn.inner, drawn.layout,
-                drawn.tracks)
+    return group(kind, w, l, members, letters, name=name, layout=layout, labels=labels, order=PORTS[:-1],
+                 title=f"{kind} common-centroid pair {layout_text}, w={w} um l={l} um a finger")

@@ -2,6 +2,8 @@
 * rises, and no offset but the follower's error of -vin/1001
 .subckt ota vdd vss inp inn out ibias enb zero run
 Rbias ibias vss 1meg
+* the bias-line filter's bypass, open as in the real ota once the settle flag has charged
+Rbypass byp vdd 1k
 Egain x vss inp inn 1000
 Rfirst x y 1k
 Cfirst y vss 1n

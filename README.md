@@ -2,7 +2,7 @@
 
 jonlay is a Python library of analog layout primitives for IHP SG13G2, drawn on klayout.db with the kit's own SG13_dev PCells for the devices. Its first block is the gate-bias generator of a 0.5 V push-pull PA in a 2.4 GHz body-area-network transmitter. A 4-bit rppd ladder DAC feeds a sub-threshold buffer op-amp that drives the 2 pF PA gate, and a resistor-based reference with an enable-programmable mirror biases the buffer. Everything runs on sg13_lv devices at 1.2 V.
 
-So far the library draws the rppd resistor array, the common-centroid MOS pair, the mirror array with enable legs, the substrate and n-well guard rings (with tie strips inside where the kit's latch-up distance needs them), the channel router, the 16-unit `ladder` cell and the first block cell, `ladder_dac` (doc/ladder_dac.md). Two checks of our own read the drawn GDS: the ring-closure check and the centroid check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. The buffer's PMOS bias line is low-pass filtered by rhigh strips and a MIM to vdd, with a bypass that a settle flag opens once the line has come down, so that the reference's noise stays off the output (doc/bias_filter.md). Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. ladder_dac is laid out and its own DNL row runs on its extracted netlist. The buffer and the top cell are not laid out yet, and signoff/pending lists every open item.
+So far the library draws the rppd and rhigh resistor arrays, the common-centroid MOS pair, matched groups of any number of devices from rows of keys, the unit-device row, the mirror array with enable legs, the kit's MIM with both plates on Metal3, the substrate and n-well guard rings (with tie strips inside where the kit's latch-up distance needs them), the channel router, the 16-unit `ladder` cell and two block cells, `ladder_dac` (doc/ladder_dac.md) and `ota` (doc/ota.md). Three checks of our own read the drawn GDS: the ring-closure check, the centroid check and the routed-alike check. The whole generator exists as a schematic, `gatebias`, built from the same sources that will draw it: the `ladder_dac` (ladder, 30-switch tree and code inverters) and the `buffer`, whose op-amp is sized from gm/ID tables. The buffer's PMOS bias line is low-pass filtered by rhigh strips and a MIM to vdd, with a bypass that a settle flag opens once the line has come down, so that the reference's noise stays off the output (doc/bias_filter.md). Every row of the specification runs on that schematic at the five corners, and doc/benches.md holds the table. ladder_dac is laid out and its own DNL row runs on its extracted netlist. The ota is laid out and its own phase margin row runs on its extracted netlist. The buffer's bias and decode, the buffer itself and the top cell are not laid out yet, and signoff/pending lists every open item.
 
 ## Set-up and use
 
@@ -13,7 +13,7 @@ make signoff    # build every GDS and netlist into build/, then sign them off
 make test       # the unit tests
 ```
 
-`make` alone builds build/gds/CELL.gds and build/spice/CELL.spice for every cell. On the 8-core development machine, `make all` after removing build/gds, build/spice and build/.built took 3.7 to 3.8 s of wall time for the 25 drawn cells and the buffer's schematic, 0.7 to 0.9 s of it for the ladder and at most 0.2 s for any pair or mirror array (two runs on 2026-12-20, with .venv already set up). Setting up .venv took about 20 s more on the first run. The Makefile exports `PDK=ihp-sg13g2`, because the machine's default kit is sky130A and ngspice would otherwise load the wrong models, and `KLAYOUT_PATH` at the kit's klayout folder.
+`make` alone builds build/gds/CELL.gds and build/spice/CELL.spice for every cell. On the 8-core development machine, drawing every cell with `python -m jonlay.build` took 8.7 s of wall time for the 50 drawn cells and the four schematics (median of three runs by farm-bench on commit d55ab0a, with .venv already set up), 2.1 s of it for the ota, 1.3 s for ladder_dac and at most 0.4 s for any primitive cell. Setting up .venv took about 20 s more on the first run. The Makefile exports `PDK=ihp-sg13g2`, because the machine's default kit is sky130A and ngspice would otherwise load the wrong models, and `KLAYOUT_PATH` at the kit's klayout folder.
 
 The generators run in the pip klayout module (0.30.12), with the kit's klayout python folder on sys.path. KLayout's own `klayout -zz -r` runs the system Python 3.13, which lacks jinja2, so the build does not use it.
 
@@ -45,18 +45,19 @@ A probe inside the buffer goes through the call, for example v(xdut.xbuffer.xota
 
 The project needs the machine's `signoff` command, which runs the kit's DRC deck, Magic and netgen LVS, parasitic extraction and the specification benches. `signoff run signoff/gatebias.toml` judges every cell listed there, and only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending with its reason, and that file also lists every cell, bench and fault not built yet.
 
-signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, a fixed sweep of the primitives (four resistor arrays, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four mirror arrays and four router test cells), and the gatebias, buffer, ota, bias and decode schematics. The benches are supply, dc, offset, noise, step, startup and psrr on gatebias, loop on ladder_dac and the buffer wired as gatebias, and ladder_dnl on the extracted ladder_dac (doc/benches.md). Three stretch rows without a limit print figures for the datasheet: startup_ib0 and startup_from_en_ib0 the start-up at the lowest bias setting, and psrr_1m_settings the rejection at every setting. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac.
+signoff/gatebias.limits.toml is the locked specification and is never edited. signoff/gatebias.toml includes it and adds the cells, the benches and the planted faults. The cells are ladder_dac, the ladder, the ota, a fixed sweep of the primitives (four rppd and two rhigh arrays, three MIMs, four guard-ring test cells and eight more just past the latch-up distance, twelve pairs, four matched groups, two unit-device rows, four mirror arrays and four router test cells), and the gatebias, buffer, bias and decode schematics. The benches are supply, dc, offset, noise, step, startup and psrr on gatebias, loop on ladder_dac and the buffer wired as gatebias, ladder_dnl on the extracted ladder_dac, and ota_loop on the extracted ota (doc/benches.md). Three stretch rows without a limit print figures for the datasheet: startup_ib0 and startup_from_en_ib0 the start-up at the lowest bias setting, and psrr_1m_settings the rejection at every setting. The faults spacing_cut, pair_aabb, guard_ring_opened and router_via_removed are patches in tests/faults/ that signoff applies to a copy of the project, and each must make drc, `make centroid`, `make rings` or lvs fail there. ladder_unit_half (one ladder unit at half length) and pair_finger_halved (one input-pair finger at half width) change the sources that both schematic and layout come from, and must fail the dnl and offset rows. ladder_unit_half has a second entry, which must fail the ladder_dnl row on the extracted ladder_dac, and pair_finger_halved one that must fail `make centroid` on the ota's drawn input quad.
 
 ## Primitives and own checks
 
-doc/primitives.md describes the pair, the mirror array, the guard rings, the channel router, the port label convention and the two checks, with the sweep figures.
+doc/primitives.md describes the pair, the matched group and unit-device row, the rhigh arrays and MIMs, the mirror array, the guard rings, the channel router, the port label convention and the own checks, with the sweep figures.
 
 | Command | What it does |
 |---|---|
-| `make centroid` | the centroid check on every pair of the fixed sweep |
+| `make centroid` | the centroid check on every pair, matched group and unit-device row of the fixed sweep, and on the ota's four matched groups |
 | `make rings` | the ring-closure check on every drawn cell with a guard ring |
-| `make sweep` | draws the wide sweep (248 cells) into build/sweep, runs both checks on it and then `signoff run build/sweep/gatebias.toml --only drc,lvs`; routes 100 channels drawn at random from a fixed seed (printed), prints how many were routed and how many refused, and runs `signoff run build/sweep/routes.toml --only drc,lvs` on the routed ones; outside CI |
+| `make sweep` | draws the wide sweep (300 cells) into build/sweep, runs both checks on it and then `signoff run build/sweep/gatebias.toml --only drc,lvs`; routes 100 channels drawn at random from a fixed seed (printed), prints how many were routed and how many refused, and runs `signoff run build/sweep/routes.toml --only drc,lvs` on the routed ones; outside CI |
 | `make antenna` | the kit's antenna rules on every cell with a layout, one KLayout run per cell into build/antenna |
+| `make pictures` | doc/ladder_dac.png and doc/ota.png from the built GDS (`python -m jonlay.render`), both committed |
 
 ### Antenna rules
 
@@ -94,11 +95,12 @@ devices.py refuses the sizes at which the kit's PCells draw broken devices, with
 | jonlay/draw.py | boxes, pins and vias on the grid |
 | jonlay/netlist.py | jinja2 subcircuits |
 | jonlay/sizing/ | gm/ID sweeps, the buffer sizing and its report, ngspice runs of the benches |
-| jonlay/primitives/ | resistor array, guard rings, common-centroid pair, mirror array, the MOS row placement that the last two share, and the channel router |
-| jonlay/checks/ | the ring-closure and centroid checks and the antenna run, each with a command line, and the GDS reader |
+| jonlay/primitives/ | resistor array, guard rings, matched group and unit-device row, common-centroid pair, mirror array, the MOS row placement that they share, the MIM, and the channel router |
+| jonlay/checks/ | the ring-closure, centroid and routed-alike checks and the antenna run, each with a command line, and the GDS reader |
 | jonlay/sweep.py | the wide sweep of `make sweep` |
-| jonlay/blocks/ | the ladder, the ladder_dac layout, the guard-ring and router test cells, and the buffer, ladder_dac and gatebias schematics |
-| jonlay/analysis/ | the noise hand estimate, the Monte Carlo report and the DNL script that reads a netlist's resistors |
+| jonlay/blocks/ | the ladder, the ladder_dac and ota layouts, the guard-ring, router and MIM test cells, and the buffer, ladder_dac and gatebias schematics |
+| jonlay/analysis/ | the noise hand estimate, the Monte Carlo report, the DNL script that reads a netlist's resistors, and the extracted-capacitance report |
+| jonlay/render.py | pictures of drawn cells for the documents |
 | benches/ | ngspice decks for signoff, and studies/ for runs outside it (the code-0 edges, the noise estimate's operating point, and the bias line's slew and settle flag) |
 | tests/faults/ | the planted faults, one patch each |
 | jonlay/cells.py | every cell that the build draws and signoff judges |

@@ -138,7 +138,9 @@ The bias current comes from an ideal current source that sinks it from the ibias
 
 Any other pair of vdd and temperature, and any setting other than 0 to 3, gets no current, and the deck then prints no figure, so the row fails. Note that the deck cannot see the process, so a run at ff_cold with vdd forced to 1.08 V would take ss_cold's current. tests/test_ota_loop.py checks the current against the sizing model at every corner and setting, the refusals, the figures of stand-ins for the ota with one pole and with their worst code at either end, and the ota against the buffer's own loop from an ideal input at tt.
 
-The row ota_phase_margin holds pm to the specification's 55 degrees at every setting. The ota has no layout yet, so signoff judges it as ota_phase_margin/schematic.
+Each operating point must leave the bypass open (byp above vdd/2), or that code gives no figure. The deck runs ngspice's KLU solver, because with the default solver a few operating points of the extracted ota fell back to ngspice's transient start, which stopped before the flag had charged and left the bypass closed (at tt, ib = 0, code 8 it measured 76.2 degrees where the true operating point gives 75.5).
+
+The row ota_phase_margin holds pm to the specification's 55 degrees at every setting. The ota is laid out, so signoff judges the row on its extraction. doc/ota.md gives the figures after extraction beside these.
 
 ### Figures on the schematic
 
@@ -169,7 +171,7 @@ Over all four settings the two agree within 0.002 mV at tt, 0.006 mV at ff_cold 
 
 On the extracted ladder_dac (`signoff extract signoff/gatebias.toml ladder_dac` on commit 3bb1988) dac has 0.86 fF in all, 0.45 fF of it to vss and none to vdd, and none of the tree's nodes n1_0 to n3_1 has any capacitance to vdd. The 5 fF bound from dac and the tree's nodes to vdd is for the top level, where the buffer and the straps lie beside them.
 
-The sizing report's o1 node capacitance (9.2 to 9.7 fF over the corners) is device capacitance only, with no wiring. At ss_cold, where it is 9.63 fF, it is made of m6c's drain (2.52 fF junction and 3.91 fF overlap), m8's drain (0.99 and 1.45 fF), mps's drain (0.19 and 0.30 fF, taken at m6c's density) and mo's gate (0.27 fF). It leaves out mpsp's drain and the body of Rz's strip at its o1 end, which an ngspice AC run of one rppd strip puts at 5.9 fF at tt. Both are in the schematic's simulations through their models. The extracted capacitance of o1 is therefore all wiring, and it adds to the 9.6 fF. Once the ota is laid out, the figures of its extraction are made as follows.
+The sizing report's o1 node capacitance (9.2 to 9.7 fF over the corners) is device capacitance only, with no wiring. At ss_cold, where it is 9.63 fF, it is made of m6c's drain (2.52 fF junction and 3.91 fF overlap), m8's drain (0.99 and 1.45 fF), mps's drain (0.19 and 0.30 fF, taken at m6c's density) and mo's gate (0.27 fF). It leaves out mpsp's drain and the body of Rz's strip at its o1 end, which an ngspice AC run of one rppd strip puts at 5.9 fF at tt. Both are in the schematic's simulations through their models. The extracted capacitance of o1 is therefore all wiring, and it adds to the 9.6 fF. doc/ota.md gives the ota's figures, made as follows.
 
 | Figure | Command |
 |---|---|

@@ -35,6 +35,29 @@ Each finger's gate is contacted below its Activ and taken down on Metal1 to a Me
 | b | Metal1 | bulk, the dummies and the guard ring |
 | en0 to en(N-1) | Metal2 | each leg's enable, under its switch |
 
+## Matched group and unit-device row
+
+`group(kind, w, l, members, rows)` in jonlay/primitives/group.py draws any number of devices as unit fingers of one size in rows of keys, bottom row first, inside one guard ring. `members` maps each key to a `Device(name, gate, drain, source)`, and a row is written as keys separated by spaces ("3 5 4 6") or as one-letter keys ("ABBA"). Each row has a dummy at each end on the bulk, and each net gets one Metal2 track per row, gates below the row and diffusions above, in the order of first use or of `order`. A net on more than one track gets a Metal3 column beside the end dummies, at the left for a net that only gates and at the right otherwise. With `mirrored`, every second row takes its tracks in the reverse order, so that two nets on neighbouring tracks get the same Metal1 over two rows. A device may carry its own w and l, and `dummies=False` draws a plain row of unmatched devices with the same wiring (the ota's NMOS and PMOS rows). The pair is now drawn by the group, with its geometry unchanged (each of the twelve pair cells compared equal layer by layer with the one drawn before).
+
+The ota's NMOS load group is the group's first use. m3 to m6 are two fingers each, in 3 5 4 6 over 6 4 5 3, so that all four share one centroid, and m3 and m5 share the gate da and are told apart by their drains.
+
+`unit_row(kind, w, l, members, units)` draws a row in which each device is `units[key]` unit fingers. `spread` places them so that every device's units lie symmetric about the row's centre: devices are taken by name, and from the centre out each pair of slots goes to the device furthest behind its share, so the order in which the devices are given does not matter. At most one device may have an odd count, and its odd unit takes the centre slot. A row holds at most 48 units (`capacity`), and one more is refused. The ota's PMOS source row is 41 units of 0.5/4 um, mpb 2, mt 8, ml 20, mcp 1 and mrp 10, with mcp's single unit at the centre:
+
+```
+l r t l l r l t l r b l t l r l l t r l c l r t l l r l t l b r l t l r l l t r l
+```
+
+| Port | Metal | Description |
+|---|---|---|
+| each device net | Metal2 | at the right end of the net's first track |
+| b (or `bulk`) | Metal1 | the dummies and the guard ring |
+
+## rhigh arrays and MIMs
+
+`resistor_array(..., kind="rhigh")` draws the series array of rhigh strips as it does rppd. rhigh's Metal1 heads are 0.26 um long, under a Via1 with its endcaps, so each head grows outward by the difference. The bias-line filter uses it inside an n-well guard ring, which puts the strips' body on vdd.
+
+`mim(cell, name, top, bottom, w, l, x, y)` in jonlay/primitives/capacitor.py places the kit's cmim and brings both plates down to Metal3 landings at its mid-height: the top plate through a TopMetal1 tab, a TopVia1 onto a Metal5 pad 0.6 um clear of the bottom plate, and a Via4 and Via3 stack on its right, and the bottom plate through a Metal5 tab and the same stack on its left. The test cells mim_w13p64_l13p64, mim_w27p74_l27p74 and mim_w50_l53 carry the flag's, the filter's and Cc's sizes.
+
 ## Guard rings
 
 `guard_ring(..., well="p")` draws a ptap ring on the substrate and `well="n"` an ntap ring with one NWell box over the ring and the whole inside. Both are contacted to a closed Metal1 ring all round. The kit's own ntap1 also draws nBuLay, and our ring does not, because the deck's NBL rules then judge only the buried layer that it derives from the solid well.
@@ -122,9 +145,11 @@ Devices of different total width are judged per unit device. We take the narrowe
 
 A cell that holds several groups and other devices is judged one subcell at a time, with `--cell NAME` (which may be repeated and applies to every file given without a cell) or with `FILE.gds:CELL` (`python -m jonlay.checks.centroid FILE.gds:GROUP1 FILE.gds:GROUP2`). Only the subcell's own shapes are read, so an unlabelled net is shown by its extraction id ($12), and two fingers that the parent alone joins count as two devices.
 
+The routed-alike check (`python -m jonlay.checks.alike FILE.gds --net NAME=METAL,X,Y --net NAME=METAL,X,Y`) follows two nets from a point on each through Metal1 to Metal5 and their vias. It passes when both use the same metals, the same number of cuts on each via layer, and metal areas within 10% of each other on every layer, and it fails on a probe that finds no metal or finds the other probe's net. Metal area stands in for length, because every wire of one metal is one width. The ota's pair drains da and db are judged with it in tests/test_ota.py.
+
 ## Sweeps
 
-The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on every CI run. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), the n-well and substrate ring test cells with the eight latch-up cells above, and the four router test cells.
+The fixed sweep in jonlay/cells.py goes through signoff's drc, lvs and pex on every CI run. Besides the cells below, it holds four matched groups (the ota's load group at 2.2/10 um in two rows and at 0.5/1 um in one, its PMOS mirror, and three PMOS devices with two sharing a gate), two unit-device rows (the ota's sources and a 1:4 NMOS row), two rhigh arrays and the three MIM test cells. It holds the pairs at two and four fingers a side in the `abba` and `ab_ba` patterns and at four and eight in `abba_baab`, of both device types at sizes from 0.15/0.13 um to the buffer's 10/3 um input finger, the mirror arrays at two, four and eight legs (NMOS) and four legs (PMOS), the n-well and substrate ring test cells with the eight latch-up cells above, and the four router test cells.
 
 `make sweep` draws a wider sweep of 264 cells into build/sweep (every pattern at 2 to 16 fingers a side with six sizes, mirror arrays of 1 to 16 legs with four sizes, and ring test cells with an rppd strip or an NMOS in a substrate ring and a PMOS in an n-well ring at eight sizes, four of them past twice the latch-up distance), runs both checks on it and then signoff's drc and lvs. Of the four large boxes, the two that exceed 40 um in one direction only need no strip, and 45 x 45 um and 90 x 50 um get one column each around the NMOS and the PMOS.
 
@@ -151,3 +176,7 @@ The commit after e33ae84 draws the test cells' ring with mosrow.ring_around (1 u
 | `make sweep` | 100 random channels: 100 routed, 14 with a dogleg, drc and lvs 100 of 100. The 264 primitive cells: centroid 192 of 192, rings 264 of 264 (4 of them with two bays), drc 264 of 264 (164 s), lvs 264 of 264 (80 s); 356 s in all |
 
 The machine ran slower that day than in the runs above. Drawing route_dac, the 10/3 um quad, the eight-leg mirror and an n-well ring test cell three times took 3.99 s (median of 5) in the working tree just after commit 7336016 and 4.69 s at 5a846a5, before the latch-up change, run in turn by farm-bench, so the longer sweep times are the machine's and not the change's.
+
+| Run (8-core development machine, 2026-12-21, tree of commit 5bb8d82) | Result |
+|---|---|
+| `make sweep` | 300 primitive cells drawn in 55.4 s, the 36 new matched groups and unit rows among them (both device types, three row patterns at three sizes, three unit sets at three sizes); centroid 228 of 228, rings 300 of 300, drc 300 of 300 (61 s), lvs 300 of 300 (32 s). 100 random channels: 100 routed, 14 with a dogleg, drc and lvs 100 of 100; 147 s in all |
