@@ -144,7 +144,7 @@ The row ota_phase_margin holds pm to the specification's 55 degrees at every set
 
 ### Figures on the schematic
 
-Run: `signoff sim signoff/gatebias.toml ota_loop --schematic` on commit 3bb1988, 2026-12-21, with build/spice/ota.spice cut by hand from build/spice/buffer.spice (the ota's devices as they stand in the buffer), because `make` does not write the ota's own schematic yet. Phase margin in degrees, with the buffer's loop from an ideal input in brackets (the table of the loop bench above).
+Run: `signoff sim signoff/gatebias.toml ota_loop --schematic` on commit 3bb1988, 2026-12-21, with build/spice/ota.spice made of the ota's devices as they stand in build/spice/buffer.spice, because `make` did not write the ota's own schematic at that commit. `make` writes it now, and the run of the same bench on it at commit d55ab0a gave the same figures to 0.1 degree (doc/ota.md). Phase margin in degrees, with the buffer's loop from an ideal input in brackets (the table of the loop bench above).
 
 | Setting | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
