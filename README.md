@@ -61,7 +61,7 @@ doc/primitives.md describes the pair, the matched group and unit-device row, the
 
 ### Antenna rules
 
-signoff does not run the kit's antenna rules, so `make antenna` runs them on every cell of signoff/gatebias.toml that has a layout, and CI runs it right after the build. Each cell gets the kit's KLayout DRC runner with the antenna deck alone, on one thread and in a run folder of its own, and as many cells run at once as the machine has cores. A cell passes when its report holds all 31 rule categories of the deck with no error in any of them. A missing GDS, runner or report, a report that cannot be parsed, a crash, an exit status that disagrees with the report, or a run longer than 600 s fails the cell, and any failed cell fails the command. A cell whose layout is "" has none yet and is listed as not run. On the 8-core development machine all 37 drawn cells passed in 20 to 36 s of wall time, 3 to 8 s per cell (five runs on 2026-12-21, with other jobs sharing the machine). With ladder_dac, the 38 cells took 30.7 s in the fresh-clone CI run of commit 4544827 on all eight cores, and 136 s in the one of commit 6704389 on two (`taskset -c 0,1`), where the whole of .ci/run took 1041 s.
+signoff does not run the kit's antenna rules, so `make antenna` runs them on every cell of signoff/gatebias.toml that has a layout, and CI runs it right after the build. Each cell gets the kit's KLayout DRC runner with the antenna deck alone, on one thread and in a run folder of its own, and as many cells run at once as the machine has cores. A cell passes when its report holds all 31 rule categories of the deck with no error in any of them. A missing GDS, runner or report, a report that cannot be parsed, a crash, an exit status that disagrees with the report, or a run longer than 600 s fails the cell, and any failed cell fails the command. A cell whose layout is "" has none yet and is listed as not run. With the ota, the 50 drawn cells passed in 26.9 s in the fresh-clone CI run of commit df6a586 on all eight cores of the development machine, where the whole of .ci/run took 537 s, and in 102.3 s in the one of the same commit on two (`taskset -c 0,1`), where .ci/run took 1252 s.
 
 ## The ladder
 
