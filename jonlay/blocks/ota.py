@@ -2,7 +2,7 @@
 Rz and the MIMs in a band of their own at the top, and Metal4 straps at the right for nets between bands that
 are not neighbours and for the ports."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 import klayout.db as db
 
@@ -25,8 +25,6 @@ STRAP_GAP = 2.0
 STRIP_PITCH = 0.86
 STRIP_CLEARANCE = 1.0
 RING_WIDTH = 1.0
-# the Metal3 exits of a cell keep this far inside its ring's ends
-EXIT_MARGIN = 1.0
 # length of a port pin at the cell's edge
 PIN_LENGTH = 1.0
 # room left and right of a MIM for its plates' tabs, Rz's ring below the load group's, and the height over Cc at
@@ -82,30 +80,6 @@ TIED = {"loads": "vss", "nmos": "vss", "mirror": "vdd", "pmos": "vdd", "sources"
 RINGS = {"loads": ("up",), "nmos": ("up",), "mirror": ("up",), "pmos": ("up",), "sources": ("down", "up")}
 
 
-@dataclass
-class Placed:
-    name: str
-    result: object
-    x: float
-    y: float
-    nets: dict = field(default_factory=dict)
-
-    @property
-    def box(self):
-        bbox = self.result.cell.bbox()
-        return (self.x, self.y, self.x + draw.um(bbox.width()), self.y + draw.um(bbox.height()))
-
-
-
-
-def _place(cell, name, result, x, y):
-    """Insert result's cell with its lower left corner at (x, y)."""
-    bbox = result.cell.bbox()
-    dx, dy = tech.to_dbu(x) - bbox.left, tech.to_dbu(y) - bbox.bottom
-    cell.insert(db.CellInstArray(result.cell.cell_index(), db.Trans(dx, dy)))
-    return Placed(name, result, x, y), draw.um(dx), draw.um(dy)
-
-
 class Columns:
     """Columns of one cell for its Metal3 exits and ring pins, each a router pitch from the others."""
 
@@ -156,12 +130,22 @@ def _track_exits(name, result, dx, columns, wants):
 
 def _ring_exits(name, result, dx, columns):
     """One pin a side on the ring's Metal1 for the channel beside it."""
-    net = {"loads": "vss", "nmos": "vss"}.get(name, "vdd")
+    net = TIED[name]
     found = []
     for edge in RINGS.get(name, ()):
         x = columns.take((result.inner[0] + result.inner[2]) / 2 + dx)
         found.append(Exit(net, x, edge, "Metal1", None))
     return found
+
+
+def _drop(cell, x, y_track, span, y_end):
+    """Via2 on a track at x, the track carried out to x where x lies past its ends, and Metal3 on to y_end."""
+    half = router.width() / 2
+    x1, x2 = span
+    if x < x1 or x > x2:
+        mosrow.track(cell, y_track, min(x, x1), max(x, x2))
+    draw.via2(cell, x, y_track)
+    draw.box(cell, "Metal3", x - half, min(y_track, y_end) - half, x + half, max(y_track, y_end) + half)
 
 
 def _draw_exit(cell, item, dy, edge_y, ring=None):
@@ -174,25 +158,17 @@ def _draw_exit(cell, item, dy, edge_y, ring=None):
         draw.box(cell, "Metal1", item.x - half, low - (inside if item.edge == "up" else 0), item.x + half,
                  high + (inside if item.edge == "down" else 0))
         return
-    y_track = item.y_from + dy
-    x1, x2 = item.track
-    if item.x < x1 or item.x > x2:
-        mosrow.track(cell, y_track, min(item.x, x1), max(item.x, x2))
-    draw.via2(cell, item.x, y_track)
-    draw.box(cell, "Metal3", item.x - half, min(y_track, edge_y) - (half if item.edge == "up" else 0),
-             item.x + half, max(y_track, edge_y) + (half if item.edge == "down" else 0))
+    # the exit stops at the channel's edge, so the end past the edge is cut back by half a width
+    _drop(cell, item.x, item.y_from + dy, item.track, edge_y - (half if item.edge == "up" else -half))
 
 
 def _cells(layout, name, sized, table):
     """Every cell of the bands, drawn without labels."""
-    def device(key, gate, drain, source, w=None, l=None):
-        return Device(key, gate, drain, source, w, l)
-
     def size(key):
         entry = sized[LOGIC.get(key, key)]
         return entry.w / int(entry.ng), entry.l
 
-    loads = {letter: device(f"m{letter}", *NETS[f"m{letter}"]) for letter in "3456"}
+    loads = {letter: Device(f"m{letter}", *NETS[f"m{letter}"]) for letter in "3456"}
     load_w = {size(f"m{letter}") for letter in "3456"}
     if len(load_w) != 1:
         raise ValueError(f"m3 to m6 are drawn as one group and must be one size, not {sorted(load_w)}")
@@ -206,17 +182,17 @@ def _cells(layout, name, sized, table):
     # da and db on neighbouring tracks, in the reverse order in the upper row, so that both wire alike
     cells["loads"] = group("nmos", load_w / 2, load_l, loads, LOAD_ROWS, name=f"{name}_loads", layout=layout,
                            labels=False, order=("vss", "da", "db", "dm", "dn"), mirrored=True)
-    nmos = {key: device(key, *NETS[key], *size(key)) for key in NMOS_ROW}
+    nmos = {key: Device(key, *NETS[key], *size(key)) for key in NMOS_ROW}
     cells["nmos"] = group("nmos", *size("mo"), nmos, [NMOS_ROW], name=f"{name}_nmos", layout=layout, labels=False,
                           dummies=False)
     # the pair's quad as AB over BA, each finger from its own size, the upper row's sources on the other side
-    quad = {key: device(f"m1{key}", *PAIR[key], *size(f"m1{key}")) for key in PAIR}
+    quad = {key: Device(f"m1{key}", *PAIR[key], *size(f"m1{key}")) for key in PAIR}
     cells["pair"] = group("pmos", *size("m1a1"), quad, PAIR_ROWS, name=f"{name}_pair", layout=layout,
                           labels=False, order=("inp", "inn", "da", "db", "cs"))
-    mirror = {"A": device("m7", *NETS["m7"]), "B": device("m8", *NETS["m8"])}
+    mirror = {"A": Device("m7", *NETS["m7"]), "B": Device("m8", *NETS["m8"])}
     cells["mirror"] = group("pmos", mirror_w / 2, mirror_l, mirror, ("ABBA",), name=f"{name}_mirror",
                             layout=layout, labels=False)
-    pmos = {key: device(key, *NETS[key], *size(key)) for key in PMOS_ROW}
+    pmos = {key: Device(key, *NETS[key], *size(key)) for key in PMOS_ROW}
     cells["pmos"] = group("pmos", *size("mls"), pmos, [PMOS_ROW], name=f"{name}_pmos", layout=layout,
                           labels=False, dummies=False)
 
@@ -231,7 +207,7 @@ def _cells(layout, name, sized, table):
         if abs(count - round(count)) > 1e-6:
             raise ValueError(f"{key} is {sized[key].w:g} um, not a whole number of {unit:g} um units")
         units[key] = int(round(count))
-    sources = {key: device(key, *NETS[key]) for key in SOURCES}
+    sources = {key: Device(key, *NETS[key]) for key in SOURCES}
     cells["sources"] = unit_row("pmos", unit, lengths.pop(), sources, units, name=f"{name}_sources",
                                 layout=layout, labels=False)
     return cells
@@ -337,7 +313,7 @@ def ota(name="ota", layout=None, sizes=buffer_block.SIZES):
     rz_box = _um_box(rz_cell.bbox().transformed(_dbu(rz_turn)))
 
     # the passives' band: its exits' columns, from their place along x
-    passives = _passive_plan(layout, name, table, cells)
+    passives = _passive_plan(layout, name, table)
     right = max(right, passives.right + CELL_GAP)
     strap_x = {net: _grid(right + STRAP_GAP + index * router.pitch()) for index, (net, _channels, _port) in
                enumerate(STRAPS)}
@@ -402,7 +378,7 @@ def ota(name="ota", layout=None, sizes=buffer_block.SIZES):
                  y_track + dy + half)
 
     # passives over the last channel
-    plates = _passive_draw(cell, passives, y)
+    plates = passives.draw(cell, y)
 
     # zc: from Rz's far end up the left side on Metal4, and over Cc to its top plate
     half = router.width() / 2
@@ -448,13 +424,8 @@ def _ring_outer(result):
 
 def _draw_tie(cell, result, dx, dy, net, x):
     y_track, x1, x2 = min(result.tracks[net], key=lambda row: row[0])
-    y_track += dy
     ring_y = _grid(result.inner[1] - mosrow.RING_WIDTH / 2 + dy)
-    if x < x1 + dx or x > x2 + dx:
-        mosrow.track(cell, y_track, min(x, x1 + dx), max(x, x2 + dx))
-    half = router.width() / 2
-    draw.via2(cell, x, y_track)
-    draw.box(cell, "Metal3", x - half, ring_y - half, x + half, y_track + half)
+    _drop(cell, x, y_track + dy, (x1 + dx, x2 + dx), ring_y)
     _ring_stack(cell, x, ring_y)
 
 
@@ -471,7 +442,7 @@ class Passives:
     """The filter, Rz and the MIMs, planned along x with the band's bottom at y = 0."""
     exits: list
     right: float
-    draws: list
+    draw: object
     # x of the filter ring's pin, and the top of its Metal1 stub over the band's edge
     ring: tuple = None
 
@@ -487,7 +458,7 @@ def _um_box(box):
     return (draw.um(box.left), draw.um(box.bottom), draw.um(box.right), draw.um(box.top))
 
 
-def _passive_plan(layout, name, table, cells):
+def _passive_plan(layout, name, table):
     """Cc and the flag's MIM at the left of the band, then the filter strips with cf over them."""
     columns = Columns(-1e6, 1e6)
     exits = []
@@ -550,7 +521,7 @@ def _passive_plan(layout, name, table, cells):
 
     right = rf_right
     ring = next((x, y) for _net, x, _metal, y, kind in exits if kind == "ring")
-    return Passives([_Pin(net, x, metal) for net, x, metal, _y, _kind in exits], right, [draw_all], ring)
+    return Passives([_Pin(net, x, metal) for net, x, metal, _y, _kind in exits], right, draw_all, ring)
 
 
 def _rz_plan(layout, name, table, right):
@@ -574,10 +545,3 @@ class _Pin:
 def _dbu(trans):
     """A DTrans in um as a Trans in database units."""
     return db.Trans(trans.rot, trans.is_mirror(), tech.to_dbu(trans.disp.x), tech.to_dbu(trans.disp.y))
-
-
-def _passive_draw(cell, passives, y):
-    landings = {}
-    for step in passives.draws:
-        landings.update(step(cell, y))
-    return landings
