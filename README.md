@@ -40,7 +40,7 @@ The buffer's schematic is split into the three subcircuits that its layout will 
 | bias | Xbias | vdd vss en enb ib0 ib1 ibias | reference, start-up and the mirror array that sinks ibias |
 | ota | Xota | vdd vss inp inn out ibias enb zero run | op-amp, bias diode mpb, bias-line filter and code-0 switches |
 
-A probe inside the buffer goes through the call, for example v(xdut.xbuffer.xota.cs) or @n.xdut.xbuffer.xbias.xms1.nsg13_lv_pmos[ids] on gatebias. Each subcircuit comes from its own template in jonlay/templates with the sizes file, and the ladder DAC's from jonlay/templates/ladder_dac.sp.j2 with the `ladder` cell's own netlist and the same sizes file. `make` writes build/spice/ota.spice, bias.spice, decode.spice, buffer.spice (which holds all four subcircuits), ladder_dac.spice and gatebias.spice. Every element in them is a kit device. The gatebias ports are vdd, vss, vref, d0 to d3, ib0, ib1, en and out in that order, the follower's feedback is closed inside, and benches probe the nets dac and ibias as v(xdut.dac) and v(xdut.ibias). doc/sizing.md holds the sizes, the supply, noise and offset budgets and every bound of the plan at every corner, and doc/design_review.rst says which test or run covers each finding. `make test` reads the tables and the built schematic, so it runs `make tables` and `make` first. On the 8-core development machine `make tables` took 7 s (runs of 2026-12-20).
+A probe inside the buffer goes through the call, for example v(xdut.xbuffer.xota.cs) or @n.xdut.xbuffer.xbias.xms1.nsg13_lv_pmos[ids] on gatebias. Each subcircuit comes from its own template in jonlay/templates with the sizes file, and the ladder DAC's from jonlay/templates/ladder_dac.sp.j2 with the `ladder` cell's own netlist and the same sizes file. `make` writes build/spice/ota.spice, bias.spice, decode.spice, buffer.spice (which holds all four subcircuits), ladder_dac.spice and gatebias.spice. Every element in them is a kit device. The gatebias ports are vdd, vss, vref, d0 to d3, ib0, ib1, en and out in that order, the follower's feedback is closed inside, and benches probe the nets dac and ibias as v(xdut.dac) and v(xdut.ibias). The bias setting ib = ib0 + 2 ib1 scales the buffer's current, and ib = 1 is the default. At the five corners the specification's rows hold at the default setting, and the phase margin at every setting. At ib = 3 the supply current exceeds 8 uA at every corner, and at ib = 2 at every corner but ff_hot. At ib = 0 the noise at 100 kHz and the full-scale settling exceed their limits at ff_hot. doc/sizing.md holds the sizes, the supply, noise and offset budgets and every bound of the plan at every corner, and doc/design_review.rst says which test or run covers each finding. `make test` reads the tables and the built schematic, so it runs `make tables` and `make` first. On the 8-core development machine `make tables` took 7 s (runs of 2026-12-20).
 
 ## Sign-off
 

@@ -42,7 +42,7 @@ Each time is the instant from which out stays within 0.5 LSB of the value named,
 
 ## Figures on the schematic
 
-Run: `signoff run signoff/gatebias.toml` on commit 496330e, 2026-12-21, on 8 cores. All rows on the `gatebias` schematic, and phase_margin on ladder_dac and the buffer wired as gatebias. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and psrr_1m_settings and over the 40 mismatch samples at tt for the two Monte Carlo rows. doc/bias_filter.md gives the rows before the bias-line filter, and doc/psrr.md the rejection before the pair's well moved.
+Run: `signoff run signoff/gatebias.toml` on commit 496330e, 2026-12-21, on 8 cores. All rows on the `gatebias` schematic, and phase_margin on ladder_dac and the buffer wired as gatebias. Each cell is the row's worst figure at that corner, over the four settings for phase_margin and psrr_1m_settings and over the 40 mismatch samples at tt for the two Monte Carlo rows. startup_ib0 and startup_from_en_ib0 are at ib = 0, and every other row is at the default setting, ib = 1. doc/bias_filter.md gives the rows before the bias-line filter, and doc/psrr.md the rejection before the pair's well moved.
 
 | Row | Unit | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
